@@ -1,0 +1,50 @@
+* bectap top level
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include bectap_lshift.spice
+.include bectap_mux.spice
+.include bectap_buffer.spice
+.include bectap_bias.spice
+.include bectap_protect.spice
+
+.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
+
+* Control input buffers
+XIBUF0 SEL0 VSS VSS VCCD VCCD D0 sky130_fd_sc_hd__buf_2
+XIBUF1 SEL1 VSS VSS VCCD VCCD D1 sky130_fd_sc_hd__buf_2
+XIBUF2 SEL2 VSS VSS VCCD VCCD D2 sky130_fd_sc_hd__buf_2
+XIBUF3 SEL3 VSS VSS VCCD VCCD D3 sky130_fd_sc_hd__buf_2
+XIBUF4 BYP VSS VSS VCCD VCCD D4 sky130_fd_sc_hd__buf_2
+XIBUF5 BUFEN VSS VSS VCCD VCCD D5 sky130_fd_sc_hd__buf_2
+
+* Level shifters and VCCD-low hold
+XSHIFT D0 D1 D2 D3 D4 D5 ON0 ON1 ON2 ON3 BYPON BUFON ON0B ON1B ON2B ON3B BYPONB BUFONB
++ VCCD VDDA VSS bectap_lshift
+
+* Signal path
+XMUX IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B BYPON BYPONB BUFON BUFONB
++ VDDA VSS bectap_mux
+XBIAS IREF VBP BUFON BUFONB VDDA VSS bectap_bias
+XBUF BUS PADI PADI VBP BUFON BUFONB VDDA VSS bectap_buffer
+XPROT PAD PADI VDDA VSS bectap_protect
+
+* Wire loads, estimated at 0.1 fF/um of minimum-width metal 2 over field
+* BUS runs 250 um along the four T-switches and the bypass switch
+CWBUS BUS VSS 25f
+* PADI runs 150 um from the buffer and the bypass switch to the protection
+CWPADI PADI VSS 15f
+* VBP runs 100 um from the bank to M5 and M7
+CWVBP VBP VSS 10f
+* Each shifter output runs 150 um to its switch gates
+CWON0 ON0 VSS 15f
+CWON0B ON0B VSS 15f
+CWON1 ON1 VSS 15f
+CWON1B ON1B VSS 15f
+CWON2 ON2 VSS 15f
+CWON2B ON2B VSS 15f
+CWON3 ON3 VSS 15f
+CWON3B ON3B VSS 15f
+CWBYP BYPON VSS 15f
+CWBYPB BYPONB VSS 15f
+CWEN BUFON VSS 15f
+CWENB BUFONB VSS 15f
+.ends bectap
