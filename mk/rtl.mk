@@ -2,7 +2,7 @@
 IVERILOG ?= iverilog
 RTL_SOURCES := rtl/bectap_ctrl.sv
 
-.PHONY: rtl test-rtl
+.PHONY: rtl
 rtl: build/rtl/bectap_ctrl.vvp
 
 build/rtl/bectap_ctrl.vvp: $(RTL_SOURCES)

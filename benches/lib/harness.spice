@@ -1,28 +1,44 @@
-* bectap whole-port harness: supplies, controller, tester load
+* bectap whole-port harness: controller, reference, inputs and tester load
+* The deck defines vdda and vccd, the request nodes req_s1, req_s0, req_byp and
+* req_en, the node voltages node0 to node3, and the parameter t_boot, at which
+* reset is released and the key starts.
 
-* Supplies and reference
-VDDA vdda 0 {vdd}
-VCCD vccd 0 {vccd}
-IREF vdda iref 5u
+* Reference, off while the port is locked
+IREF vdda iref PWL(0 0 {t_boot} 0 {t_boot+10n} 5u)
 
 * Clock, reset and key (A5C3, MSB first, one bit a clock)
-Vclk clk 0 PULSE(0 {vccd} 50n 2n 2n 48n 100n)
-Vrst rst_n 0 PWL(0 0 300n 0 302n {vccd})
-Vkey test_pin 0 PWL(0 0 500n 0 502n {vccd} 600n {vccd} 602n 0 700n 0 702n {vccd} 800n {vccd} 802n 0
-+ 1000n 0 1002n {vccd} 1100n {vccd} 1102n 0 1200n 0 1202n {vccd} 1500n {vccd} 1502n 0
-+ 1900n 0 1902n {vccd} 2100n {vccd} 2102n 0)
+Vclk clk 0 PULSE(0 {vccd} {t_boot-250n} 2n 2n 48n 100n)
+Vrst rst_n 0 PWL(0 0 {t_boot} 0 {t_boot+2n} {vccd})
+Vkey test_pin 0 PWL(0 0
++ {t_boot+200n} 0 {t_boot+202n} {vccd} {t_boot+300n} {vccd} {t_boot+302n} 0
++ {t_boot+400n} 0 {t_boot+402n} {vccd} {t_boot+500n} {vccd} {t_boot+502n} 0
++ {t_boot+700n} 0 {t_boot+702n} {vccd} {t_boot+800n} {vccd} {t_boot+802n} 0
++ {t_boot+900n} 0 {t_boot+902n} {vccd} {t_boot+1200n} {vccd} {t_boot+1202n} 0
++ {t_boot+1600n} 0 {t_boot+1602n} {vccd} {t_boot+1800n} {vccd} {t_boot+1802n} 0)
 
 * Controller in Icarus
 * One threshold for both levels, because a bridge that passes through X gives
 * the controller an extra clock edge on every transition.
 aadc [clk rst_n test_pin req_s1 req_s0 req_byp req_en] [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en] ctrl_in
 .model ctrl_in adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=10p fall_delay=10p
-actrl [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en] [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked] ctrl
+actrl [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en]
++ [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bectap_ctrl.vvp"]
-adac [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked] [sel3 sel2 sel1 sel0 bypass buf_en ready unlocked] ctrl_out
-.model ctrl_out dac_bridge out_low=0 out_high={vccd} out_undef={0.5*vccd} t_rise=0.5n t_fall=0.5n
+adac [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked]
++ [u_sel3 u_sel2 u_sel1 u_sel0 u_bypass u_buf_en u_ready u_unlocked] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n
 
-* Inputs through the bench's source resistance
+* Controller output stages, which collapse with VCCD as the logic's own would
+Bsel0 sel0 0 V = v(u_sel0) * v(vccd)
+Bsel1 sel1 0 V = v(u_sel1) * v(vccd)
+Bsel2 sel2 0 V = v(u_sel2) * v(vccd)
+Bsel3 sel3 0 V = v(u_sel3) * v(vccd)
+Bbyp bypass 0 V = v(u_bypass) * v(vccd)
+Bbuf buf_en 0 V = v(u_buf_en) * v(vccd)
+Brdy ready 0 V = v(u_ready) * v(vccd)
+Bunl unlocked 0 V = v(u_unlocked) * v(vccd)
+
+* Inputs through the source resistance
 RIN0 node0 in0 10k
 RIN1 node1 in1 10k
 RIN2 node2 in2 10k

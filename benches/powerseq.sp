@@ -1,0 +1,76 @@
+* bectap powerseq: VDDA before VCCD, VCCD with reset held, VCCD lost in a read and a bypass
+
+.param t_boot=1.075m
+.include ../spice/bectap.spice
+.include lib/harness.spice
+
+* VDDA: 1 ms ramp, off, then a 10 us ramp
+VDDA vdda 0 PWL(0 0 1m {vdd} 1.01m {vdd} 1.02m 0 1.05m 0 1.06m {vdd})
+
+* VCCD: up with reset held, lost during the read and during the bypass
+VCCD vccd 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.087m {vccd} 1.088m 0 1.094m 0 1.095m {vccd}
++ 1.100m {vccd} 1.101m 0 1.107m 0)
+
+* Nodes
+VN0 node0 0 1.2
+VN1 node1 0 0.9
+VN2 node2 0 0.6
+VN3 node3 0 1.8
+
+* Requests from the VCCD domain: read IN0, then bypass of IN0 from 1.097 ms
+Ben req_en 0 V = v(vccd)
+Bbyp req_byp 0 V = v(vccd) * (time > 1.097m ? 1 : 0)
+Vs0 req_s0 0 0
+Vs1 req_s1 0 0
+
+* Control margins: positive where a control lies above half of VDDA
+Bm0 margin_on0 0 V = v(xdut.on0) - 0.5 * v(vdda)
+Bm1 margin_on1 0 V = v(xdut.on1) - 0.5 * v(vdda)
+Bm2 margin_on2 0 V = v(xdut.on2) - 0.5 * v(vdda)
+Bm3 margin_on3 0 V = v(xdut.on3) - 0.5 * v(vdda)
+Bm4 margin_byp 0 V = v(xdut.bypon) - 0.5 * v(vdda)
+Bm5 margin_buf 0 V = v(xdut.bufon) - 0.5 * v(vdda)
+
+.control
+save v(margin_on0) v(margin_on1) v(margin_on2) v(margin_on3) v(margin_byp) v(margin_buf)
++ v(ready) v(vdda) v(vccd)
+tran 10n 1.108m
+
+* Windows: slow ramp, fast ramp, VCCD ramp with reset held, VCCD lost in a read and in a bypass
+compose window_from values 0.3m 1.053m 1.065m 1.090m 1.103m
+compose window_to values 1.01m 1.065m 1.075m 1.094m 1.107m
+let paths = 0
+let buffer = 0
+let index = 0
+while index < length(window_from)
+  let from = window_from[index]
+  let to = window_to[index]
+  meas tran worst_on0 max v(margin_on0) from=$&from to=$&to
+  meas tran worst_on1 max v(margin_on1) from=$&from to=$&to
+  meas tran worst_on2 max v(margin_on2) from=$&from to=$&to
+  meas tran worst_on3 max v(margin_on3) from=$&from to=$&to
+  meas tran worst_byp max v(margin_byp) from=$&from to=$&to
+  meas tran worst_buf max v(margin_buf) from=$&from to=$&to
+  let closed = (worst_on0 gt 0) + (worst_on1 gt 0) + (worst_on2 gt 0) + (worst_on3 gt 0) + (worst_byp gt 0)
+  let paths = paths + closed
+  let buffer = buffer + (worst_buf gt 0)
+  echo "window $&index: paths closed $&closed, buffer margin $&worst_buf V"
+  let index = index + 1
+end
+
+* The read and the bypass must have been made before VCCD was lost
+let read_made = -1
+meas tran read_made when v(ready)=0.8 rise=1
+meas tran read_path max v(margin_on0) from=1.086m to=1.087m
+meas tran bypass_path max v(margin_byp) from=1.099m to=1.100m
+let made = (read_made gt 0) * (read_path gt 0) * (bypass_path gt 0)
+if made eq 0
+  echo "powerseq: the read or the bypass was never made, so the drops prove nothing"
+  echo "paths_closed = nan"
+  echo "buffer_on = nan"
+else
+  echo "paths_closed = $&paths"
+  echo "buffer_on = $&buffer"
+end
+.endc
+.end

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Settling time of the tester's voltage after each channel request."""
+
+import math
+import os
+import sys
+
+BAND_V = 1e-3
+STEP_V = 0.5
+STEP_TOLERANCE_V = 0.05
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        for name, value in zip(names, values):
+            if math.isnan(value):
+                raise MeasureError(f"{path}:{number}: nan in {name}")
+            columns[name].append(value)
+    return columns
+
+
+def edges(time, signal, threshold):
+    """Times at which the signal crosses the threshold, either way."""
+    found = []
+    for index in range(1, len(time)):
+        before = signal[index - 1] - threshold
+        after = signal[index] - threshold
+        if before * after < 0 or (before != 0 and after == 0):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, signal, when):
+    """Linear interpolation of the signal at a time inside the record."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (when - time[index - 1]) / span
+            return signal[index - 1] + share * (signal[index] - signal[index - 1])
+    return signal[-1]
+
+
+def settle_time(time, signal, start, end, band=BAND_V):
+    """Last time after start at which the signal lies outside final +- band.
+
+    The final value is the signal at the end of the window. Returns the time
+    from start, and the size of the step from the value at start.
+    """
+    final = value_at(time, signal, end)
+    initial = value_at(time, signal, start)
+    last_outside = start
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= end:
+            continue
+        before = abs(signal[index - 1] - final) - band
+        after = abs(signal[index] - final) - band
+        if after > 0:
+            last_outside = min(time[index], end)
+        elif before > 0:
+            share = before / (before - after)
+            last_outside = time[index - 1] + share * (time[index] - time[index - 1])
+    return last_outside - start, final - initial
+
+
+def settle_steps(columns, output, requests, band=BAND_V):
+    """Settling time after every edge on any request column."""
+    for name in [output, "time", *requests]:
+        if name not in columns:
+            raise MeasureError(f"column {name} missing")
+    time = columns["time"]
+    signal = columns[output]
+    starts = []
+    for name in requests:
+        column = columns[name]
+        threshold = 0.5 * (max(column) + min(column))
+        if max(column) - min(column) > 0.1:
+            starts.extend(edges(time, column, threshold))
+    starts.sort()
+    if not starts:
+        raise MeasureError("no request edge found")
+    ends = starts[1:] + [time[-1]]
+    return [(start, *settle_time(time, signal, start, end, band)) for start, end in zip(starts, ends)]
+
+
+def worst_step(steps, step=STEP_V, tolerance=STEP_TOLERANCE_V):
+    """Longest settling time over the steps of the given size, either sign."""
+    chosen = [duration for _, duration, size in steps if abs(abs(size) - step) <= tolerance]
+    if not chosen:
+        raise MeasureError(f"no step of {step} V found")
+    return max(chosen)
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise MeasureError("usage: settle.py FILE, or SIGNOFF_DIR set with settle.dat in it")
+    columns = read_wrdata(arguments[0])
+    steps = settle_steps(columns, "v(tester)", ["v(req_s0)", "v(req_s1)"])
+    for start, duration, size in steps:
+        print(f"step at {start * 1e6:.3f} us of {size * 1e3:+.1f} mV settles in {duration * 1e6:.3f} us")
+    print(f"settle_us = {worst_step(steps) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        paths = sys.argv[1:]
+    elif "SIGNOFF_DIR" in os.environ:
+        paths = [os.path.join(os.environ["SIGNOFF_DIR"], "settle.dat")]
+    else:
+        paths = []
+    try:
+        main(paths)
+    except MeasureError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+* bectap settle: 0.5 V channel steps at both ends of the input range
+
+.param t_boot=1u
+.include ../spice/bectap.spice
+.include lib/harness.spice
+
+* Supplies
+VDDA vdda 0 {vdd}
+VCCD vccd 0 {vccd}
+
+* Two 0.5 V pairs, one at each end of the input range
+VN0 node0 0 0.2
+VN1 node1 0 0.7
+VN2 node2 0 0.9
+VN3 node3 0 1.4
+
+* Requests: IN0, IN1 up, IN0 down, IN2 (not measured), IN3 up, IN2 down
+Ven req_en 0 {vccd}
+Vbyp req_byp 0 0
+Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 26u {vccd} 26.002u 0 50u 0 50.002u {vccd} 62u {vccd} 62.002u 0)
+Vs1 req_s1 0 PWL(0 0 38u 0 38.002u {vccd})
+
+.control
+save v(tester) v(req_s0) v(req_s1)
+tran 5n 74u
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata settle.dat v(tester) v(req_s0) v(req_s1)
+.endc
+.end

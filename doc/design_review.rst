@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was broken against concrete cases before any design work, and the
+cases below held. Each was worked through by hand from the kit's model cards.
+The fix is now part of the design, and the last column names the bench or
+test that shows it. Cases 9 to 12 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Buffered read of IN0 at 1.2 V, ff_hot. The three open channels' 40 um
+       bus-side NMOS each see 1.2 V and leak 1.4 to 3.8 nA, and eight 40 um
+       diffusions add 0.25 to 0.45 nA each, so the selected input sees 8 to
+       16 nA against 5 nA.
+     - serious
+     - Switch NMOS cut to 10 um, with the PMOS in a switched well carrying
+       the upper range. Devices folded on shared inner diffusions. Open
+       channels' middle nodes shunted to a guard net that follows PADI in a
+       buffered read and sits at VSS otherwise.
+     - leakage bench at ff_hot, every input selected, unselected and
+       disabled, IN0 to IN2 at 0.2 and 1.4 V, IN3 at 1.8 V; bypass bench at
+       ss_cold
+   * - 2
+     - ff_hot with 30 pF on the pad. M6 at the mirror's length puts 2.8 pF
+       on the first stage, so p2 falls to 1.0 to 1.4 MHz and the margin to
+       52 to 56 deg. A 3 kohm Rz at res low and 125 C drops below 1/gm6 and
+       the zero moves into the right half-plane.
+     - serious
+     - M6 at L = 1 um and the mirror's current density (about 0.35 pF at its
+       gate), Rz of 5 kohm, Cc of 7 pF, 65 deg targeted at ff_hot.
+     - stability bench at every corner, cpad 5 to 30 pF, vcm 0.2 and 1.4 V,
+       printing the capacitance at M6's gate
+   * - 3
+     - VDDA up, VCCD absent. A shifter latch with both inputs low powers up
+       on mismatch, so two channels can close, tie the LDO's tap to its rail
+       and hold VCCD near 1.2 V for good.
+     - serious
+     - One VDDA-domain hold circuit senses VCCD below about 1 V and forces
+       every latch to its off state.
+     - powerseq bench and the rows powerseq_paths and powerseq_buffer, at
+       every corner
+   * - 4
+     - A fixed 3.2 us wake-up raises ready while the pad still slews: after a
+       bypass at 3.3 V, a read of IN2 at 0.35 V is 0.74 V off at ready.
+     - moderate
+     - ready after 80 clocks from an enable or a return from bypass, 60
+       clocks after a channel change, both parameters of the controller.
+     - read and settle benches; the model's check of the pad at every ready
+       is not built yet
+   * - 5
+     - VCCD at 1.62 V against VDDA at 3.6 V, ss, -40 C, which no locked
+       corner reaches. The opposing PMOS current is up to 1.8 times that at
+       3.0 V, so a shifter can pass CI and never flip.
+     - moderate
+     - Pull-downs sized for twice the opposing current there.
+     - lshift bench and the row lshift_delay at vdd 3.0 and 3.6 V, every
+       corner
+   * - 6
+     - IN3 reachable only in bypass, where the bench's 1 Mohm draws 1.8 uA
+       through the path, and a phase-margin row that set no vcm.
+     - moderate
+     - Any channel may be selected for a buffered read, and the locked
+       phase-margin row sets vcm to 0.2 and 1.4 V.
+     - leakage bench with IN3 selected in a buffered read; stability bench
+       at both vcm
+   * - 7
+     - .noise through a fully-on switch NMOS, whose thermal noise the kit
+       makes negative, reads low (a false pass of the stretch row) or nan.
+     - moderate
+     - The noise bench's script replaces each on switch NMOS's channel term
+       by 4kT gds from its operating point.
+     - known-answer test of the script (10 kohm through one closed switch,
+       12.9 uVrms in 1 MHz at 27 C) and its floor check, in ``make test``
+   * - 8
+     - Offset rows as whole-port transients over 240 samples cost about 3
+       CPU hours.
+     - moderate
+     - The offset benches are operating points of the buffer and its bias
+       bank in unity gain.
+     - ``.ci/run`` prints its wall time
