@@ -1,0 +1,156 @@
+// Directed sequences of the controller: key framing and the ready delay.
+`timescale 1ns / 1ps
+
+module ctrl_sequences_tb;
+
+    localparam logic [15:0] KEY = 16'hA5C3;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test_pin = 1'b0;
+    logic [1:0] sel_req = 2'd0;
+    logic       byp_req = 1'b0;
+    logic       en_req = 1'b0;
+    logic [3:0] sel;
+    logic       byp, buf_en, ready, unlocked;
+
+    int passed = 0;
+    int failed = 0;
+
+    bectap_ctrl #(.KEY(KEY)) dut (.*);
+
+    always #50 clk = ~clk;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    task automatic restart();
+        rst_n = 1'b0;
+        test_pin = 1'b0;
+        en_req = 1'b0;
+        byp_req = 1'b0;
+        sel_req = 2'd0;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic send_bits(input logic [15:0] bits, input int count);
+        for (int i = count - 1; i >= 0; i--) begin
+            test_pin = bits[i];
+            @(negedge clk);
+        end
+    endtask
+
+    task automatic wait_clocks(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    // Clocks from a rising edge of buf_en or of any sel to the rise of ready
+    task automatic clocks_to_ready(output int count);
+        count = 0;
+        while (!ready && count < 1000) begin
+            @(negedge clk);
+            count++;
+        end
+    endtask
+
+    int count;
+
+    initial begin
+        // Key straight after reset, then an idle pin at 0 and at 1
+        restart();
+        send_bits(KEY, 16);
+        wait_clocks(4);
+        check(unlocked, "key straight after reset unlocks");
+        test_pin = 1'b1;
+        wait_clocks(40);
+        check(unlocked, "idle pin at 1 after the key keeps the port unlocked");
+        test_pin = 1'b0;
+        wait_clocks(40);
+        check(unlocked, "idle pin at 0 after the key keeps the port unlocked");
+
+        // Idle bits before the key, in both phases of the key's first bits
+        restart();
+        send_bits(16'h0000, 7);
+        send_bits(KEY, 16);
+        wait_clocks(4);
+        check(unlocked, "key after seven idle zeros unlocks");
+
+        restart();
+        test_pin = 1'b1;
+        wait_clocks(5);
+        send_bits(16'b01, 2);
+        send_bits(KEY, 16);
+        wait_clocks(4);
+        check(unlocked, "key after idle ones and a 0,1 prefix unlocks");
+
+        restart();
+        send_bits(KEY ^ 16'h0100, 16);
+        wait_clocks(4);
+        check(!unlocked, "key with one wrong bit stays locked");
+
+        // Enable: ready 80 clocks after buf_en
+        restart();
+        send_bits(KEY, 16);
+        en_req = 1'b1;
+        @(posedge buf_en);
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == 80, $sformatf("ready %0d clocks after an enable, expected 80", count));
+        check(sel == 4'b0001 && !byp, "IN0 read made");
+
+        // Channel change: ready 60 clocks after the new sel
+        sel_req = 2'd2;
+        @(posedge sel[2]);
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == 60, $sformatf("ready %0d clocks after a channel change, expected 60", count));
+        check(buf_en, "buffer stays on across a channel change");
+
+        // Bypass: buffer off before the switch closes, never both on
+        byp_req = 1'b1;
+        @(posedge byp);
+        check(!buf_en, "buffer off when the bypass switch closes");
+
+        // Leaving bypass with a channel change: the wake count still holds
+        sel_req = 2'd1;
+        byp_req = 1'b0;
+        @(posedge buf_en);
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == 80, $sformatf("ready %0d clocks after leaving bypass with a new channel, expected 80", count));
+
+        // A channel change a few clocks after an enable does not shorten the wake
+        en_req = 1'b0;
+        wait_clocks(5);
+        en_req = 1'b1;
+        @(posedge buf_en);
+        wait_clocks(5);
+        sel_req = 2'd3;
+        @(negedge clk);
+        count = 5;
+        while (!ready && count < 1000) begin
+            @(negedge clk);
+            count++;
+        end
+        check(count >= 80, $sformatf("ready %0d clocks after an enable with an early channel change, expected 80 or more", count));
+        check(sel == 4'b1000, "IN3 selected for a buffered read");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial begin
+        #2_000_000;
+        $display("time-out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+
+endmodule
