@@ -18,8 +18,11 @@ VN2 node2 0 0.6
 VN3 node3 0 1.8
 
 * Requests from the VCCD domain: read IN0, then bypass of IN0 from 1.097 ms
-Ben req_en 0 V = v(vccd)
-Bbyp req_byp 0 V = v(vccd) * (time > 1.097m ? 1 : 0)
+* The bypass request is a 2 ns edge on a unit step, scaled by VCCD, so that the
+* simulator sees a breakpoint and not a jump.
+Vbypstep byp_step 0 PWL(0 0 1.097m 0 1.097002m 1)
+Breq_en req_en 0 V = v(vccd)
+Breq_byp req_byp 0 V = v(vccd) * v(byp_step)
 Vs0 req_s0 0 0
 Vs1 req_s1 0 0
 

@@ -86,3 +86,47 @@ test that shows it. Cases 9 to 12 come from a second reading of the plan.
      - The offset benches are operating points of the buffer and its bias
        bank in unity gain.
      - ``.ci/run`` prints its wall time
+   * - 9
+     - Buffered read at ff_hot. The shared well of a channel's two 80 um
+       PMOS is tied to the signal, so the selected input feeds that well's
+       junction to the substrate, and in bypass the bypass well's too. The
+       PMOS model ends at its body terminal, so a leakage row without the
+       well diode misses it.
+     - moderate
+     - The kit's n-well to substrate diode sits on every switched well with
+       its estimated area and perimeter (24 x 14 um a channel, 12 x 14 um for
+       the bypass). At 125 C its card gives 0.31 pA/um2 and 0.89 pA/um, about
+       0.17 nA a channel, inside the 5 nA row.
+     - leakage bench at ff_hot, with the diodes in the mux schematic
+   * - 10
+     - A read of IN0 at 0.2 V straight after a bypass with the pad forced to
+       VDDA - 0.3 V. Power-down leaves the compensation capacitor charged to
+       the old output, so the wake-up slews it through a larger step than
+       the output swing alone.
+     - moderate
+     - The wake count is kept only where a transistor-level run of that
+       sequence shows the pad settled at ``ready``; the project's row
+       wake_read holds it to 3 mV at every corner.
+     - wake bench and the row wake_read, at every corner
+   * - 11
+     - The tester leaves bypass and changes channel on the same clock. A
+       controller that restarts its count on the channel change raises
+       ``ready`` 60 clocks later, inside the 80 clocks that leaving bypass
+       needs.
+     - moderate
+     - ``ready`` rises at the later of two times: the wake count after the
+       buffer's enable and the settle count after the last channel change.
+     - controller sequence test in ``make test``: leaving bypass with a new
+       channel, and a channel change a few clocks after an enable
+   * - 12
+     - The tester sends the key and leaves the pin idle. A matcher that
+       relocks on a wrong bit locks again on the idle level, and one that
+       restarts on a wrong bit misses a key whose first bits match the idle
+       bits.
+     - moderate
+     - A 16-bit shift register compared every clock while locked, so any
+       idle bits may come before the key; once unlocked, the pin is ignored
+       until reset.
+     - controller sequence test in ``make test``: key after idle zeros, after
+       idle ones and a 0,1 prefix, idle pin at 0 and 1 after the key, one
+       wrong bit

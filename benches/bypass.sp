@@ -1,0 +1,108 @@
+* bectap bypass: pad-to-node resistance of each channel over 0.3 V to VDDA - 0.3 V
+
+.include ../spice/bectap.spice
+
+* Supplies and reference
+VDDA vdda 0 {vdd}
+VCCD vccd 0 {vccd}
+IREF vdda iref 5u
+
+* Nodes, all four at the swept level through the source resistance
+VNODE node 0 0.3
+RIN0 node in0 10k
+RIN1 node in1 10k
+RIN2 node in2 10k
+RIN3 node in3 10k
+
+* Controls: bypass, buffer off, one channel selected at a time by the script
+* IN0 is selected for the first operating point, so that the test current has a path.
+VSEL0 sel0 0 {vccd}
+VSEL1 sel1 0 0
+VSEL2 sel2 0 0
+VSEL3 sel3 0 0
+VBYP bypass 0 {vccd}
+VBUF buf_en 0 0
+
+XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
+
+* Tester, with a 10 uA test current drawn from the pad
+* The resistance is taken as the drop from node to pad over the current through
+* the source resistor, so the tester's own 1 Mohm needs no correction.
+RPAD pad tester 100
+CPAD tester 0 20p
+RLOAD tester 0 1meg
+ITEST pad 0 10u
+
+.control
+save v(node) v(in0) v(in1) v(in2) v(in3) v(pad) v(vdda) v(vccd)
++ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon) v(xdut.bufon)
+
+* Each analysis opens a plot of its own, so results cross between them as variables.
+op
+let sweep_top = v(vdda) - 0.1
+set vdda_level = "$&v(vdda)"
+set vccd_level = "$&v(vccd)"
+set sweep_top = "$&sweep_top"
+set worst = 0
+set worst_channel = none
+set worst_level = 0
+set failed = 0
+
+foreach channel 0 1 2 3
+  alter vsel0 dc = 0
+  alter vsel1 dc = 0
+  alter vsel2 dc = 0
+  alter vsel3 dc = 0
+  alter vsel$channel dc = $vccd_level
+  dc vnode 0.3 $sweep_top 0.01
+
+  * the selected input, its gate and the other gates
+  let input = v(in$channel)
+  let gate = v(xdut.on$channel)
+  let others = v(xdut.on0) + v(xdut.on1) + v(xdut.on2) + v(xdut.on3) - gate
+
+  * every point must have the path made and nothing else
+  let made = (vecmin(gate) gt 0.9 * $vdda_level) * (vecmin(v(xdut.bypon)) gt 0.9 * $vdda_level)
+  let made = made * (vecmax(others) lt 0.1 * $vdda_level) * (vecmax(v(xdut.bufon)) lt 0.1 * $vdda_level)
+  if made eq 0
+    echo "bypass: the controls of channel $channel are not in the bypass state"
+    set failed = 1
+  end
+
+  * resistance over the range
+  let current = (v(node) - input) / 10k
+  let resistance = (input - v(pad)) / current
+  let inside = (input ge 0.3) * (input le $vdda_level - 0.3)
+  let count = mean(inside) * length(inside)
+  let masked = resistance * inside
+  let channel_worst = vecmax(masked)
+  let index = 0
+  let channel_level = -1
+  while index < length(input)
+    if masked[index] eq channel_worst
+      let channel_level = input[index]
+    end
+    let index = index + 1
+  end
+  if count lt 100
+    echo "bypass: channel $channel covered only $&count points of the range"
+    set failed = 1
+  end
+  let channel_kohm = channel_worst / 1000
+  echo "bypass: channel $channel worst $&channel_kohm kohm at $&channel_level V"
+  if channel_worst gt $worst
+    set worst = "$&channel_worst"
+    set worst_channel = $channel
+    set worst_level = "$&channel_level"
+  end
+end
+
+if $failed eq 0
+  let r_kohm = $worst / 1000
+  echo "bypass: worst of all on channel $worst_channel at $worst_level V"
+  echo "r_kohm = $&r_kohm"
+else
+  echo "r_kohm = nan"
+end
+.endc
+.end

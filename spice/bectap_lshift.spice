@@ -1,0 +1,86 @@
+* bectap lshift: six level shifters from VCCD to VDDA and their VCCD-low hold
+
+* This file carries the only include of the standard cells, so a deck that includes
+* it runs under plain ngspice as well. signoff reads the same cells from the kit.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Junction areas assume one finger with 0.29 um of diffusion past the gate on every
+* side: ad = as = 0.29 W and pd = ps = 2 W + 0.58.
+
+.subckt bectap_lshift_bit D Q QB RUN HOLD VCCD VDDA VSS
+
+* complement in the VCCD domain
+XINV D VSS VSS VCCD VCCD DB sky130_fd_sc_hd__inv_1
+
+* cross-coupled pair, L = 2 so that the pull-downs win by 2.4 at VCCD 1.62 V,
+* VDDA 3.6 V, ss and -40 C (20 uA against 47 uA)
+XPX X Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPY Y X VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pull-downs at L = 1, which leaks a quarter of L = 0.5 at 125 C
+* The set side runs through a cut device that the hold opens, so a VCCD that
+* droops below the hold threshold can never close a path.
+XNX X D CUT VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNCUT CUT RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNY Y DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold: Y low is the off state
+* Its gate swings to VDDA, so a narrow device beats XPY by far.
+XNFORCE Y HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs, sized for the 0.35 pF of two 80 um PMOS gates in about 2 ns
+XNQ Q X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPQ Q X VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNQB QB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPQB QB Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bectap_lshift_bit
+
+.subckt bectap_lshift_hold VCCD RUN HOLD VDDA VSS
+
+* sense, weak so that release needs VCCD near 1.2 V at every corner
+* A small gate, because a falling VCCD pulls SENSE below VSS through it.
+XNSENSE SENSE VCCD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pull-up, gated by VCCD itself
+* It gives 47 nA at ss, -40 C with VCCD at 0, but only 2.4 nA at ff, 125 C with
+* VCCD at 1.98 V, where it is the hold's static current. The diode takes up one
+* threshold, and two L = 20 devices stand in for one L = 40.
+XPDIODE DIODE DIODE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPUP1 STACK VCCD DIODE VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPUP2 SENSE VCCD STACK VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* keeper, on only while holding: hysteresis of about 0.5 V
+XPKEEP KEEP RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPKEEPV SENSE VCCD KEEP VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SENSE follows a VDDA ramp before any device conducts
+* 25 fF against about 10 fF of gates and junctions on SENSE. More would slow the
+* re-assertion, which charges it from the pull-up alone.
+XCRAMP SENSE VDDA sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+
+* outputs: RUN drives the six cut devices, HOLD the six hold devices
+* The first inverter trips low, near 1 V, so that a weak pull-up soon asserts it.
+XNRUN RUN SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRUN RUN SENSE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNHOLD HOLD RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPHOLD HOLD RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bectap_lshift_hold
+
+.subckt bectap_lshift D0 D1 D2 D3 D4 D5 Q0 Q1 Q2 Q3 Q4 Q5 QB0 QB1 QB2 QB3 QB4 QB5
++ VCCD VDDA VSS
+
+* bits: sel[3:0], byp, buf_en
+XBIT0 D0 Q0 QB0 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBIT1 D1 Q1 QB1 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBIT2 D2 Q2 QB2 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBIT3 D3 Q3 QB3 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBIT4 D4 Q4 QB4 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBIT5 D5 Q5 QB5 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+
+XHOLD VCCD RUN HOLD VDDA VSS bectap_lshift_hold
+
+* wire loads, estimated at 0.1 fF/um of minimum-width metal 2 over field
+* RUN and HOLD run 120 um along the six bits
+CWRUN RUN VSS 12f
+CWHOLD HOLD VSS 12f
+.ends bectap_lshift

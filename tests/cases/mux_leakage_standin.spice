@@ -1,0 +1,36 @@
+* bectap stand-in for the leakage measurement: known current out of each input
+
+* Each input sinks a set current (in nA) to VSS: case_sel while it is read,
+* case_other while another channel is read, and case_off while the port is disabled.
+* case_drift adds a slope in nA/us, and case_offset puts PADI that far off BUS.
+.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
+
+* controls at VDDA, as the shifters give them
+BON0 on0 VSS V = v(SEL0, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+BON1 on1 VSS V = v(SEL1, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+BON2 on2 VSS V = v(SEL2, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+BON3 on3 VSS V = v(SEL3, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+BBYP bypon VSS V = v(BYP, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+BBUF bufon VSS V = v(BUFEN, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
+
+* states as fractions
+BS0 s0 VSS V = v(on0, VSS) / v(VDDA, VSS)
+BS1 s1 VSS V = v(on1, VSS) / v(VDDA, VSS)
+BS2 s2 VSS V = v(on2, VSS) / v(VDDA, VSS)
+BS3 s3 VSS V = v(on3, VSS) / v(VDDA, VSS)
+BSE se VSS V = v(bufon, VSS) / v(VDDA, VSS)
+
+* bus on the selected input, PADI on the bus
+BBUS bus VSS V = v(s0) * v(IN0) + v(s1) * v(IN1) + v(s2) * v(IN2) + v(s3) * v(IN3)
+BPADI padi VSS V = v(bus) + v(se) * case_offset
+
+* leakage
+BL0 IN0 VSS I = 1e-9 * (v(s0) * case_sel0 + v(se) * (1 - v(s0)) * case_other0 + (1 - v(se)) * case_off0 + case_drift * time * 1e6)
+BL1 IN1 VSS I = 1e-9 * (v(s1) * case_sel1 + v(se) * (1 - v(s1)) * case_other1 + (1 - v(se)) * case_off1 + case_drift * time * 1e6)
+BL2 IN2 VSS I = 1e-9 * (v(s2) * case_sel2 + v(se) * (1 - v(s2)) * case_other2 + (1 - v(se)) * case_off2 + case_drift * time * 1e6)
+BL3 IN3 VSS I = 1e-9 * (v(s3) * case_sel3 + v(se) * (1 - v(s3)) * case_other3 + (1 - v(se)) * case_off3 + case_drift * time * 1e6)
+
+* pins that the real port loads
+RPAD PAD padi 500
+RIREF IREF VSS 100k
+.ends bectap
