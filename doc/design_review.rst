@@ -53,8 +53,8 @@ test that shows it. Cases 9 to 12 come from a second reading of the plan.
      - moderate
      - ready after 80 clocks from an enable or a return from bypass, 60
        clocks after a channel change, both parameters of the controller.
-     - read and settle benches; the model's check of the pad at every ready
-       is not built yet
+     - read, settle and wake benches, and the row wake_read; the model's
+       check of the pad at every ready is not built yet
    * - 5
      - VCCD at 1.62 V against VDDA at 3.6 V, ss, -40 C, which no locked
        corner reaches. The opposing PMOS current is up to 1.8 times that at

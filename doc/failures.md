@@ -8,7 +8,7 @@ The first whole-port run raised `ready` 6.9 us after the read was made, where 80
 
 ## Transient stopped when a channel closed at the bottom of the range
 
-The settle bench stopped at the first read ("timestep too small" on the well of channel 0) at every setting of reltol. When a channel closes on a 0.2 V input, its well first falls from VDDA to the signal, and then the falling PMOS gates, which do not invert at that level, couple their whole gate area into the well. The well, MID, BUS and the input all went to about -0.27 V through the 10 kohm source and came back in some 30 ns. The undershoot is real and stays below any junction's turn-on. The stop was numerical: with a forward-biased NMOS drain junction on the well tie and the default gmin of 1e-12 S, the Newton iteration did not converge. Removing the well diode, changing the integration method or the maximum step did not help. A gmin of 3e-12 S lets every bench run, and it adds at most 11 pA to a reverse junction at 3.6 V, which the leakage row can carry. The well ties were made stronger at the same time (8 um from the well to MID, 4 um to VDDA), so that the well follows MID through the edge.
+The settle bench stopped at the first read ("timestep too small" on the well of channel 0) at every setting of reltol. When a channel closes on a 0.2 V input, its well first falls from VDDA to the signal, and then the falling PMOS gates, which do not invert at that level, couple their whole gate area into the well. In the settle bench at tt on the schematic, run by hand in ngspice to 3.3 us, the well, MID, BUS and the input all went to about -0.27 V through the 10 kohm source and came back in some 30 ns. The undershoot is real and stays below any junction's turn-on. The stop was numerical: with a forward-biased NMOS drain junction on the well tie and the default gmin of 1e-12 S, the Newton iteration did not converge. Removing the well diode, changing the integration method or the maximum step did not help. A gmin of 3e-12 S lets every bench run, and it adds at most 11 pA to a reverse junction at 3.6 V, which the leakage row can carry. The well ties were made stronger at the same time (8 um from the well to MID, 4 um to VDDA), so that the well follows MID through the edge.
 
 ## gm/ID tables fold back at low current density
 
