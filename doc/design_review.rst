@@ -106,7 +106,11 @@ test that shows it. Cases 9 to 12 come from a second reading of the plan.
      - moderate
      - The wake count is kept only where a transistor-level run of that
        sequence shows the pad settled at ``ready``; the project's row
-       wake_read holds it to 3 mV at every corner.
+       wake_read holds it to 3 mV at every corner. In the wake bench on the
+       schematic, run by hand with its waveform written out, the pad was
+       within 1 mV of the input 4.5 us (ff_hot) and 5.3 us (ss_cold) after
+       the bypass switch opened, and ``ready`` rose after 8.2 us, so the
+       count of 80 clocks stays.
      - wake bench and the row wake_read, at every corner
    * - 11
      - The tester leaves bypass and changes channel on the same clock. A
