@@ -30,12 +30,16 @@ def _positive(text, name, where):
     return value
 
 
+def _read(path, missing):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise SheetError(missing) from None
+
+
 def read_intent(path):
     path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except FileNotFoundError:
-        raise SheetError(f"intent file {path} does not exist") from None
+    lines = _read(path, f"intent file {path} does not exist").split("\n")
     numbered = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
     if not numbered:
         raise SheetError(f"intent file {path} is empty")
@@ -108,10 +112,7 @@ def sheet_text(intent_path, rows, corner="tt", temp=27, tables=None):
 def read_sheet(path):
     """[(device, [instances], L, W)] from a sizing sheet."""
     path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except FileNotFoundError:
-        raise SheetError(f"sizing sheet {path} does not exist (make sizing writes it)") from None
+    lines = _read(path, f"sizing sheet {path} does not exist (make sizing writes it)").split("\n")
     table = [line for line in lines if line.startswith("|")]
     if len(table) < 3:
         raise SheetError(f"sizing sheet {path} has no device table")
@@ -131,10 +132,7 @@ def read_sheet(path):
 def read_netlist(path, subcircuit):
     """{instance in lower case: {parameter in lower case: text}} of one subcircuit."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SheetError(f"netlist {path} does not exist") from None
+    text = _read(path, f"netlist {path} does not exist")
     lines = []
     for line in text.split("\n"):
         line = re.split(r"\s[$;]", line)[0].rstrip()
