@@ -27,3 +27,12 @@ check() {
     fi
     echo "ok   $1: $2 = $value"
 }
+
+# summary and exit status, after the last check
+finish() {
+    if [ "$failures" -gt 0 ]; then
+        echo "$failures failed"
+        exit 1
+    fi
+    echo "all passed"
+}

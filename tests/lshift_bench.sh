@@ -10,8 +10,4 @@ check lshift_worst_bit2.sp delay_ns 7.0 0.05 "worst on bit 2"
 check lshift_worst_bit4.sp delay_ns 7.0 0.05 "worst on bit 4"
 check lshift_stuck.sp delay_ns nan 0 "bit 3 did not flip both ways"
 
-if [ "$failures" -gt 0 ]; then
-    echo "$failures failed"
-    exit 1
-fi
-echo "all passed"
+finish

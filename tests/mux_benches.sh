@@ -17,8 +17,4 @@ check mux_leakage_outward.sp leak_na 4.0 0.05 "worst at input 0, selection 1"
 check mux_leakage_unsettled.sp leak_na nan 0 "still drifts"
 check mux_leakage_offset.sp leak_na nan 0 "off BUS"
 
-if [ "$failures" -gt 0 ]; then
-    echo "$failures failed"
-    exit 1
-fi
-echo "all passed"
+finish
