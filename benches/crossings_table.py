@@ -25,7 +25,7 @@ def load_config(path, root="."):
     with open(os.path.join(root, path), "rb") as handle:
         data = tomllib.load(handle)
     own = [corner["name"] for corner in data.get("corner", [])]
-    corners = list(own)
+    corners = {corner["name"]: corner for corner in data.get("corner", [])}
     specs = list(data.get("spec", []))
     layouts = {}
     library = data.get("library", {})
@@ -38,7 +38,7 @@ def load_config(path, root="."):
         included = [included]
     for name in included:
         inner = load_config(name, root)
-        corners += inner["corners"]
+        corners.update(inner["corners"])
         specs += inner["specs"]
         for cell, layout in inner["layouts"].items():
             layouts.setdefault(cell, layout)
@@ -159,7 +159,11 @@ def margin(row, value):
     margins = []
     if "min" in row:
         margins.append(value - row["min"])
-    if "max" in row:
+    if "max" in row and "min" not in row:
+        # A lone max bounds the size of the figure, so a negative offset or
+        # current never meets it by its sign alone.
+        margins.append(row["max"] - abs(value))
+    elif "max" in row:
         margins.append(row["max"] - value)
     if not margins:
         raise TableError(f"row {row['name']} has no limit")
@@ -251,14 +255,12 @@ def netlist_sentence(config):
             "extracted and the others as schematics.")
 
 
-def corner_table(config_path, crossings, root="."):
-    with open(os.path.join(root, config_path), "rb") as handle:
-        corners = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+def corner_table(corners, crossings):
     lines = ["| Crossing | Process | VDDA | Temperature | Res and cap | VCCD |",
              "|---|---|---|---|---|---|"]
     for name in crossings:
         corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C "
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:.1f} V | {corner['temp']:g} C "
                      f"| {corner.get('res', 'typical')} | {corner['params']['vccd']:g} V |")
     return lines
 
@@ -281,7 +283,7 @@ def write(path, config_path, runs, benches, spread, spread_corner, samples, root
              "block once at every crossing below, outside CI, and hold its figure to the row that "
              "CI holds it to at the locked corners.",
              "",
-             *corner_table(config_path, crossings, root),
+             *corner_table(config["corners"], crossings),
              "",
              f"The table was made on {date} by `make crossings`, which ran "
              f"`signoff sim {config_path} BENCH --corner NAME` for each bench and crossing "
@@ -291,6 +293,10 @@ def write(path, config_path, runs, benches, spread, spread_corner, samples, root
              *(f"- {text}" for text in sorted(netlists)),
              "",
              "## Figures at the crossings",
+             "",
+             f"The benches run at every crossing are {', '.join(benches)}. The protection has no "
+             "bench of its own. Its resistor is part of every bypass figure, and its diodes load "
+             "PADI in every whole-port bench.",
              "",
              "Each cell holds the worst value over the bench's settings, the setting where it was "
              "found, and its mark against the row. The offset bench runs one operating point with "
@@ -310,13 +316,18 @@ def write(path, config_path, runs, benches, spread, spread_corner, samples, root
     else:
         lines.append("No row is missed at any crossing.")
 
-    lines += ["", "## Mismatch spread", "",
-              f"These benches ran {samples} fixed-seed mismatch samples at {spread_corner}. "
-              "The worst sample is the one with the least margin against the row, and its mark "
-              "says whether every sample holds.",
-              "",
-              "| Row | Figure | Mean | Sigma | Worst | Limit | Mark |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["", "## Mismatch spread", ""]
+    if spread:
+        lines += [f"The {', '.join(spread)} {'bench' if len(spread) == 1 else 'benches'} ran "
+                  f"{samples} fixed-seed mismatch samples at {spread_corner} "
+                  f"(VDDA {config['corners'][spread_corner]['vdd']:.1f} V). "
+                  "The worst sample is the one with the least margin against the row, and its mark "
+                  "says whether every sample holds.",
+                  "",
+                  "| Row | Figure | Mean | Sigma | Worst | Limit | Mark |",
+                  "|---|---|---|---|---|---|---|"]
+    else:
+        lines.append("No mismatch samples were run.")
     for row, values, worst_value in spreads:
         lines.append(f"| {row['name']} | {row['figure']} | {statistics.fmean(values):.4g} "
                      f"| {statistics.stdev(values):.3g} | {worst_value:.4g} | {limit_text(row)} "

@@ -61,8 +61,8 @@ def test_known_answer(tmp_path):
     assert cells(text, "bypass_resistance") == ["bypass_resistance", "bypass.r_kohm", "at most 2.5 kohm",
                                                 "1.2 met", "1.84 met"]
     assert cells(text, "lshift_delay")[3:] == ["6.3 (vdd=3.6) met", "5.1 (vdd=3.0) met"]
-    assert cells(text, "offset_sigma_stretch")[3:] == ["0.0404 stretch met", "-2.1 stretch met"]
-    assert "| fast_3v0 | ff | 3 V | 125 C | low | 1.62 V |" in text
+    assert cells(text, "offset_sigma_stretch")[3:] == ["0.0404 stretch met", "-1.2 stretch met"]
+    assert "| fast_3v0 | ff | 3.0 V | 125 C | low | 1.62 V |" in text
     assert "No row is missed at any crossing." in text
 
 
@@ -97,11 +97,20 @@ def test_min_row_missed(tmp_path):
 
 def test_stretch_row_missed_is_marked_stretch(tmp_path):
     lay_out(tmp_path)
-    edit(tmp_path / "build" / "runs" / "offset" / "fast_3v0.log", "offset_mv=-2.1", "offset_mv=2.1")
+    edit(tmp_path / "build" / "runs" / "offset" / "fast_3v0.log", "offset_mv=-1.2", "offset_mv=2.1")
     misses, text = generate(tmp_path)
     assert cells(text, "offset_sigma")[4] == "2.1 met"
     assert cells(text, "offset_sigma_stretch")[4] == "2.1 stretch missed"
     assert [row["name"] for row, *_ in misses] == ["offset_sigma_stretch"]
+
+
+def test_negative_figure_beyond_lone_max_is_missed(tmp_path):
+    lay_out(tmp_path)
+    edit(tmp_path / "build" / "runs" / "offset" / "fast_3v0.log", "offset_mv=-1.2", "offset_mv=-3.2")
+    misses, text = generate(tmp_path)
+    assert cells(text, "offset_sigma")[4] == "-3.2 missed"
+    assert [(row["name"], corner) for row, corner, *_ in misses] == [
+        ("offset_sigma", "fast_3v0"), ("offset_sigma_stretch", "fast_3v0")]
 
 
 def test_missing_log_fails(tmp_path):
