@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was broken against concrete cases before any design work, and the
-cases below held. Each was worked through by hand from the kit's model cards.
+cases below held. Cases 1 to 12 were worked from the kit's model cards.
 The fix is now part of the design, and the last column names the bench or
-test that shows it. Cases 9 to 12 come from a second reading of the plan.
+test that shows it. Cases 9 to 12 come from a second reading of the plan,
+and cases 13 to 19 from the waveforms of the first landing and a reading of
+the changes that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +136,78 @@ test that shows it. Cases 9 to 12 come from a second reading of the plan.
      - controller sequence test in ``make test``: key after idle zeros, after
        idle ones and a 0,1 prefix, idle pin at 0 and 1 after the key, one
        wrong bit
+   * - 13
+     - Settle bench at tt on the schematic, read as waveforms. Every switch
+       edge kicks the input that it opens or closes, for about 30 ns behind
+       the 10 kohm: IN0 rose 1.17 V above its 0.2 V source and IN2 fell
+       0.67 V below its 0.9 V source. A kick on IN1 moves the LDO, and an
+       input below VSS forward-biases the switch's n+ junction.
+     - serious
+     - The well ties and the shunt are phased against the series devices,
+       BUS is parked at VSS through the break, and only the series gate
+       lines are slowed. The kick is held to 100 mV at every input and every
+       edge of a buffered read.
+     - kick bench and the rows input_kick and switch_break, at every corner;
+       kick at every crossing in ``make crossings``
+   * - 14
+     - The bypass resistance peaks at ss, 3.0 V and 125 C (1.84 kohm on the
+       schematic), where no locked corner goes. The row holds, with 26 %
+       margin where ss_cold shows 41 %.
+     - moderate
+     - None needed in the circuit. The crossings of process, supply end and
+       temperature end, and of passives against transistors, are run for
+       every block.
+     - ``make crossings`` and its table in doc/crossings.md
+   * - 15
+     - A slowed edge alone cannot meet the kick limit. The well ties share
+       the series gates' ON, so through an edge they form an inverter from
+       VDDA into the middle node and drive 65 to 80 uA into the input, and
+       the shunt still conducts, at the old guard voltage, as the series
+       NMOS turns on. These currents do not fall with the edge rate.
+     - serious
+     - The ties and the shunt get phases of their own. They open before the
+       series devices conduct and close only after they stop.
+     - kick bench
+   * - 16
+     - Channel change from IN3 at 1.8 V to IN2 at 0.35 V. BUS floats through
+       the break at the old value, so about 0.3 pF of switches and wire and
+       part of the pair's gate share their charge with the closing input,
+       and the closing well tie forward-biases a bus-side PMOS junction by
+       up to 1.45 V. About 0.38 pC (0.5 V) lands on IN2.
+     - serious
+     - BUS is parked at VSS through the break, so every channel closes as a
+       follower charging it from below. The extra slew from VSS is part of
+       the settling budget.
+     - kick bench, with that change; settle row
+   * - 17
+     - Gate slopes differ by 1.3 to 1.45 times between the locked corners
+       and the crossings. They are fastest at ff, -40 C and 3.6 V, where the
+       kick is largest, and slowest at ss, 125 C and 3.0 V, where the break
+       is shortest.
+     - serious
+     - The slope is sized at ff, -40 C, 3.6 V and BREAK_CLOCKS at ss, 125 C,
+       3.0 V. The kick bench measures the break at the switches.
+     - kick bench at every crossing, row switch_break
+   * - 18
+     - A shifter with a slowed output misses the 20 ns delay row, because
+       its output crosses after the 200 ns input pulse has ended. At power-up
+       with VCCD absent, a slow pull-up lets ONB trail a 10 us VDDA ramp by
+       about 1.9 V, so channels 0 and 3 conduct together until VDDA reaches
+       about 2.6 V. The power-sequencing bench looked only at ON.
+     - serious
+     - The delay row is taken at the latch nodes, and the gate edges get a
+       figure of their own. While VCCD is low the hold circuit pulls every
+       gate line directly to its off rail (ON to VSS, ONB to VDDA).
+     - lshift bench and the row lshift_delay; powerseq bench with the ONB
+       margins, rows powerseq_paths and powerseq_buffer
+   * - 19
+     - With the buffer split into a drawn core and its parent, the schematic
+       offset row's script took the buffer from the run's netlist, which
+       then holds only the core. Adding the parent's file brings two
+       definitions of the core, so the row could simulate the layout.
+     - serious
+     - The schematic offset deck is built from the parent's, the core's and
+       the bank's schematic files by name, and no core comes from the run's
+       netlist.
+     - row offset_sigma_schematic, whose log lists the core's schematic
+       devices
