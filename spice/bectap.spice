@@ -2,6 +2,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include bectap_lshift.spice
 .include bectap_mux.spice
+.include bectap_buffer_core.spice
 .include bectap_buffer.spice
 .include bectap_bias.spice
 .include bectap_protect.spice

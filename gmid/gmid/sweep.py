@@ -15,7 +15,7 @@ from .lookup import COLUMNS, table_name
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
-LENGTHS_UM = (0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8)
+LENGTHS_UM = (0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16)
 DRAIN_VOLTS = (0.5, 1.5)
 GATE_STOP_V = 3.3
 GATE_STEP_V = 0.01

@@ -9,7 +9,7 @@ We size every buffer and mirror device from tables of the 5 V devices (sky130_fd
 | Setting | Value |
 |---|---|
 | Reference device | W = 10 um, nf = 1, ad = as = 2.9 um2, pd = ps = 20.58 um |
-| L | 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um |
+| L | 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16 um |
 | abs(VDS) | 0.5 and 1.5 V |
 | abs(VGS) | 0 to 3.3 V in 10 mV |
 | Source and bulk | 0 V (the pfet is mirrored, so its table holds magnitudes) |

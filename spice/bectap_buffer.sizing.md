@@ -6,10 +6,5 @@ Each width is the drain current over the table's current density at the device's
 
 | Device | Instances | Type | Role | L (um) | VDS (V) | gm/ID (1/V) | ID (uA) | W (um) | ID/W (uA/um) | VGS (V) | gm (uS) | fT (MHz) | gm/gds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | XM1A XM1B XM1C XM1D | pfet | input pair (INN) | 5 | 0.5 | 15.22 | 2 | 59.83 | 0.03343 | 1.092 | 30.44 | 11.22 | 330 |
-| M2 | XM2A XM2B XM2C XM2D | pfet | input pair (INP) | 5 | 0.5 | 15.22 | 2 | 59.83 | 0.03343 | 1.092 | 30.44 | 11.22 | 330 |
-| M3 | XM3 | nfet | mirror diode | 8 | 1.5 | 8 | 2 | 6.08 | 0.3291 | 1.011 | 16 | 24.49 | 1775 |
-| M4 | XM4 | nfet | mirror output | 8 | 1.5 | 8 | 2 | 6.08 | 0.3291 | 1.011 | 16 | 24.49 | 1775 |
-| M5 | XM5 | pfet | tail | 1 | 1.5 | 10 | 4 | 4.50 | 0.8883 | 1.187 | 40 | 906.3 | 148 |
 | M6 | XM6 | nfet | second stage | 1 | 0.5 | 8 | 50 | 16.08 | 3.109 | 1.023 | 400 | 2015 | 59 |
 | M7 | XM7A XM7B XM7C XM7D XM7E XM7F XM7G XM7H XM7I XM7J | pfet | second-stage load | 1 | 1.5 | 10 | 50 | 56.29 | 0.8883 | 1.187 | 500 | 906.3 | 148 |
