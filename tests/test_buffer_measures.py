@@ -201,16 +201,26 @@ def test_offset_of_an_unbiased_buffer_is_nan(tmp_path):
     assert math.isnan(figures(output)["offset_mv"]), output
 
 
-def script_env(tmp_path, netlist_text, header_text="* header\n.param vdd=3.3\n"):
+# Schematic offset script
+# The buffer and its core come from the stand-in schematics in tests/cases, the
+# bank from the netlist, and the core's offset from the header's shift.
+CASES = ROOT / "tests" / "cases" / "offset_schematic"
+
+
+def script_env(tmp_path, netlist_text, shift_v=0.0015, spice=CASES):
     header = tmp_path / "header.spice"
-    header.write_text(header_text)
+    header.write_text(f"* header\n.param vdd=3.3 shift={shift_v}\n")
     netlist = tmp_path / "cells.spice"
     if netlist_text is not None:
         netlist.write_text(netlist_text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3",
-               SIGNOFF_TEMP="27", SIGNOFF_SEED="1")
+               SIGNOFF_TEMP="27", SIGNOFF_SEED="1", BECTAP_SPICE=str(spice))
     return env
+
+
+def bank_netlist():
+    return (CASES / "bectap_bias.spice").read_text()
 
 
 def run_script(env):
@@ -218,26 +228,55 @@ def run_script(env):
                           cwd=ROOT, env=env, timeout=300)
 
 
-def test_schematic_script_prints_the_offset(tmp_path):
-    result = run_script(script_env(tmp_path, follower_cells(0.0015)))
+@pytest.mark.parametrize("offset_mv", [1.5, -2.0])
+def test_schematic_script_prints_the_offset_with_its_sign(tmp_path, offset_mv):
+    result = run_script(script_env(tmp_path, bank_netlist(), shift_v=offset_mv / 1000))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["offset_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures(result.stdout)["offset_mv"] == pytest.approx(offset_mv, abs=0.01)
 
 
-def test_schematic_script_adds_the_bank_when_the_netlist_lacks_it(tmp_path):
-    buffer_only = follower_cells(0.0015).split(".subckt bectap_bias")[0]
-    run_script(script_env(tmp_path, buffer_only))
+def test_schematic_script_takes_the_buffer_and_core_by_name(tmp_path):
+    run_script(script_env(tmp_path, bank_netlist()))
     deck = (tmp_path / "offset_schematic.sp").read_text()
-    assert f".include {ROOT}/spice/bectap_bias.spice" in deck
+    assert f".include {CASES}/bectap_buffer.spice" in deck
+    assert f".include {CASES}/bectap_buffer_core.spice" in deck
 
 
-def test_schematic_script_fails_without_a_netlist(tmp_path):
+def test_schematic_script_logs_the_core_devices(tmp_path):
+    result = run_script(script_env(tmp_path, bank_netlist()))
+    log = (tmp_path / "offset_schematic.log").read_text()
+    assert f"core from {CASES}/bectap_buffer_core.spice, 2 devices" in result.stdout
+    assert "ESTAGE STAGE1 SHIFT INP VSS 1" in log
+
+
+def test_schematic_script_refuses_a_core_in_the_netlist(tmp_path):
+    drawn = bank_netlist() + ".subckt bectap_buffer_core INP INN STAGE1 VBP ENB VDDA VSS\n.ends\n"
+    result = run_script(script_env(tmp_path, drawn))
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_schematic_script_fails_without_the_bank(tmp_path):
     result = run_script(script_env(tmp_path, None))
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
 
-def test_schematic_script_fails_on_a_garbled_netlist(tmp_path):
-    result = run_script(script_env(tmp_path, "* cells\n.subckt bectap_buffer INP\nM1 a b\n"))
+def test_schematic_script_fails_without_the_core_schematic(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "bectap_buffer.spice").write_text((CASES / "bectap_buffer.spice").read_text())
+    result = run_script(script_env(tmp_path, bank_netlist(), spice=spice))
+    assert result.returncode != 0
+    assert "offset_schematic:" in result.stderr
+
+
+def test_schematic_script_fails_on_a_garbled_core(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "bectap_buffer.spice").write_text((CASES / "bectap_buffer.spice").read_text())
+    (spice / "bectap_buffer_core.spice").write_text(
+        ".subckt bectap_buffer_core INP INN STAGE1 VBP ENB VDDA VSS\nM1 a b\n.ends\n")
+    result = run_script(script_env(tmp_path, bank_netlist(), spice=spice))
     assert result.returncode != 0
     assert "offset_schematic:" in result.stderr
