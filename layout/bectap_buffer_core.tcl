@@ -284,6 +284,6 @@ pin VSS metal1 [expr {$mirror_x0 + $mirror_pitch_x / 2.0}] [expr {$mirror_row - 
 select top cell
 drc check
 drc catchup
-puts "layout: $top drawn, [drc list count total]"
+puts "layout: $top drawn, [drc list count total] errors in Magic's own DRC"
 gds write $out/$top.gds
 quit -noprompt

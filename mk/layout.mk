@@ -18,3 +18,7 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	  echo "layout: Magic failed on $<, see $(LAYOUT_BUILD)/$*.log" >&2; rm -f $@; exit 1; fi
 	@test -s $@
 	@grep '^layout: $* drawn' $(LAYOUT_BUILD)/$*.log
+
+# Picture of the drawn core for the documents, kept out of CI
+layout-png: $(LAYOUT_BUILD)/bectap_buffer_core.gds
+	$(PYTHON_EXE) doc/plot_layout.py
