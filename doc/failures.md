@@ -29,3 +29,19 @@ With every NMOS sink cascoded, the bank had a stable state with VCN at VSS and e
 ## Stale figure in the stability deck
 
 The stability deck's search for the loop's crossing starts from a large sentinel margin, and a loop that never crossed 0 dB once printed that sentinel as its margin. The deck now prints nan unless the loop has a crossing, at least 20 dB of gain at low frequency and a phase within 45 degrees there.
+
+## Stretch offset row met with almost no margin
+
+With the mirror at L = 8 um, the stretch offset row (1.5 mV) read 1.48 mV at -40 C on the schematic (tt, 40 fixed-seed samples). Making the mirror four times wider at the same length only brought it to 1.39 mV, because a wider mirror at the same current moves to a higher gm/ID, and the threshold spread referred to the input then stays about the same. Only a longer channel at the same gm/ID shrinks it. The gm/ID tables stopped at 8 um, so the sweep now also runs 12 and 16 um. The mirror is now L = 16 um at gm/ID 8, two segments a side, which gives 1.29 mV on the schematic and 1.21 mV on the extracted core (both at -40 C). The phase margin at ff_hot with 30 pF and the input at 1.4 V fell from 69.4 to 64.3 degrees, because the mirror's pole moved down to about 3 MHz.
+
+## Guard ring corners broke the contact rules
+
+The first drawing asked the kit's generator for metal on all four sides of every guard ring, and Magic found 382 errors (mcon.1, mcon.2, met1.1, met1.2), all where the contact rows of two sides meet in a ring's corners. The rings now have metal along their top and bottom only, and the bridges that join neighbouring rings are drawn on those sides.
+
+## Supply labels landed on no metal
+
+VDDA and VSS were first labelled on guard-ring metal, which the generator draws inside each device's own cell. Magic moved both labels to space in the top cell, where they name no net. They now sit on the ring bridges, which are painted in the top cell.
+
+## The schematic offset row read no netlist
+
+Once the core was drawn, the schematic offset script took its buffer and core from their schematic files and left `$SIGNOFF_NETLIST` out, and signoff refused every run ("never read $SIGNOFF_NETLIST"). The bench now lists the bias bank as its cell, so the netlist brings the bank, and the script still takes the buffer and the core by name. The script also fails when the netlist holds a buffer or a core.
