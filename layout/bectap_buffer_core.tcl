@@ -1,5 +1,4 @@
 # bectap buffer core layout, drawn from the kit's device generators
-# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bectap_buffer_core.tcl
 
 set out build/layout
 set top bectap_buffer_core
@@ -58,9 +57,11 @@ proc vwire {layer x y0 y1} {
     rect $layer [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
 }
 
-# Device geometry from the generator, relative to the device's centre
-# strip: x of the source and drain strips, bottom and top: the strips' ends,
-# bar: y of the gate contact's centre, ring: inner and outer edge of the ring's metal
+# Device geometry, relative to the device's centre
+# The offsets were read off the generator's drawing of these devices with this kit
+# (magic tech sky130A 1.0.493). Another kit version may move them, which DRC and LVS
+# then catch. strip is the x of the source and drain strips, bottom and top their
+# ends, and bar the y of the gate contact's centre.
 proc geometry {kind w l gate} {
     if {$kind eq "pfet"} {
         set shift 0.18
@@ -84,11 +85,10 @@ proc geometry {kind w l gate} {
 
 # Ties a strip to the guard ring above or below it
 proc strip_to_ring {x geometry y side ring_inner} {
-    set strip [expr {$x}]
     if {$side eq "below"} {
-        rect metal1 [expr {$strip - 0.115}] [expr {$y - $ring_inner - 0.03}] [expr {$strip + 0.115}] [expr {$y + [dict get $geometry bottom] + 0.1}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - $ring_inner - 0.03}] [expr {$x + 0.115}] [expr {$y + [dict get $geometry bottom] + 0.1}]
     } else {
-        rect metal1 [expr {$strip - 0.115}] [expr {$y + [dict get $geometry top] - 0.1}] [expr {$strip + 0.115}] [expr {$y + $ring_inner + 0.03}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y + [dict get $geometry top] - 0.1}] [expr {$x + 0.115}] [expr {$y + $ring_inner + 0.03}]
     }
 }
 

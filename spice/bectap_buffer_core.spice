@@ -21,9 +21,9 @@ XM2C STAGE1 INP tail VDDA sky130_fd_pr__pfet_g5v0d10v5 W=15 L=5 ad=4.35 as=4.35 
 XM2D STAGE1 INP tail VDDA sky130_fd_pr__pfet_g5v0d10v5 W=15 L=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * mirror load, two segments a side, drawn ABBA between dummies
-* gm/ID 8 holds its VGS to M6's. L = 16 puts a quarter of the old L = 8 mirror's
-* Vt spread into the offset, and its pole stays near 3 MHz, five times the loop's
-* unity gain.
+* gm/ID 8 holds its VGS to M6's. At a fixed gm/ID only L shrinks the mirror's Vt
+* share of the offset, so L = 16 halves the share that L = 8 gave. Its pole stays
+* near 3 MHz, five times the loop's unity gain.
 XM3A mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6.16 L=16 ad=1.786 as=1.786 pd=12.9 ps=12.9
 XM3B mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6.16 L=16 ad=1.786 as=1.786 pd=12.9 ps=12.9
 XM4A STAGE1 mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6.16 L=16 ad=1.786 as=1.786 pd=12.9 ps=12.9

@@ -38,7 +38,26 @@ All figures below come from one run of `signoff run signoff/bectap.toml` on 2026
 
 The untrimmed offset is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt. It is 1.48 mV at -40 C, 1.44 mV at 27 C and 1.41 mV at 125 C, against 3 mV (offset_sigma, offset_sigma_schematic) and the 1.5 mV stretch goal. Until the buffer core is drawn, offset_sigma is taken from the schematic as well.
 
-The real-number model, the controller's self-checking bench, reset test and flow, the drawn buffer core and the planted faults are not built yet. Their rows fail and stand in `signoff/pending`.
+The real-number model, the controller's self-checking bench, reset test and flow, and the planted circuit and logic faults are not built yet. Their rows fail and stand in `signoff/pending`.
+
+## Drawn buffer core
+
+The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror, the tail M5 and the mirror's power-down switch), is the one drawn block. `layout/bectap_buffer_core.tcl` places the kit's Magic device generators and wires them by hand, and `make layout` writes `build/layout/bectap_buffer_core.gds`. The pair's eight 15/5 um segments stand in two rows, ABBA over BAAB, with a shorted dummy at each end of each row. The mirror is one row of four 6.16/16 um segments, ABBA between two dummies, with the switch at its end. Every device has its own guard ring, tied to VDDA in the pair's n-well and to VSS around the NMOS. The cell measures 6016 um2. `make layout-png` redraws `doc/bectap_buffer_core.png` from the GDS.
+
+![Buffer core layout](doc/bectap_buffer_core.png)
+
+`signoff run signoff/bectap_buffer_core.toml` passes. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 14 devices and 7 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. Its one row, the offset sigma on the extracted core at tt over 40 fixed-seed samples, reads 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C against 3 mV.
+
+The mirror was lengthened from 8 to 16 um for this, to keep the stretch offset goal of 1.5 mV with a margin. The schematic now gives 1.29, 1.28 and 1.27 mV at the three temperatures (offset_sigma_schematic). A later run of `signoff run signoff/bectap.toml` on 2026-12-25, with the core extracted and every other block on its schematic, met every row that the first run met:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle | 2.12 us | 2.27 us | 2.21 us |
+| phase_margin, worst of 5 to 30 pF and both vcm | 69.7 deg | 75.5 deg | 63.6 deg |
+| Capacitance at M6's gate | 0.132 to 0.140 pF | 0.135 to 0.142 pF | 0.130 to 0.138 pF |
+| read | 0.584 mV | 0.605 mV | 0.566 mV |
+
+The extracted wiring on STAGE1 adds some 40 fF at M6's gate, and the longer mirror puts its pole near 3 MHz, so the worst phase margin fell from 69.3 to 63.6 degrees at ff_hot with 30 pF and the input at 1.4 V.
 
 ## Getting started
 
@@ -62,7 +81,8 @@ CI runs `.ci/run`, which installs what is missing and then calls `make check`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a block, the top level `bectap`, and the sizing sheets of the buffer and the bias bank |
+| `spice/` | One subcircuit a block, the top level `bectap`, and the sizing sheets of the buffer, its core and the bias bank |
+| `layout/` | The Magic script that draws the buffer core |
 | `rtl/` | The controller |
 | `benches/` | ngspice testbenches and their measurement scripts |
 | `gmid/` | The gm/ID sizing tool and its tests |

@@ -32,7 +32,7 @@ The stability deck's search for the loop's crossing starts from a large sentinel
 
 ## Stretch offset row met with almost no margin
 
-With the mirror at L = 8 um, the stretch offset row (1.5 mV) read 1.48 mV at -40 C on the schematic (tt, 40 fixed-seed samples). Making the mirror four times wider at the same length only brought it to 1.39 mV, because a wider mirror at the same current moves to a higher gm/ID, and the threshold spread referred to the input then stays about the same. Only a longer channel at the same gm/ID shrinks it. The gm/ID tables stopped at 8 um, so the sweep now also runs 12 and 16 um. The mirror is now L = 16 um at gm/ID 8, two segments a side, which gives 1.29 mV on the schematic and 1.21 mV on the extracted core (both at -40 C). The phase margin at ff_hot with 30 pF and the input at 1.4 V fell from 69.4 to 64.3 degrees, because the mirror's pole moved down to about 3 MHz.
+With the mirror at L = 8 um, the stretch offset row (1.5 mV) read 1.48 mV at -40 C on the schematic (tt, 40 fixed-seed samples). Making the mirror four times wider at the same length only brought it to 1.39 mV, because a wider mirror at the same current moves to a higher gm/ID, and the threshold spread referred to the input then stays about the same. Only a longer channel at the same gm/ID shrinks it. The gm/ID tables stopped at 8 um, so the sweep now also runs 12 and 16 um. The mirror is now L = 16 um at gm/ID 8, two segments a side, which gives 1.29 mV on the schematic and 1.21 mV on the extracted core (both at -40 C). On the schematic, the phase margin at ff_hot with 30 pF and the input at 1.4 V fell from 69.4 to 64.3 degrees, because the mirror's pole moved down to about 3 MHz, some five times the loop's unity-gain frequency.
 
 ## Guard ring corners broke the contact rules
 
