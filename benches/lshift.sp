@@ -1,4 +1,4 @@
-* bectap lshift: flip delay of the six level shifters, both directions, in place
+* bectap lshift: latch flip delay of the six level shifters and the gate edges at the switches
 
 .include ../spice/bectap.spice
 
@@ -17,15 +17,14 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
-* Controls: each bit high for 200 ns in turn, 2 ns edges
-* IN0 is selected again around the bypass pulse, so that BUS is never left floating
-* when the bypass well ties to it. Only the first pulse of SEL0 is measured.
-VSEL0 sel0 0 PWL(0 0 100n 0 102n {vccd} 300n {vccd} 302n 0 1600n 0 1602n {vccd} 2000n {vccd} 2002n 0)
-VSEL1 sel1 0 PWL(0 0 500n 0 502n {vccd} 700n {vccd} 702n 0)
-VSEL2 sel2 0 PWL(0 0 900n 0 902n {vccd} 1100n {vccd} 1102n 0)
-VSEL3 sel3 0 PWL(0 0 1300n 0 1302n {vccd} 1500n {vccd} 1502n 0)
-VBYP bypass 0 PWL(0 0 1700n 0 1702n {vccd} 1900n {vccd} 1902n 0)
-VBUF buf_en 0 PWL(0 0 2100n 0 2102n {vccd} 2300n {vccd} 2302n 0)
+* Controls: each bit high for 4 us in turn, 2 ns edges
+* The slow gate lines need about 2.5 us at ss, 125 C and 3.0 V to finish both edges.
+VSEL0 sel0 0 PWL(0 0 0.5u 0 0.502u {vccd} 4.5u {vccd} 4.502u 0)
+VSEL1 sel1 0 PWL(0 0 5.5u 0 5.502u {vccd} 9.5u {vccd} 9.502u 0)
+VSEL2 sel2 0 PWL(0 0 10.5u 0 10.502u {vccd} 14.5u {vccd} 14.502u 0)
+VSEL3 sel3 0 PWL(0 0 15.5u 0 15.502u {vccd} 19.5u {vccd} 19.502u 0)
+VBYP bypass 0 PWL(0 0 20.5u 0 20.502u {vccd} 24.5u {vccd} 24.502u 0)
+VBUF buf_en 0 PWL(0 0 25.5u 0 25.502u {vccd} 29.5u {vccd} 29.502u 0)
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
 
@@ -37,94 +36,128 @@ RLOAD tester 0 1meg
 .control
 save v(vdda) v(vccd)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
-+ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon) v(xdut.bufon)
-+ v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b) v(xdut.byponb) v(xdut.bufonb)
++ v(xdut.xshift.xbit0.xlatch.x) v(xdut.xshift.xbit1.xlatch.x) v(xdut.xshift.xbit2.xlatch.x)
++ v(xdut.xshift.xbit3.xlatch.x) v(xdut.xshift.xbit4.xlatch.x) v(xdut.xshift.xbit5.xlatch.x)
++ v(xdut.xshift.xbit0.xlatch.y) v(xdut.xshift.xbit1.xlatch.y) v(xdut.xshift.xbit2.xlatch.y)
++ v(xdut.xshift.xbit3.xlatch.y) v(xdut.xshift.xbit4.xlatch.y) v(xdut.xshift.xbit5.xlatch.y)
++ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon)
++ v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b) v(xdut.byponb)
 * A 1 ns step limit, because the default one let ngspice stall on a PWL corner at
 * ff, 125 C and 3.0 V.
-tran 0.05n 2.5u 0 1n
+tran 0.05n 30u 0 1n
 
-* Input edges at half of VCCD, outputs at half of VDDA
+* Input edges at half of VCCD, latch nodes at half of VDDA
 let vccd_half = 0.5 * v(vccd)[0]
 let vdda_half = 0.5 * v(vdda)[0]
+let vdda_low = 0.1 * v(vdda)[0]
+let vdda_high = 0.9 * v(vdda)[0]
 set vccd_half = "$&vccd_half"
 set vdda_half = "$&vdda_half"
+set vdda_low = "$&vdda_low"
+set vdda_high = "$&vdda_high"
 set worst = 0
 set worst_at = none
+set edge_worst = 0
+set edge_worst_at = none
 set failed = 0
 
 foreach bit 0 1 2 3 4 5
-  if $bit eq 0
-    set q = on0
-    set qb = on0b
-  end
-  if $bit eq 1
-    set q = on1
-    set qb = on1b
-  end
-  if $bit eq 2
-    set q = on2
-    set qb = on2b
-  end
-  if $bit eq 3
-    set q = on3
-    set qb = on3b
-  end
-  if $bit eq 4
-    set q = bypon
-    set qb = byponb
-  end
-  if $bit eq 5
-    set q = bufon
-    set qb = bufonb
-  end
+  set x = xshift.xbit{$bit}.xlatch.x
+  set y = xshift.xbit{$bit}.xlatch.y
 
   let in_rise = -1
   let in_fall = -1
-  let q_rise = -1
-  let q_fall = -1
-  let qb_fall = -1
-  let qb_rise = -1
+  let x_fall = -1
+  let x_rise = -1
+  let y_rise = -1
+  let y_fall = -1
   meas tran in_rise when v(xdut.d$bit)=$vccd_half rise=1
   meas tran in_fall when v(xdut.d$bit)=$vccd_half fall=1
-  meas tran q_rise when v(xdut.$q)=$vdda_half rise=1
-  meas tran q_fall when v(xdut.$q)=$vdda_half fall=1
-  meas tran qb_fall when v(xdut.$qb)=$vdda_half fall=1
-  meas tran qb_rise when v(xdut.$qb)=$vdda_half rise=1
+  meas tran x_fall when v(xdut.$x)=$vdda_half fall=1
+  meas tran x_rise when v(xdut.$x)=$vdda_half rise=1
+  meas tran y_rise when v(xdut.$y)=$vdda_half rise=1
+  meas tran y_fall when v(xdut.$y)=$vdda_half fall=1
 
-  * every edge must be found, and each output must follow its own input
-  let found = (in_rise gt 0) * (in_fall gt 0) * (q_rise gt in_rise) * (q_fall gt in_fall)
-  let found = found * (qb_fall gt in_rise) * (qb_rise gt in_fall) * (in_fall gt q_rise)
+  * every edge must be found, and each latch node must follow its own input
+  let found = (in_rise gt 0) * (in_fall gt 0) * (x_fall gt in_rise) * (x_rise gt in_fall)
+  let found = found * (y_rise gt in_rise) * (y_fall gt in_fall) * (in_fall gt x_fall)
   if found eq 0
     echo "lshift: bit $bit did not flip both ways"
     set failed = 1
   else
-    let up = (q_rise - in_rise) * 1e9
-    let down = (q_fall - in_fall) * 1e9
-    let up_complement = (qb_fall - in_rise) * 1e9
-    let down_complement = (qb_rise - in_fall) * 1e9
-    let bit_worst = up
-    if down gt bit_worst
-      let bit_worst = down
+    let set_x = (x_fall - in_rise) * 1e9
+    let reset_x = (x_rise - in_fall) * 1e9
+    let set_y = (y_rise - in_rise) * 1e9
+    let reset_y = (y_fall - in_fall) * 1e9
+    let bit_worst = vecmax(set_x) + 0
+    if reset_x gt bit_worst
+      let bit_worst = reset_x
     end
-    if up_complement gt bit_worst
-      let bit_worst = up_complement
+    if set_y gt bit_worst
+      let bit_worst = set_y
     end
-    if down_complement gt bit_worst
-      let bit_worst = down_complement
+    if reset_y gt bit_worst
+      let bit_worst = reset_y
     end
-    echo "lshift: bit $bit rise $&up ns ($&up_complement ns), fall $&down ns ($&down_complement ns)"
+    echo "lshift: bit $bit set $&set_x ns ($&set_y ns), reset $&reset_x ns ($&reset_y ns)"
     if bit_worst gt $worst
       set worst = "$&bit_worst"
       set worst_at = $bit
     end
   end
+
+  * gate lines of the switch bits, 10 to 90 % of VDDA either way
+  if $bit lt 5
+    if $bit eq 4
+      set q = bypon
+      set qb = byponb
+    else
+      set q = on$bit
+      set qb = on{$bit}b
+    end
+    let on_up = -1
+    let on_down = -1
+    let onb_down = -1
+    let onb_up = -1
+    meas tran on_up trig v(xdut.$q) val=$vdda_low rise=1 targ v(xdut.$q) val=$vdda_high rise=1
+    meas tran on_down trig v(xdut.$q) val=$vdda_high fall=1 targ v(xdut.$q) val=$vdda_low fall=1
+    meas tran onb_down trig v(xdut.$qb) val=$vdda_high fall=1 targ v(xdut.$qb) val=$vdda_low fall=1
+    meas tran onb_up trig v(xdut.$qb) val=$vdda_low rise=1 targ v(xdut.$qb) val=$vdda_high rise=1
+    let edges = (on_up gt 0) * (on_down gt 0) * (onb_down gt 0) * (onb_up gt 0)
+    if edges eq 0
+      echo "lshift: the gate lines of bit $bit did not swing both ways"
+      set failed = 1
+    else
+      let on_up_ns = on_up * 1e9
+      let on_down_ns = on_down * 1e9
+      let onb_down_ns = onb_down * 1e9
+      let onb_up_ns = onb_up * 1e9
+      echo "lshift: bit $bit gate edges, ON up $&on_up_ns ns down $&on_down_ns ns, ONB down $&onb_down_ns ns up $&onb_up_ns ns"
+      let line_worst = vecmax(on_up_ns) + 0
+      if on_down_ns gt line_worst
+        let line_worst = on_down_ns
+      end
+      if onb_down_ns gt line_worst
+        let line_worst = onb_down_ns
+      end
+      if onb_up_ns gt line_worst
+        let line_worst = onb_up_ns
+      end
+      if line_worst gt $edge_worst
+        set edge_worst = "$&line_worst"
+        set edge_worst_at = $bit
+      end
+    end
+  end
 end
 
 if $failed eq 0
-  echo "lshift: worst on bit $worst_at"
+  echo "lshift: worst latch on bit $worst_at, slowest gate edge on bit $edge_worst_at"
   echo "delay_ns = $worst"
+  echo "gate_edge_ns = $edge_worst"
 else
   echo "delay_ns = nan"
+  echo "gate_edge_ns = nan"
 end
 .endc
 .end

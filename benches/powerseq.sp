@@ -26,16 +26,23 @@ Breq_byp req_byp 0 V = v(vccd) * v(byp_step)
 Vs0 req_s0 0 0
 Vs1 req_s1 0 0
 
-* Control margins: positive where a control lies above half of VDDA
+* Control margins: positive where a control lies above half of VDDA, or, for the
+* PMOS gates, below it
 Bm0 margin_on0 0 V = v(xdut.on0) - 0.5 * v(vdda)
 Bm1 margin_on1 0 V = v(xdut.on1) - 0.5 * v(vdda)
 Bm2 margin_on2 0 V = v(xdut.on2) - 0.5 * v(vdda)
 Bm3 margin_on3 0 V = v(xdut.on3) - 0.5 * v(vdda)
 Bm4 margin_byp 0 V = v(xdut.bypon) - 0.5 * v(vdda)
 Bm5 margin_buf 0 V = v(xdut.bufon) - 0.5 * v(vdda)
+Bn0 margin_on0b 0 V = 0.5 * v(vdda) - v(xdut.on0b)
+Bn1 margin_on1b 0 V = 0.5 * v(vdda) - v(xdut.on1b)
+Bn2 margin_on2b 0 V = 0.5 * v(vdda) - v(xdut.on2b)
+Bn3 margin_on3b 0 V = 0.5 * v(vdda) - v(xdut.on3b)
+Bn4 margin_bypb 0 V = 0.5 * v(vdda) - v(xdut.byponb)
 
 .control
 save v(margin_on0) v(margin_on1) v(margin_on2) v(margin_on3) v(margin_byp) v(margin_buf)
++ v(margin_on0b) v(margin_on1b) v(margin_on2b) v(margin_on3b) v(margin_bypb)
 + v(ready) v(vdda) v(vccd)
 tran 10n 1.108m
 
@@ -54,10 +61,23 @@ while index < length(window_from)
   meas tran worst_on3 max v(margin_on3) from=$&from to=$&to
   meas tran worst_byp max v(margin_byp) from=$&from to=$&to
   meas tran worst_buf max v(margin_buf) from=$&from to=$&to
+  meas tran worst_on0b max v(margin_on0b) from=$&from to=$&to
+  meas tran worst_on1b max v(margin_on1b) from=$&from to=$&to
+  meas tran worst_on2b max v(margin_on2b) from=$&from to=$&to
+  meas tran worst_on3b max v(margin_on3b) from=$&from to=$&to
+  meas tran worst_bypb max v(margin_bypb) from=$&from to=$&to
   let closed = (worst_on0 gt 0) + (worst_on1 gt 0) + (worst_on2 gt 0) + (worst_on3 gt 0) + (worst_byp gt 0)
+  let closed = closed + (worst_on0b gt 0) + (worst_on1b gt 0) + (worst_on2b gt 0) + (worst_on3b gt 0)
+  let closed = closed + (worst_bypb gt 0)
+  let worst_gate = vecmax(worst_on0) + 0
+  foreach margin worst_on1 worst_on2 worst_on3 worst_byp worst_on0b worst_on1b worst_on2b worst_on3b worst_bypb
+    if $margin gt worst_gate
+      let worst_gate = $margin
+    end
+  end
   let paths = paths + closed
   let buffer = buffer + (worst_buf gt 0)
-  echo "window $&index: paths closed $&closed, buffer margin $&worst_buf V"
+  echo "window $&index: gate lines past half of VDDA $&closed, worst gate margin $&worst_gate V, buffer margin $&worst_buf V"
   let index = index + 1
 end
 
@@ -65,8 +85,11 @@ end
 let read_made = -1
 meas tran read_made when v(ready)=0.8 rise=1
 meas tran read_path max v(margin_on0) from=1.086m to=1.087m
+meas tran read_path_pmos max v(margin_on0b) from=1.086m to=1.087m
 meas tran bypass_path max v(margin_byp) from=1.099m to=1.100m
+meas tran bypass_path_pmos max v(margin_bypb) from=1.099m to=1.100m
 let made = (read_made gt 0) * (read_path gt 0) * (bypass_path gt 0)
+let made = made * (read_path_pmos gt 0) * (bypass_path_pmos gt 0)
 if made eq 0
   echo "powerseq: the read or the bypass was never made, so the drops prove nothing"
   echo "paths_closed = nan"

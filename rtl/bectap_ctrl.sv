@@ -7,7 +7,7 @@
 
 module bectap_ctrl #(
     parameter logic [15:0] KEY           = 16'hA5C3,
-    parameter int          BREAK_CLOCKS  = 2,
+    parameter int          BREAK_CLOCKS  = 6,
     parameter int          WAKE_CLOCKS   = 80,
     parameter int          SETTLE_CLOCKS = 60
 ) (

@@ -18,11 +18,11 @@ XIBUF5 BUFEN VSS VSS VCCD VCCD D5 sky130_fd_sc_hd__buf_2
 
 * Level shifters and VCCD-low hold
 XSHIFT D0 D1 D2 D3 D4 D5 ON0 ON1 ON2 ON3 BYPON BUFON ON0B ON1B ON2B ON3B BYPONB BUFONB
-+ VCCD VDDA VSS bectap_lshift
++ OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP VCCD VDDA VSS bectap_lshift
 
 * Signal path
-XMUX IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B BYPON BYPONB BUFON BUFONB
-+ VDDA VSS bectap_mux
+XMUX IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B BYPON BYPONB
++ OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP BUFON BUFONB VDDA VSS bectap_mux
 XBIAS IREF VBP BUFON BUFONB VDDA VSS bectap_bias
 XBUF BUS PADI PADI VBP BUFON BUFONB VDDA VSS bectap_buffer
 XPROT PAD PADI VDDA VSS bectap_protect

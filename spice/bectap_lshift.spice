@@ -7,7 +7,7 @@
 * Junction areas assume one finger with 0.29 um of diffusion past the gate on every
 * side: ad = as = 0.29 W and pd = ps = 2 W + 0.58.
 
-.subckt bectap_lshift_bit D Q QB RUN HOLD VCCD VDDA VSS
+.subckt bectap_lshift_latch D X Y RUN HOLD VCCD VDDA VSS
 
 * complement in the VCCD domain
 XINV D VSS VSS VCCD VCCD DB sky130_fd_sc_hd__inv_1
@@ -27,13 +27,83 @@ XNY Y DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps
 * hold: Y low is the off state
 * Its gate swings to VDDA, so a narrow device beats XPY by far.
 XNFORCE Y HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bectap_lshift_latch
 
-* outputs, sized for the 0.35 pF of two 80 um PMOS gates in about 2 ns
+.subckt bectap_lshift_bit D Q QB RUN HOLD VCCD VDDA VSS
+XLATCH D X Y RUN HOLD VCCD VDDA VSS bectap_lshift_latch
+
+* outputs, sized for the buffer's and the guard's enable gates in about 2 ns
 XNQ Q X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPQ Q X VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNQB QB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPQB QB Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bectap_lshift_bit
+
+.subckt bectap_lshift_switch D ON ONB OPEN OPENB RUN HOLD VCCD VDDA VSS
+XLATCH D X Y RUN HOLD VCCD VDDA VSS bectap_lshift_latch
+
+* fast complements, which keep the slow drivers' gates off the latch
+XNF FAST X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPF FAST X VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244 pd=2.52 ps=2.52
+XNFB FASTB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPFB FASTB Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244 pd=2.52 ps=2.52
+
+* slow drivers of the series gates
+* Each line switches through a short device, whose small gate couples little of
+* the fast edge into the line, and a long-channel limiter sets its slope. A closing
+* edge is slow, so the NMOS charges BUS from VSS as a follower at a few uA, and
+* the PMOS conducts only once that is done. An opening edge moves no charge across
+* the switch and takes about 150 ns, which keeps the release of the PMOS channel
+* charge into a 1.8 V input below a few uA.
+
+* ON rises through two L = 12 in series, about 1 us for 3.3 V into its 0.25 pF
+XPONS ON FASTB ONP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL1 ONP1 VSS ONP2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL2 ONP2 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONS ON FASTB ONN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONL ONN1 VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ON carries only 30 fF of NMOS gate, so 0.2 pF of MIM sets its load
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* ONB falls through limiters gated by ON itself, so that it starts only once ON
+* is well up and BUS has followed it. At 1.8 V the NMOS follower ends near 1.6 V
+* at 3.0 V, and the PMOS must take the rest from the input slowly: three L = 20
+* into 0.27 pF of PMOS gate and 0.4 pF of MIM give about 1 us.
+XPONBS ONB FAST ONBP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONBL ONBP1 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBS ONB FAST ONBN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL1 ONBN1 ON ONBN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL2 ONBN2 ON ONBN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL3 ONBN3 ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCONB ONB VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* open phase: high once the request is off, ON has fallen below an NMOS
+* threshold and ONB has risen past a PMOS one
+* The pull-up stack is weak, so the ON input trips near its threshold, and the
+* keeper then latches the phase. Z has a weak NMOS for the same reason at ONB.
+XPZ Z ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNZ Z ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO1 OS1 FAST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO2 OS2 ON OS1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO3 OPEN Z OS2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNO1 OPEN FAST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO2 OPEN ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO3 OPEN Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPKEEP OPEN OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNOB OPENB OPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPOB OPENB OPEN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244 pd=2.52 ps=2.52
+
+* open lines clamped to their rails, which also ends each slow tail
+XNCLAMP ON OPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPCLAMP ONB OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* direct hold of both lines while VCCD is low
+* The slow drivers could not follow a 10 us VDDA ramp, so these pull each line to
+* its off rail on their own.
+XNHOLDON ON HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPHOLDONB ONB RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bectap_lshift_switch
 
 .subckt bectap_lshift_hold VCCD RUN HOLD VDDA VSS
 
@@ -67,14 +137,16 @@ XPHOLD HOLD RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.
 .ends bectap_lshift_hold
 
 .subckt bectap_lshift D0 D1 D2 D3 D4 D5 Q0 Q1 Q2 Q3 Q4 Q5 QB0 QB1 QB2 QB3 QB4 QB5
-+ VCCD VDDA VSS
++ OPEN0 OPEN1 OPEN2 OPEN3 OPEN4 OPENB0 OPENB1 OPENB2 OPENB3 OPENB4 VCCD VDDA VSS
 
-* bits: sel[3:0], byp, buf_en
-XBIT0 D0 Q0 QB0 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
-XBIT1 D1 Q1 QB1 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
-XBIT2 D2 Q2 QB2 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
-XBIT3 D3 Q3 QB3 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
-XBIT4 D4 Q4 QB4 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+* switch bits: sel[3:0], byp
+XBIT0 D0 Q0 QB0 OPEN0 OPENB0 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+XBIT1 D1 Q1 QB1 OPEN1 OPENB1 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+XBIT2 D2 Q2 QB2 OPEN2 OPENB2 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+XBIT3 D3 Q3 QB3 OPEN3 OPENB3 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+XBIT4 D4 Q4 QB4 OPEN4 OPENB4 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+
+* buf_en, fast
 XBIT5 D5 Q5 QB5 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
 
 XHOLD VCCD RUN HOLD VDDA VSS bectap_lshift_hold

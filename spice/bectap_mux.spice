@@ -9,7 +9,7 @@
 * PMOS model stops at its body terminal and would miss the well's own leakage.
 * At 125 C it is 0.31 pA/um2 and 0.89 pA/um, which the selected input supplies.
 
-.subckt bectap_mux_tswitch IN BUS GUARD ON ONB VDDA VSS
+.subckt bectap_mux_tswitch IN BUS GUARD ON ONB OPEN OPENB VDDA VSS
 
 * input side, IN on the inner strips
 * NMOS 10 um covers the bottom of the range, and off it leaks about 2 nA at 1.4 V
@@ -22,45 +22,57 @@ XNB BUS ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd
 XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 
 * shunt to the guard while open
-* It only carries the input side's off leakage, so minimum width will do.
-XNS MID ONB GUARD VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* It only carries the input side's off leakage, so minimum width will do. Its gate
+* is the open phase, which rises only after the series gates have stopped.
+XNS MID OPEN GUARD VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * well follows the signal while closed
-* Below about 1 V neither PMOS inverts, so the whole ONB edge couples through
-* their 80 um2 of gate into the well (about 0.15 pF against 0.13 pF of junction).
-* XNW at 8 um (near 400 ohm) holds the well within 0.1 V of MID during a 3 ns edge,
-* so that no p+ junction forward-biases into the signal. XPW does the same at the
-* top of the range, where XNW is weak.
-XNW WELL ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* XPW shares the slow ONB and runs as a follower from the well, so the well comes
+* down from VDDA at the gate's slope. XNW holds the well at MID below a PMOS
+* threshold, where XPW cannot. A wide XNW would dump the well's 0.3 pF into the
+* input as soon as ON passed its threshold, so it is long and weak.
+XNW WELL ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPW WELL ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * well to VDDA while open, in a VDDA well of its own
-* 4 um holds the well at VDDA against the rising ONB edge.
-XPU WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its gate is the open phase. Narrow and long, so the well climbs in about 100 ns
+* and couples little through the input's p+ junction.
+XPU WELL OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * switched well, 24 x 14 um around both PMOS and the tie
 XDW VSS WELL sky130_fd_pr__model__parasitic__diode_ps2nw area=336 perim=76
 .ends bectap_mux_tswitch
 
 .subckt bectap_mux IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B
-+ BYP BYPB EN ENB VDDA VSS
++ BYP BYPB OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP EN ENB VDDA VSS
 
 * channels
-XT0 IN0 BUS GUARD ON0 ON0B VDDA VSS bectap_mux_tswitch
-XT1 IN1 BUS GUARD ON1 ON1B VDDA VSS bectap_mux_tswitch
-XT2 IN2 BUS GUARD ON2 ON2B VDDA VSS bectap_mux_tswitch
-XT3 IN3 BUS GUARD ON3 ON3B VDDA VSS bectap_mux_tswitch
+XT0 IN0 BUS GUARD ON0 ON0B OPEN0 OPENB0 VDDA VSS bectap_mux_tswitch
+XT1 IN1 BUS GUARD ON1 ON1B OPEN1 OPENB1 VDDA VSS bectap_mux_tswitch
+XT2 IN2 BUS GUARD ON2 ON2B OPEN2 OPENB2 VDDA VSS bectap_mux_tswitch
+XT3 IN3 BUS GUARD ON3 ON3B OPEN3 OPENB3 VDDA VSS bectap_mux_tswitch
 
 * bypass, BUS on the inner strips
 * Same sizes as a channel gate, so the bypass takes a third of the switch budget.
 XNP BUS BYP PADI VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16
 XPP BUS BYPB PADI WELLB sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 * well ties as in a channel, for the same coupling
-XNQ WELLB BYP BUS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNQ WELLB BYP BUS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPQ WELLB BYPB BUS WELLB sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR WELLB BYP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR WELLB OPENBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bypass well, 12 x 14 um
 XDWB VSS WELLB sky130_fd_pr__model__parasitic__diode_ps2nw area=168 perim=52
+
+* BUS parked at VSS while every path is open
+* A closing channel then charges BUS from below as a follower of its slow ON, and
+* never shares an old value with its input. One device per phase in series, so
+* the park is on only when all five are open. L = 1 keeps the off device's leak
+* at 1.8 V near 20 pA at 125 C, and the stack still empties 0.6 pF in 20 ns.
+XNK1 BUS OPEN0 PARK1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK2 PARK1 OPEN1 PARK2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK3 PARK2 OPEN2 PARK3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK4 PARK3 OPEN3 PARK4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK5 PARK4 OPENP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * guard follows PADI in a buffered read
 * The guard carries a few nA at most, so small gates are enough.

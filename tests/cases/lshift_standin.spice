@@ -1,8 +1,10 @@
 * bectap stand-in for the level-shifter measurement: known delay per output
 
-* Each shifter input dk copies its control pin. Each output is the input scaled to
-* VDDA and delayed by a matched line of case_q0 to case_q5 (true side) or case_qb0
-* to case_qb5 (complement). With case_stuck = 1 the complement of bit 3 never moves.
+* Each shifter input dk copies its control pin. Each latch node is the input scaled
+* to VDDA and delayed by a matched line of case_q0 to case_q5 (X, which falls as the
+* input rises) or case_qb0 to case_qb5 (Y). Each gate line follows its latch node
+* through an RC of case_tau0 to case_tau4 (ON) or case_taub0 to case_taub4 (ONB).
+* With case_stuck = 1, Y of bit 3 never moves.
 .subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
 
 * inputs of the shifters
@@ -28,30 +30,62 @@ BV4 v4 VSS V = v(VDDA, VSS) - v(u4)
 BV5 v5 VSS V = v(VDDA, VSS) - v(u5)
 
 * matched lines: the far end is the near end, exactly one delay later
-TQ0 u0 VSS on0 VSS Z0=50 TD={case_q0}
-TQ1 u1 VSS on1 VSS Z0=50 TD={case_q1}
-TQ2 u2 VSS on2 VSS Z0=50 TD={case_q2}
-TQ3 u3 VSS on3 VSS Z0=50 TD={case_q3}
-TQ4 u4 VSS bypon VSS Z0=50 TD={case_q4}
-TQ5 u5 VSS bufon VSS Z0=50 TD={case_q5}
-TB0 v0 VSS on0b VSS Z0=50 TD={case_qb0}
-TB1 v1 VSS on1b VSS Z0=50 TD={case_qb1}
-TB2 v2 VSS on2b VSS Z0=50 TD={case_qb2}
-TB3 v3 VSS on3b VSS Z0=50 TD={case_qb3}
-TB4 v4 VSS byponb VSS Z0=50 TD={case_qb4}
-TB5 v5 VSS bufonb VSS Z0=50 TD={case_qb5}
-RQ0 on0 VSS 50
-RQ1 on1 VSS 50
-RQ2 on2 VSS 50
-RQ3 on3 VSS 50
-RQ4 bypon VSS 50
-RQ5 bufon VSS 50
-RB0 on0b VSS 50
-RB1 on1b VSS 50
-RB2 on2b VSS 50
-RB3 on3b VSS 50
-RB4 byponb VSS 50
-RB5 bufonb VSS 50
+TQ0 v0 VSS xshift.xbit0.xlatch.x VSS Z0=50 TD={case_q0}
+TQ1 v1 VSS xshift.xbit1.xlatch.x VSS Z0=50 TD={case_q1}
+TQ2 v2 VSS xshift.xbit2.xlatch.x VSS Z0=50 TD={case_q2}
+TQ3 v3 VSS xshift.xbit3.xlatch.x VSS Z0=50 TD={case_q3}
+TQ4 v4 VSS xshift.xbit4.xlatch.x VSS Z0=50 TD={case_q4}
+TQ5 v5 VSS xshift.xbit5.xlatch.x VSS Z0=50 TD={case_q5}
+TB0 u0 VSS xshift.xbit0.xlatch.y VSS Z0=50 TD={case_qb0}
+TB1 u1 VSS xshift.xbit1.xlatch.y VSS Z0=50 TD={case_qb1}
+TB2 u2 VSS xshift.xbit2.xlatch.y VSS Z0=50 TD={case_qb2}
+TB3 u3 VSS xshift.xbit3.xlatch.y VSS Z0=50 TD={case_qb3}
+TB4 u4 VSS xshift.xbit4.xlatch.y VSS Z0=50 TD={case_qb4}
+TB5 u5 VSS xshift.xbit5.xlatch.y VSS Z0=50 TD={case_qb5}
+RQ0 xshift.xbit0.xlatch.x VSS 50
+RQ1 xshift.xbit1.xlatch.x VSS 50
+RQ2 xshift.xbit2.xlatch.x VSS 50
+RQ3 xshift.xbit3.xlatch.x VSS 50
+RQ4 xshift.xbit4.xlatch.x VSS 50
+RQ5 xshift.xbit5.xlatch.x VSS 50
+RB0 xshift.xbit0.xlatch.y VSS 50
+RB1 xshift.xbit1.xlatch.y VSS 50
+RB2 xshift.xbit2.xlatch.y VSS 50
+RB3 xshift.xbit3.xlatch.y VSS 50
+RB4 xshift.xbit4.xlatch.y VSS 50
+RB5 xshift.xbit5.xlatch.y VSS 50
+
+* gate lines: one RC each from the latch, 10 to 90 % in 2.197 tau
+BG0 g0 VSS V = v(VDDA, VSS) - v(xshift.xbit0.xlatch.x)
+BG1 g1 VSS V = v(VDDA, VSS) - v(xshift.xbit1.xlatch.x)
+BG2 g2 VSS V = v(VDDA, VSS) - v(xshift.xbit2.xlatch.x)
+BG3 g3 VSS V = v(VDDA, VSS) - v(xshift.xbit3.xlatch.x)
+BG4 g4 VSS V = v(VDDA, VSS) - v(xshift.xbit4.xlatch.x)
+BH0 h0 VSS V = v(xshift.xbit0.xlatch.x)
+BH1 h1 VSS V = v(xshift.xbit1.xlatch.x)
+BH2 h2 VSS V = v(xshift.xbit2.xlatch.x)
+BH3 h3 VSS V = v(xshift.xbit3.xlatch.x)
+BH4 h4 VSS V = v(xshift.xbit4.xlatch.x)
+RG0 g0 on0 1k
+RG1 g1 on1 1k
+RG2 g2 on2 1k
+RG3 g3 on3 1k
+RG4 g4 bypon 1k
+RH0 h0 on0b 1k
+RH1 h1 on1b 1k
+RH2 h2 on2b 1k
+RH3 h3 on3b 1k
+RH4 h4 byponb 1k
+CG0 on0 VSS {case_tau0 / 1k}
+CG1 on1 VSS {case_tau1 / 1k}
+CG2 on2 VSS {case_tau2 / 1k}
+CG3 on3 VSS {case_tau3 / 1k}
+CG4 bypon VSS {case_tau4 / 1k}
+CH0 on0b VSS {case_taub0 / 1k}
+CH1 on1b VSS {case_taub1 / 1k}
+CH2 on2b VSS {case_taub2 / 1k}
+CH3 on3b VSS {case_taub3 / 1k}
+CH4 byponb VSS {case_taub4 / 1k}
 
 * pins that the real port loads
 RIN0 IN0 VSS 1g

@@ -1,8 +1,10 @@
-* bectap level-shifter measurement test: bit 2 is the slowest, 7 ns on its true output
+* bectap level-shifter measurement test: bit 2 is the slowest, 7 ns on X, and its ON the slowest line
 
 .param vdd=3.3 vccd=1.8
 .param case_q0=3n case_q1=3n case_q2=7n case_q3=3n case_q4=4n case_q5=3n
 .param case_qb0=2n case_qb1=2n case_qb2=2n case_qb3=2n case_qb4=5n case_qb5=2n
 .param case_stuck=0
+.param case_tau0=100n case_tau1=100n case_tau2=200n case_tau3=100n case_tau4=100n
+.param case_taub0=100n case_taub1=100n case_taub2=100n case_taub3=150n case_taub4=100n
 .include lshift_standin.spice
 .include ../../benches/lshift.sp
