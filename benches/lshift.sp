@@ -36,10 +36,10 @@ RLOAD tester 0 1meg
 .control
 save v(vdda) v(vccd)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
-+ v(xdut.xshift.xbit0.xlatch.x) v(xdut.xshift.xbit1.xlatch.x) v(xdut.xshift.xbit2.xlatch.x)
-+ v(xdut.xshift.xbit3.xlatch.x) v(xdut.xshift.xbit4.xlatch.x) v(xdut.xshift.xbit5.xlatch.x)
-+ v(xdut.xshift.xbit0.xlatch.y) v(xdut.xshift.xbit1.xlatch.y) v(xdut.xshift.xbit2.xlatch.y)
-+ v(xdut.xshift.xbit3.xlatch.y) v(xdut.xshift.xbit4.xlatch.y) v(xdut.xshift.xbit5.xlatch.y)
++ v(xdut.xshift.xbit0.x) v(xdut.xshift.xbit1.x) v(xdut.xshift.xbit2.x)
++ v(xdut.xshift.xbit3.x) v(xdut.xshift.xbit4.x) v(xdut.xshift.xbit5.x)
++ v(xdut.xshift.xbit0.y) v(xdut.xshift.xbit1.y) v(xdut.xshift.xbit2.y)
++ v(xdut.xshift.xbit3.y) v(xdut.xshift.xbit4.y) v(xdut.xshift.xbit5.y)
 + v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon)
 + v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b) v(xdut.byponb)
 * A 1 ns step limit, because the default one let ngspice stall on a PWL corner at
@@ -62,8 +62,8 @@ set edge_worst_at = none
 set failed = 0
 
 foreach bit 0 1 2 3 4 5
-  set x = xshift.xbit{$bit}.xlatch.x
-  set y = xshift.xbit{$bit}.xlatch.y
+  set x = xshift.xbit{$bit}.x
+  set y = xshift.xbit{$bit}.y
 
   let in_rise = -1
   let in_fall = -1

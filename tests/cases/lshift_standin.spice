@@ -30,42 +30,42 @@ BV4 v4 VSS V = v(VDDA, VSS) - v(u4)
 BV5 v5 VSS V = v(VDDA, VSS) - v(u5)
 
 * matched lines: the far end is the near end, exactly one delay later
-TQ0 v0 VSS xshift.xbit0.xlatch.x VSS Z0=50 TD={case_q0}
-TQ1 v1 VSS xshift.xbit1.xlatch.x VSS Z0=50 TD={case_q1}
-TQ2 v2 VSS xshift.xbit2.xlatch.x VSS Z0=50 TD={case_q2}
-TQ3 v3 VSS xshift.xbit3.xlatch.x VSS Z0=50 TD={case_q3}
-TQ4 v4 VSS xshift.xbit4.xlatch.x VSS Z0=50 TD={case_q4}
-TQ5 v5 VSS xshift.xbit5.xlatch.x VSS Z0=50 TD={case_q5}
-TB0 u0 VSS xshift.xbit0.xlatch.y VSS Z0=50 TD={case_qb0}
-TB1 u1 VSS xshift.xbit1.xlatch.y VSS Z0=50 TD={case_qb1}
-TB2 u2 VSS xshift.xbit2.xlatch.y VSS Z0=50 TD={case_qb2}
-TB3 u3 VSS xshift.xbit3.xlatch.y VSS Z0=50 TD={case_qb3}
-TB4 u4 VSS xshift.xbit4.xlatch.y VSS Z0=50 TD={case_qb4}
-TB5 u5 VSS xshift.xbit5.xlatch.y VSS Z0=50 TD={case_qb5}
-RQ0 xshift.xbit0.xlatch.x VSS 50
-RQ1 xshift.xbit1.xlatch.x VSS 50
-RQ2 xshift.xbit2.xlatch.x VSS 50
-RQ3 xshift.xbit3.xlatch.x VSS 50
-RQ4 xshift.xbit4.xlatch.x VSS 50
-RQ5 xshift.xbit5.xlatch.x VSS 50
-RB0 xshift.xbit0.xlatch.y VSS 50
-RB1 xshift.xbit1.xlatch.y VSS 50
-RB2 xshift.xbit2.xlatch.y VSS 50
-RB3 xshift.xbit3.xlatch.y VSS 50
-RB4 xshift.xbit4.xlatch.y VSS 50
-RB5 xshift.xbit5.xlatch.y VSS 50
+TQ0 v0 VSS xshift.xbit0.x VSS Z0=50 TD={case_q0}
+TQ1 v1 VSS xshift.xbit1.x VSS Z0=50 TD={case_q1}
+TQ2 v2 VSS xshift.xbit2.x VSS Z0=50 TD={case_q2}
+TQ3 v3 VSS xshift.xbit3.x VSS Z0=50 TD={case_q3}
+TQ4 v4 VSS xshift.xbit4.x VSS Z0=50 TD={case_q4}
+TQ5 v5 VSS xshift.xbit5.x VSS Z0=50 TD={case_q5}
+TB0 u0 VSS xshift.xbit0.y VSS Z0=50 TD={case_qb0}
+TB1 u1 VSS xshift.xbit1.y VSS Z0=50 TD={case_qb1}
+TB2 u2 VSS xshift.xbit2.y VSS Z0=50 TD={case_qb2}
+TB3 u3 VSS xshift.xbit3.y VSS Z0=50 TD={case_qb3}
+TB4 u4 VSS xshift.xbit4.y VSS Z0=50 TD={case_qb4}
+TB5 u5 VSS xshift.xbit5.y VSS Z0=50 TD={case_qb5}
+RQ0 xshift.xbit0.x VSS 50
+RQ1 xshift.xbit1.x VSS 50
+RQ2 xshift.xbit2.x VSS 50
+RQ3 xshift.xbit3.x VSS 50
+RQ4 xshift.xbit4.x VSS 50
+RQ5 xshift.xbit5.x VSS 50
+RB0 xshift.xbit0.y VSS 50
+RB1 xshift.xbit1.y VSS 50
+RB2 xshift.xbit2.y VSS 50
+RB3 xshift.xbit3.y VSS 50
+RB4 xshift.xbit4.y VSS 50
+RB5 xshift.xbit5.y VSS 50
 
 * gate lines: one RC each from the latch, 10 to 90 % in 2.197 tau
-BG0 g0 VSS V = v(VDDA, VSS) - v(xshift.xbit0.xlatch.x)
-BG1 g1 VSS V = v(VDDA, VSS) - v(xshift.xbit1.xlatch.x)
-BG2 g2 VSS V = v(VDDA, VSS) - v(xshift.xbit2.xlatch.x)
-BG3 g3 VSS V = v(VDDA, VSS) - v(xshift.xbit3.xlatch.x)
-BG4 g4 VSS V = v(VDDA, VSS) - v(xshift.xbit4.xlatch.x)
-BH0 h0 VSS V = v(xshift.xbit0.xlatch.x)
-BH1 h1 VSS V = v(xshift.xbit1.xlatch.x)
-BH2 h2 VSS V = v(xshift.xbit2.xlatch.x)
-BH3 h3 VSS V = v(xshift.xbit3.xlatch.x)
-BH4 h4 VSS V = v(xshift.xbit4.xlatch.x)
+BG0 g0 VSS V = v(VDDA, VSS) - v(xshift.xbit0.x)
+BG1 g1 VSS V = v(VDDA, VSS) - v(xshift.xbit1.x)
+BG2 g2 VSS V = v(VDDA, VSS) - v(xshift.xbit2.x)
+BG3 g3 VSS V = v(VDDA, VSS) - v(xshift.xbit3.x)
+BG4 g4 VSS V = v(VDDA, VSS) - v(xshift.xbit4.x)
+BH0 h0 VSS V = v(xshift.xbit0.x)
+BH1 h1 VSS V = v(xshift.xbit1.x)
+BH2 h2 VSS V = v(xshift.xbit2.x)
+BH3 h3 VSS V = v(xshift.xbit3.x)
+BH4 h4 VSS V = v(xshift.xbit4.x)
 RG0 g0 on0 1k
 RG1 g1 on1 1k
 RG2 g2 on2 1k

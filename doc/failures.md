@@ -29,3 +29,35 @@ With every NMOS sink cascoded, the bank had a stable state with VCN at VSS and e
 ## Stale figure in the stability deck
 
 The stability deck's search for the loop's crossing starts from a large sentinel margin, and a loop that never crossed 0 dB once printed that sentinel as its margin. The deck now prints nan unless the loop has a crossing, at least 20 dB of gain at low frequency and a phase within 45 degrees there.
+
+## Switch edges kicked the measured inputs
+
+Every switch edge pushed charge into the input that it opened or closed. The kick bench (`benches/kick.sp`) runs a buffered read through enable, 0.5 V channel changes at both ends of the input range, a change from IN3 at 1.8 V to IN2 at 0.35 V, and disable, and it prints the worst deviation of any input pin from its source behind the 10 kohm. Before the change it gave 1395 mV at tt on the schematic, on IN2 just after it closed behind IN3 at 1.8 V. IN1 is the LDO's feedback tap, so such a kick moves VCCD, and an input pulled below VSS forward-biases the switch's n+ junction into the substrate.
+
+Three causes added up:
+- The series gates switched in about 3 ns, so the 80 um PMOS and their channels moved their charge faster than 10 kohm could follow.
+- The well ties (XPU, XNW, XPW) and the shunt (XNS) shared ON and ONB with the series devices. During an edge XPU and the signal-side ties conducted together and formed an inverter from VDDA into MID, and XNS still tied MID to the guard while the input side started to conduct.
+- BUS floated through the break at the old value, so a closing channel shared that charge with its input. After IN3 at 1.8 V, the bus-side PMOS junctions were forward-biased by the closing well tie.
+
+The fix has three parts, one for each cause.
+- BUS is parked at VSS by a stack of five NMOS in the mux, one gated by the open phase of each channel and of the bypass. A closing NMOS then charges BUS from below as a follower, and the current it draws from the input is set by the slope of ON.
+- Each switch bit of the shifter derives an open phase in the VDDA domain. It goes low with the fast request, before either series gate moves, and rises only once the request is off, ON has fallen below an NMOS threshold and ONB has risen past a PMOS one. The phase drives XNS and XPU, the park, and two clamps that end the slow tails of the lines. XPW stays on ONB, where it acts as a follower and takes the well down from VDDA at the gate's slope. XNW is kept weak (0.42/20) because a wide one dumps the well's 0.3 pF into the input as soon as ON passes its threshold.
+- Only the series gate lines are slowed, by long-channel limiters behind short switching devices, with kit MIM capacitors setting the loads. A closing edge is slow (ON rises in about 1 us, and ONB falls only once ON is well up, through limiters gated by ON). An opening edge moves no charge across the switch and takes about 150 ns. `BREAK_CLOCKS` is now 6.
+
+We chose to derive the phase from the shifter outputs rather than add controller bits. The phase then follows the real gate voltages at every corner, no clock count has to cover the slowest edge, and the top level keeps its ports.
+
+Three attempts, all on the schematic:
+
+| Attempt | Change | Corner | peak_mv | break_ns |
+|---|---|---|---|---|
+| 1 | Phases, park, both lines about 0.5 us from long-channel inverters, `BREAK_CLOCKS` 16 | tt | 123.6 | 1256 |
+| 1 | | ss_cold | 141.3 | 1262 |
+| 2 | ONB falls after ON, switch and limiter drivers | ff, 3.6 V, -40 C | 60.1 | 1583 |
+| 2 | | ss_cold | 32.5 | 1599 |
+| 3 | Opening edges slowed to about 150 ns, `BREAK_CLOCKS` 6 | ff, 3.6 V, -40 C | 40.6 | 542 |
+| 3 | | ss, 3.0 V, 125 C | 22.5 | 433 |
+| 3 | | tt | 31.5 | 503 |
+
+In the first attempt ONB fell about three times faster than ON rose. On the close onto IN3 at 1.8 V, the PMOS then conducted before the NMOS follower had brought BUS up, and it took the rest of the bus charge from the input. At 3.0 V the NMOS follower alone cannot reach 1.8 V, so the PMOS must always finish that charge, and its line must be slow there. The same attempt showed a 20 mV dip at every opening, which came from the fast request edge coupling through the large gates of the long-channel drivers into ONB. The limiters now have their gates on fixed rails (or on ON), and only small switching devices see the fast edge.
+
+The open phase and the park add no static current. The gate lines' direct hold paths (ON to VSS, ONB to VDDA while VCCD is low) stand in for the slow drivers during a fast VDDA ramp, because the drivers alone would let ONB trail VDDA and close channels at power-up.
