@@ -7,6 +7,8 @@
 
 module bectap_ctrl #(
     parameter logic [15:0] KEY           = 16'hA5C3,
+    // The series gates open slowly, in up to 0.4 us at ss, 125 C and 3.0 V, and the
+    // break must outlast that with the next channel's gate still below threshold.
     parameter int          BREAK_CLOCKS  = 6,
     parameter int          WAKE_CLOCKS   = 80,
     parameter int          SETTLE_CLOCKS = 60

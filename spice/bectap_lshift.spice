@@ -43,6 +43,7 @@ XPQB QB Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.
 XLATCH D X Y RUN HOLD VCCD VDDA VSS bectap_lshift_latch
 
 * fast complements, which keep the slow drivers' gates off the latch
+* Minimum size, because they drive only the switching devices and the phase logic.
 XNF FAST X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPF FAST X VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244 pd=2.52 ps=2.52
 XNFB FASTB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -53,10 +54,11 @@ XPFB FASTB Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244
 * the fast edge into the line, and a long-channel limiter sets its slope. A closing
 * edge is slow, so the NMOS charges BUS from VSS as a follower at a few uA, and
 * the PMOS conducts only once that is done. An opening edge moves no charge across
-* the switch and takes about 150 ns, which keeps the release of the PMOS channel
-* charge into a 1.8 V input below a few uA.
+* the switch and takes about 200 ns at 3.0 V, which keeps the release of the PMOS
+* channel charge into a 1.8 V input below a few uA.
 
-* ON rises through two L = 12 in series, about 1 us for 3.3 V into its 0.25 pF
+* ON rises through two L = 12 in series, 0.7 to 1 us from 10 to 90 % into 0.25 pF
+* (3.6 to 3.0 V). The NMOS limiter at L = 20 gives the 200 ns opening.
 XPONS ON FASTB ONP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPONL1 ONP1 VSS ONP2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPONL2 ONP2 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,7 +71,8 @@ XCON ON VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * ONB falls through limiters gated by ON itself, so that it starts only once ON
 * is well up and BUS has followed it. At 1.8 V the NMOS follower ends near 1.6 V
 * at 3.0 V, and the PMOS must take the rest from the input slowly: three L = 20
-* into 0.27 pF of PMOS gate and 0.4 pF of MIM give about 1 us.
+* into 0.27 pF of PMOS gate and 0.4 pF of MIM end the fall 1.1 to 1.6 us after the
+* request. The PMOS limiter at L = 4 gives the 200 ns opening into the same load.
 XPONBS ONB FAST ONBP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPONBL ONBP1 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBS ONB FAST ONBN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

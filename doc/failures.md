@@ -42,7 +42,7 @@ Three causes added up:
 The fix has three parts, one for each cause.
 - BUS is parked at VSS by a stack of five NMOS in the mux, one gated by the open phase of each channel and of the bypass. A closing NMOS then charges BUS from below as a follower, and the current it draws from the input is set by the slope of ON.
 - Each switch bit of the shifter derives an open phase in the VDDA domain. It goes low with the fast request, before either series gate moves, and rises only once the request is off, ON has fallen below an NMOS threshold and ONB has risen past a PMOS one. The phase drives XNS and XPU, the park, and two clamps that end the slow tails of the lines. XPW stays on ONB, where it acts as a follower and takes the well down from VDDA at the gate's slope. XNW is kept weak (0.42/20) because a wide one dumps the well's 0.3 pF into the input as soon as ON passes its threshold.
-- Only the series gate lines are slowed, by long-channel limiters behind short switching devices, with kit MIM capacitors setting the loads. A closing edge is slow (ON rises in about 1 us, and ONB falls only once ON is well up, through limiters gated by ON). An opening edge moves no charge across the switch and takes about 150 ns. `BREAK_CLOCKS` is now 6.
+- Only the series gate lines are slowed, by long-channel limiters behind short switching devices, with kit MIM capacitors setting the loads. A closing edge is slow (ON rises in about 1 us, and ONB falls only once ON is well up, through limiters gated by ON). An opening edge moves no charge across the switch and takes about 200 ns. `BREAK_CLOCKS` is now 6.
 
 We chose to derive the phase from the shifter outputs rather than add controller bits. The phase then follows the real gate voltages at every corner, no clock count has to cover the slowest edge, and the top level keeps its ports.
 
@@ -54,7 +54,7 @@ Three attempts, all on the schematic:
 | 1 | | ss_cold | 141.3 | 1262 |
 | 2 | ONB falls after ON, switch and limiter drivers | ff, 3.6 V, -40 C | 60.1 | 1583 |
 | 2 | | ss_cold | 32.5 | 1599 |
-| 3 | Opening edges slowed to about 150 ns, `BREAK_CLOCKS` 6 | ff, 3.6 V, -40 C | 40.6 | 542 |
+| 3 | Opening edges slowed to about 200 ns, `BREAK_CLOCKS` 6 | ff, 3.6 V, -40 C | 40.6 | 542 |
 | 3 | | ss, 3.0 V, 125 C | 22.5 | 433 |
 | 3 | | tt | 31.5 | 503 |
 
