@@ -73,13 +73,15 @@ XCON ON VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * at 3.0 V, and the PMOS must take the rest from the input slowly: three L = 20
 * into 0.27 pF of PMOS gate and 0.4 pF of MIM end the fall 1.1 to 1.6 us after the
 * request. The PMOS limiter at L = 4 gives the 200 ns opening into the same load.
+* The MIM goes to VDDA, so ONB rises with a VDDA ramp before any device can pull it
+* up. At ss, -40 C the hold only asserts once VDDA is near 2.2 V.
 XPONBS ONB FAST ONBP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPONBL ONBP1 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBS ONB FAST ONBN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBL1 ONBN1 ON ONBN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBL2 ONBN2 ON ONBN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBL3 ONBN3 ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCONB ONB VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCONB ONB VDDA sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * open phase: high once the request is off, ON has fallen below an NMOS
 * threshold and ONB has risen past a PMOS one
