@@ -58,6 +58,21 @@ Three attempts, all on the schematic:
 | 3 | | ss, 3.0 V, 125 C | 22.5 | 433 |
 | 3 | | tt | 31.5 | 503 |
 
+The final circuit (attempt 3, with the ONB load capacitor tied to VDDA as described in the next entry) gives these figures from the kick bench on the schematic. The crossing corners were run from a scratch configuration with the same benches, before that capacitor was moved, which leaves the switching unchanged because VDDA is a DC source in the bench.
+
+| Corner | peak_mv | break_ns |
+|---|---|---|
+| tt | 31.5 | 503 |
+| ss_cold | 32.6 | 527 |
+| ff_hot | 28.5 | 453 |
+| ff, 3.6 V, -40 C | 40.6 | 542 |
+| ff, 3.0 V, -40 C | 35.2 | 555 |
+| ff, 3.0 V, 125 C | 24.9 | 463 |
+| ss, 3.6 V, -40 C | 36.6 | 512 |
+| ss, 3.0 V, 125 C | 22.5 | 433 |
+
+The worst edges are now the closings at the bottom of the range and the disable, where the buffer powers down while the channel is still opening. The park adds a slew from VSS to every channel change, so settling after a 0.5 V step (settle bench, schematic) grew from the first whole-port run's 2.35, 2.44 and 2.42 us to 3.64 us at tt, 4.11 us at ss_cold and 3.49 us at ff_hot.
+
 In the first attempt ONB fell about three times faster than ON rose. On the close onto IN3 at 1.8 V, the PMOS then conducted before the NMOS follower had brought BUS up, and it took the rest of the bus charge from the input. At 3.0 V the NMOS follower alone cannot reach 1.8 V, so the PMOS must always finish that charge, and its line must be slow there. The same attempt showed a 20 mV dip at every opening, which came from the fast request edge coupling through the large gates of the long-channel drivers into ONB. The limiters now have their gates on fixed rails (or on ON), and only small switching devices see the fast edge.
 
 The open phase and the park add no static current. The gate lines' direct hold paths (ON to VSS, ONB to VDDA while VCCD is low) stand in for the slow drivers during a fast VDDA ramp, because the drivers alone would let ONB trail VDDA and close channels at power-up.
