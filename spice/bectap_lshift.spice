@@ -105,7 +105,7 @@ XPCLAMP ONB OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=
 
 * direct hold of both lines while VCCD is low
 * The slow drivers could not follow a 10 us VDDA ramp, so these pull each line to
-* its off rail on their own.
+* its off rail on their own. At L = 0.5 they outdrive the long limiters by far.
 XNHOLDON ON HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPHOLDONB ONB RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bectap_lshift_switch
