@@ -34,9 +34,9 @@ XIBUF3 sel3 0 0 vccd vccd d3 sky130_fd_sc_hd__buf_2
 XIBUF4 byp 0 0 vccd vccd d4 sky130_fd_sc_hd__buf_2
 XIBUF5 bufen 0 0 vccd vccd d5 sky130_fd_sc_hd__buf_2
 XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb bufonb
-+ vccd vdda 0 bectap_lshift
-XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb bufon bufonb
-+ vdda 0 bectap_mux
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp vccd vdda 0 bectap_lshift
+XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
 XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
 XBUF bus inn padi vbp bufon bufonb vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
