@@ -80,3 +80,7 @@ The open phase and the park add no static current. The gate lines' direct hold p
 ## ONB trailed a slow VDDA ramp at ss and -40 C
 
 With the slow gate drivers, the power-sequencing bench at ss_cold on the schematic counted 5 gate lines closed: during the 1 ms VDDA ramp with VCCD absent, every ONB stayed 0.31 V below half of VDDA. At ss and -40 C the hold only asserts once VDDA is near 2.2 V, because SENSE sits one PMOS threshold below VDDA and the RUN inverter needs about 1.1 V on its gate. Below that, nothing conducted well enough to charge the 0.67 pF of ONB. The MIM capacitor that loads ONB now goes to VDDA in place of VSS, so ONB follows a ramp from the start. It changes nothing for the switching slope, because VDDA is an AC ground. The same bench then gave 0 lines closed, with ONB at least 0.36 V above half of VDDA.
+
+## Stability deck lost its port wiring
+
+The stability deck wires the blocks itself, so that it can open the loop at INN, and the new open phases left its shifter and mux instances short of ports. The fault check's clean run (every row on the schematic) gave no phase margin at any corner. The deck now carries the ten phase nets between the two blocks, as the top level does.
