@@ -75,11 +75,11 @@ The worst edges are now the closings at the bottom of the range and the disable,
 
 In the first attempt ONB fell about three times faster than ON rose. On the close onto IN3 at 1.8 V, the PMOS then conducted before the NMOS follower had brought BUS up, and it took the rest of the bus charge from the input. At 3.0 V the NMOS follower alone cannot reach 1.8 V, so the PMOS must always finish that charge, and its line must be slow there. The same attempt showed a 20 mV dip at every opening, which came from the fast request edge coupling through the large gates of the long-channel drivers into ONB. The limiters now have their gates on fixed rails (or on ON), and only small switching devices see the fast edge.
 
-The open phase and the park add no static current. The gate lines' direct hold paths (ON to VSS, ONB to VDDA while VCCD is low) stand in for the slow drivers during a fast VDDA ramp, because the drivers alone would let ONB trail VDDA and close channels at power-up.
+The open phase and the park add no static current, only off-state leakage. The disabled supply current at ff_hot rose from 22.5 to 25.8 nA, and the leakage into an input stayed at 2.46 nA (supply and leakage benches, schematic). The gate lines' direct hold paths (ON to VSS, ONB to VDDA while VCCD is low) stand in for the slow drivers during a fast VDDA ramp, because the drivers alone would let ONB trail VDDA and close channels at power-up.
 
 ## ONB trailed a slow VDDA ramp at ss and -40 C
 
-With the slow gate drivers, the power-sequencing bench at ss_cold on the schematic counted 5 gate lines closed: during the 1 ms VDDA ramp with VCCD absent, every ONB stayed 0.31 V below half of VDDA. At ss and -40 C the hold only asserts once VDDA is near 2.2 V, because SENSE sits one PMOS threshold below VDDA and the RUN inverter needs about 1.1 V on its gate. Below that, nothing conducted well enough to charge the 0.67 pF of ONB. The MIM capacitor that loads ONB now goes to VDDA in place of VSS, so ONB follows a ramp from the start. It changes nothing for the switching slope, because VDDA is an AC ground. The same bench then gave 0 lines closed, with ONB at least 0.36 V above half of VDDA.
+With the slow gate drivers, the power-sequencing bench at ss_cold on the schematic counted 5 gate lines closed: during the 1 ms VDDA ramp with VCCD absent, every ONB stayed 0.31 V below half of VDDA. We read the cause as the hold asserting late at ss and -40 C. SENSE sits about one PMOS threshold below VDDA, and the RUN inverter needs about 1.1 V on its gate, so RUN falls only once VDDA is near 2.2 V. Below that, nothing conducted well enough to charge the 0.67 pF of ONB. The MIM capacitor that loads ONB now goes to VDDA in place of VSS, so ONB follows a ramp from the start. It changes nothing for the switching slope, because VDDA is an AC ground. The same bench then gave 0 lines closed, with ONB at least 0.36 V above half of VDDA.
 
 ## Stability deck lost its port wiring
 
