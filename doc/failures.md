@@ -45,3 +45,58 @@ VDDA and VSS were first labelled on guard-ring metal, which the generator draws 
 ## The schematic offset row read no netlist
 
 Once the core was drawn, the schematic offset script took its buffer and core from their schematic files and left `$SIGNOFF_NETLIST` out, and signoff refused every run ("never read $SIGNOFF_NETLIST"). The bench now lists the bias bank as its cell, so the netlist brings the bank, and the script still takes the buffer and the core by name. The script also fails when the netlist holds a buffer or a core.
+
+## Switch edges kicked the measured inputs
+
+Every switch edge pushed charge into the input that it opened or closed. The kick bench (`benches/kick.sp`) runs a buffered read through enable, 0.5 V channel changes at both ends of the input range, a change from IN3 at 1.8 V to IN2 at 0.35 V, and disable, and it prints the worst deviation of any input pin from its source behind the 10 kohm. Before the change it gave 1395 mV at tt on the schematic, on IN2 just after it closed behind IN3 at 1.8 V. IN1 is the LDO's feedback tap, so such a kick moves VCCD, and an input pulled below VSS forward-biases the switch's n+ junction into the substrate.
+
+Three causes added up:
+- The series gates switched in about 3 ns, so the 80 um PMOS and their channels moved their charge faster than 10 kohm could follow.
+- The well ties (XPU, XNW, XPW) and the shunt (XNS) shared ON and ONB with the series devices. During an edge XPU and the signal-side ties conducted together and formed an inverter from VDDA into MID, and XNS still tied MID to the guard while the input side started to conduct.
+- BUS floated through the break at the old value, so a closing channel shared that charge with its input. After IN3 at 1.8 V, the bus-side PMOS junctions were forward-biased by the closing well tie.
+
+The fix has three parts, one for each cause.
+- BUS is parked at VSS by a stack of five NMOS in the mux, one gated by the open phase of each channel and of the bypass. A closing NMOS then charges BUS from below as a follower, and the current it draws from the input is set by the slope of ON.
+- Each switch bit of the shifter derives an open phase in the VDDA domain. It goes low with the fast request, before either series gate moves, and rises only once the request is off, ON has fallen below an NMOS threshold and ONB has risen past a PMOS one. The phase drives XNS and XPU, the park, and two clamps that end the slow tails of the lines. XPW stays on ONB, where it acts as a follower and takes the well down from VDDA at the gate's slope. XNW is kept weak (0.42/20) because a wide one dumps the well's 0.3 pF into the input as soon as ON passes its threshold.
+- Only the series gate lines are slowed, by long-channel limiters behind short switching devices, with kit MIM capacitors setting the loads. A closing edge is slow (ON rises in about 1 us, and ONB falls only once ON is well up, through limiters gated by ON). An opening edge moves no charge across the switch and takes about 200 ns. `BREAK_CLOCKS` is now 6.
+
+We chose to derive the phase from the shifter outputs rather than add controller bits. The phase then follows the real gate voltages at every corner, no clock count has to cover the slowest edge, and the top level keeps its ports.
+
+Three attempts, all on the schematic:
+
+| Attempt | Change | Corner | peak_mv | break_ns |
+|---|---|---|---|---|
+| 1 | Phases, park, both lines about 0.5 us from long-channel inverters, `BREAK_CLOCKS` 16 | tt | 123.6 | 1256 |
+| 1 | | ss_cold | 141.3 | 1262 |
+| 2 | ONB falls after ON, switch and limiter drivers | ff, 3.6 V, -40 C | 60.1 | 1583 |
+| 2 | | ss_cold | 32.5 | 1599 |
+| 3 | Opening edges slowed to about 200 ns, `BREAK_CLOCKS` 6 | ff, 3.6 V, -40 C | 40.6 | 542 |
+| 3 | | ss, 3.0 V, 125 C | 22.5 | 433 |
+| 3 | | tt | 31.5 | 503 |
+
+The final circuit (attempt 3, with the ONB load capacitor tied to VDDA as described in the next entry) gives these figures from the kick bench on the schematic. The crossing corners were run from a scratch configuration with the same benches, before that capacitor was moved, which leaves the switching unchanged because VDDA is a DC source in the bench.
+
+| Corner | peak_mv | break_ns |
+|---|---|---|
+| tt | 31.5 | 503 |
+| ss_cold | 32.6 | 527 |
+| ff_hot | 28.5 | 453 |
+| ff, 3.6 V, -40 C | 40.6 | 542 |
+| ff, 3.0 V, -40 C | 35.2 | 555 |
+| ff, 3.0 V, 125 C | 24.9 | 463 |
+| ss, 3.6 V, -40 C | 36.6 | 512 |
+| ss, 3.0 V, 125 C | 22.5 | 433 |
+
+The worst edges are now the closings at the bottom of the range and the disable, where the buffer powers down while the channel is still opening. The park adds a slew from VSS to every channel change, so settling after a 0.5 V step (settle bench, schematic) grew from the first whole-port run's 2.35, 2.44 and 2.42 us to 3.64 us at tt, 4.11 us at ss_cold and 3.49 us at ff_hot.
+
+In the first attempt ONB fell about three times faster than ON rose. On the close onto IN3 at 1.8 V, the PMOS then conducted before the NMOS follower had brought BUS up, and it took the rest of the bus charge from the input. At 3.0 V the NMOS follower alone cannot reach 1.8 V, so the PMOS must always finish that charge, and its line must be slow there. The same attempt showed a 20 mV dip at every opening, which came from the fast request edge coupling through the large gates of the long-channel drivers into ONB. The limiters now have their gates on fixed rails (or on ON), and only small switching devices see the fast edge.
+
+The open phase and the park add no static current, only off-state leakage. The disabled supply current at ff_hot rose from 22.5 to 25.8 nA, and the leakage into an input stayed at 2.46 nA (supply and leakage benches, schematic). The gate lines' direct hold paths (ON to VSS, ONB to VDDA while VCCD is low) stand in for the slow drivers during a fast VDDA ramp, because the drivers alone would let ONB trail VDDA and close channels at power-up.
+
+## ONB trailed a slow VDDA ramp at ss and -40 C
+
+With the slow gate drivers, the power-sequencing bench at ss_cold on the schematic counted 5 gate lines closed: during the 1 ms VDDA ramp with VCCD absent, every ONB stayed 0.31 V below half of VDDA. We read the cause as the hold asserting late at ss and -40 C. SENSE sits about one PMOS threshold below VDDA, and the RUN inverter needs about 1.1 V on its gate, so RUN falls only once VDDA is near 2.2 V. Below that, nothing conducted well enough to charge the 0.67 pF of ONB. The MIM capacitor that loads ONB now goes to VDDA in place of VSS, so ONB follows a ramp from the start. It changes nothing for the switching slope, because VDDA is an AC ground. The same bench then gave 0 lines closed, with ONB at least 0.36 V above half of VDDA.
+
+## Stability deck lost its port wiring
+
+The stability deck wires the blocks itself, so that it can open the loop at INN, and the new open phases left its shifter and mux instances short of ports. The fault check's clean run (every row on the schematic) gave no phase margin at any corner. The deck now carries the ten phase nets between the two blocks, as the top level does.
