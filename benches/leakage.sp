@@ -7,16 +7,16 @@ VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
 IREF vdda iref 5u
 
-* States of 10 us, four input patterns in turn
+* States of 20 us, four input patterns in turn
 * pattern 0: IN0 to IN2 at 0.2 V
 * pattern 1: IN0 to IN2 at 1.4 V
 * pattern 2: IN0 at 0.2 V, IN1 and IN2 at 1.4 V
 * pattern 3: IN0 at 1.4 V, IN1 and IN2 at 0.2 V
 * Selections of four states each: IN0, IN1, IN2 and IN3 in a buffered read, then
 * disabled. IN3 stays at 1.8 V throughout.
-VN0 node0 0 PULSE(0.2 1.4 10u 20n 20n 9.98u 20u)
-VN1 node1 0 PULSE(0.2 1.4 10u 20n 20n 19.98u 40u)
-VN2 node2 0 PULSE(0.2 1.4 10u 20n 20n 19.98u 40u)
+VN0 node0 0 PULSE(0.2 1.4 20u 20n 20n 19.98u 40u)
+VN1 node1 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
+VN2 node2 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
 VN3 node3 0 1.8
 RIN0 node0 in0 10k
 RIN1 node1 in1 10k
@@ -24,12 +24,12 @@ RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
 * Controls: each channel opens 200 ns before the next one closes
-VSEL0 sel0 0 PWL(0 0 0.2u 0 0.202u {vccd} 40u {vccd} 40.002u 0)
-VSEL1 sel1 0 PWL(0 0 40.2u 0 40.202u {vccd} 80u {vccd} 80.002u 0)
-VSEL2 sel2 0 PWL(0 0 80.2u 0 80.202u {vccd} 120u {vccd} 120.002u 0)
-VSEL3 sel3 0 PWL(0 0 120.2u 0 120.202u {vccd} 160u {vccd} 160.002u 0)
+VSEL0 sel0 0 PWL(0 0 0.2u 0 0.202u {vccd} 80u {vccd} 80.002u 0)
+VSEL1 sel1 0 PWL(0 0 80.2u 0 80.202u {vccd} 160u {vccd} 160.002u 0)
+VSEL2 sel2 0 PWL(0 0 160.2u 0 160.202u {vccd} 240u {vccd} 240.002u 0)
+VSEL3 sel3 0 PWL(0 0 240.2u 0 240.202u {vccd} 320u {vccd} 320.002u 0)
 VBYP bypass 0 0
-VBUF buf_en 0 PWL(0 0 0.2u 0 0.202u {vccd} 160u {vccd} 160.002u 0)
+VBUF buf_en 0 PWL(0 0 0.2u 0 0.202u {vccd} 320u {vccd} 320.002u 0)
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
 
@@ -42,7 +42,7 @@ RLOAD tester 0 1meg
 save v(node0) v(node1) v(node2) v(node3) v(in0) v(in1) v(in2) v(in3) v(vdda)
 + v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon) v(xdut.bufon)
 + v(xdut.bus) v(xdut.padi)
-tran 10n 200u 0 20n
+tran 10n 400u 0 20n
 let follow = v(xdut.padi) - v(xdut.bus)
 let drop0 = v(node0) - v(in0)
 let drop1 = v(node1) - v(in1)
@@ -62,10 +62,10 @@ let state = 0
 while state < 20
   let selection = floor(state / 4)
   let pattern = state - 4 * selection
-  let start = state * 10u
-  let from = start + 5.9u
-  let late = start + 8.9u
-  let to = start + 9.9u
+  let start = state * 20u
+  let from = start + 15.9u
+  let late = start + 18.9u
+  let to = start + 19.9u
   set selection = "$&selection"
   set pattern = "$&pattern"
 

@@ -17,14 +17,18 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
-* Controls: each bit high for 4 us in turn, 2 ns edges
-* The slow gate lines need about 2.5 us at ss, 125 C and 3.0 V to finish both edges.
-VSEL0 sel0 0 PWL(0 0 0.5u 0 0.502u {vccd} 4.5u {vccd} 4.502u 0)
-VSEL1 sel1 0 PWL(0 0 5.5u 0 5.502u {vccd} 9.5u {vccd} 9.502u 0)
-VSEL2 sel2 0 PWL(0 0 10.5u 0 10.502u {vccd} 14.5u {vccd} 14.502u 0)
-VSEL3 sel3 0 PWL(0 0 15.5u 0 15.502u {vccd} 19.5u {vccd} 19.502u 0)
-VBYP bypass 0 PWL(0 0 20.5u 0 20.502u {vccd} 24.5u {vccd} 24.502u 0)
-VBUF buf_en 0 PWL(0 0 25.5u 0 25.502u {vccd} 29.5u {vccd} 29.502u 0)
+* Controls: each bit high for 8 us in turn, 2 ns edges
+* The slow gate lines need up to 4 us at ss, 125 C and 3.0 V to finish a closing
+* edge into a PMOS gate that inverts at the top of the range.
+* Channel 0 is made again with the buffer's enable, as the controller does, because
+* disabling the buffer with every path open and BUS parked pulls PADI 0.1 V below
+* VSS through Cc, where ngspice stalls on the protection diode's inner node.
+VSEL0 sel0 0 PWL(0 0 0.5u 0 0.502u {vccd} 8.5u {vccd} 8.502u 0 50.5u 0 50.502u {vccd} 58.5u {vccd} 58.502u 0)
+VSEL1 sel1 0 PWL(0 0 10.5u 0 10.502u {vccd} 18.5u {vccd} 18.502u 0)
+VSEL2 sel2 0 PWL(0 0 20.5u 0 20.502u {vccd} 28.5u {vccd} 28.502u 0)
+VSEL3 sel3 0 PWL(0 0 30.5u 0 30.502u {vccd} 38.5u {vccd} 38.502u 0)
+VBYP bypass 0 PWL(0 0 40.5u 0 40.502u {vccd} 48.5u {vccd} 48.502u 0)
+VBUF buf_en 0 PWL(0 0 50.5u 0 50.502u {vccd} 58.5u {vccd} 58.502u 0)
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
 
@@ -44,7 +48,7 @@ save v(vdda) v(vccd)
 + v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b) v(xdut.byponb)
 * A 1 ns step limit, because the default one let ngspice stall on a PWL corner at
 * ff, 125 C and 3.0 V.
-tran 0.05n 30u 0 1n
+tran 0.05n 60u 0 1n
 
 * Input edges at half of VCCD, latch nodes at half of VDDA
 let vccd_half = 0.5 * v(vccd)[0]

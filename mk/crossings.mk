@@ -5,25 +5,29 @@ CROSSING_BUILD := build/crossings
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 
 # Benches run at every crossing, and those also run with mismatch at one corner
-CROSSING_BENCHES := bypass leakage stability offset lshift settle
-CROSSING_SPREAD := lshift
+CROSSING_BENCHES := bypass leakage stability offset lshift settle kick
+CROSSING_SPREAD := lshift kick
 CROSSING_SPREAD_CORNER := ss_cold
 CROSSING_SAMPLES := 20
+
+# Runs at once, and signoff's workers within each; both default to the shared machine's share
+CROSSING_JOBS ?= 2
+CROSSING_WORKERS ?= 1
 
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),\
   $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BUILD)/runs/$(bench)/$(corner).log))
 CROSSING_SPREAD_LOGS := $(foreach bench,$(CROSSING_SPREAD),$(CROSSING_BUILD)/spread/$(bench).log)
-CROSSING_SIM := PATH=$(VENV)/bin:$$PATH $(SIGNOFF) sim -j 1 $(CROSSING_CONFIG)
+CROSSING_SIM := PATH=$(VENV)/bin:$$PATH $(SIGNOFF) sim -j $(CROSSING_WORKERS) $(CROSSING_CONFIG)
 
 .PHONY: crossings crossing-runs test-crossings
 TEST_TARGETS += test-crossings
 
-# The runs are started afresh each time, two at a time, because the machine is shared.
+# The runs are started afresh each time, two at a time unless CROSSING_JOBS says more.
 crossings: all
 	rm -rf $(CROSSING_BUILD)
 	mkdir -p $(CROSSING_BUILD)
 	date -u +%s > $(CROSSING_BUILD)/started
-	$(MAKE) -j2 crossing-runs
+	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	date -u +%s > $(CROSSING_BUILD)/finished
 	$(PYTHON) benches/crossings_table.py --config $(CROSSING_CONFIG) --runs $(CROSSING_BUILD) \
 	  --benches "$(CROSSING_BENCHES)" --spread "$(CROSSING_SPREAD)" \

@@ -100,3 +100,11 @@ With the slow gate drivers, the power-sequencing bench at ss_cold on the schemat
 ## Stability deck lost its port wiring
 
 The stability deck wires the blocks itself, so that it can open the loop at INN, and the new open phases left its shifter and mux instances short of ports. The fault check's clean run (every row on the schematic) gave no phase margin at any corner. The deck now carries the ten phase nets between the two blocks, as the top level does.
+
+## Crossing runs found two benches too short for the slow gate lines
+
+The first `make crossings` after the kick mend, with the core extracted, lost three figures. The leakage bench found the selected input still drifting at the end of its 10 us states at ss, 125 C, 3.0 V and at both ff, 125 C crossings (1.74 nA averaged over the last 4 us against 0.54 nA over the last 1 us on IN0 at ss, 125 C, 3.0 V). After a slow close the switched well comes down to the signal through the weak tie XNW, and the input feeds that tail for several microseconds. The lshift bench lost its gate-edge figure at ss, 125 C and 3.0 V, because ONB of the channels at 0.9, 1.2 and 1.8 V had not reached 10 % of VDDA within the 4 us pulse. There the PMOS inverts during the fall and adds its channel charge to the line. Both benches now hold each state twice as long (20 us a leakage state, 8 us a shifter pulse).
+
+## Disabling the buffer with every path open stalled ngspice
+
+The lshift bench at ss_cold with VDDA at 3.6 V stopped 8 ns after the buffer's enable fell ("timestep too small" on the inner node of the protection's diode to VSS). In that bench the buffer was enabled with no channel made, so BUS was parked at VSS and the output sat near 30 mV. Power-down then pulled stage1 from 1.58 to 0.37 V through XMOFFS, and Cc took PADI to -0.1 V, where the diode's series-resistance node stalled the step control. The circuit is not harmed by this, because 0.1 V does not forward-bias the diode. The bench now makes channel 0 together with the enable, as the controller does. A disable in the middle of a break (en_req dropped during a channel change) reaches the same state, and no bench runs it yet.
