@@ -1,41 +1,14 @@
 #!/usr/bin/env python3
 """Settling time of the tester's voltage after each channel request."""
 
-import math
 import os
 import sys
+
+from wrdata import MeasureError, read_wrdata
 
 BAND_V = 1e-3
 STEP_V = 0.5
 STEP_TOLERANCE_V = 0.05
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-        for name, value in zip(names, values):
-            if math.isnan(value):
-                raise MeasureError(f"{path}:{number}: nan in {name}")
-            columns[name].append(value)
-    return columns
 
 
 def edges(time, signal, threshold):

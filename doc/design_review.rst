@@ -206,8 +206,9 @@ the changes that followed it.
        then holds only the core. Adding the parent's file brings two
        definitions of the core, so the row could simulate the layout.
      - serious
-     - The schematic offset deck is built from the parent's, the core's and
-       the bank's schematic files by name, and no core comes from the run's
-       netlist.
+     - The schematic offset deck takes the parent and the core from their
+       schematic files by name. The run's netlist brings only the bias bank,
+       because signoff refuses a command bench that reads no netlist, and the
+       script fails if that netlist holds a buffer or a core.
      - row offset_sigma_schematic, whose log lists the core's schematic
        devices
