@@ -76,7 +76,7 @@ The second runs every test and then `signoff run` on each configuration in `sign
 make check
 ```
 
-CI runs `.ci/run`, which installs what is missing and then calls `make check`. The crossing runs take about half an hour and stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`.
+CI runs `.ci/run`, which installs what is missing and then calls `make check`. The crossing runs take about 40 minutes on 8 cores and stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`.
 
 ## Layout of the repository
 

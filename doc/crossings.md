@@ -13,26 +13,28 @@ The locked corners move process, supply and temperature together, but the worst 
 | ss_cold_rclow | ss | 3.0 V | -40 C | low | 1.62 V |
 | ff_hot_rchigh | ff | 3.6 V | 125 C | high | 1.98 V |
 
-The table was made on 2026-12-25 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 6 minutes. The configuration gives every block as its schematic, so every figure below is schematic. signoff sim named the netlists of its runs as follows:
+The table was made on 2026-12-25 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 40 minutes. The configuration gives bectap_buffer_core with a layout, so those blocks are simulated extracted and the others as schematics. signoff sim named the netlists of its runs as follows:
 
-- Schematic of bectap_bias, bectap_buffer
-- Schematic of sky130_fd_sc_hd__buf_2, bectap_lshift, bectap_mux, bectap_bias, bectap_buffer and 1 more
+- Schematic of bectap_bias
+- Schematic of sky130_fd_sc_hd__buf_2, bectap_lshift, bectap_mux, bectap_bias, bectap_protect
 
 ## Figures at the crossings
 
-The benches run at every crossing are bypass, leakage, stability, offset, lshift, settle. The protection has no bench of its own. Its resistor is part of every bypass figure, and its diodes load PADI in every whole-port bench.
+The benches run at every crossing are bypass, leakage, stability, offset, lshift, settle, kick. The protection has no bench of its own. Its resistor is part of every bypass figure, and its diodes load PADI in every whole-port bench.
 
 Each cell holds the worst value over the bench's settings, the setting where it was found, and its mark against the row. The offset bench runs one operating point with no mismatch, so its figure is the systematic offset, held to the sigma rows' limits.
 
 | Row | Figure | Limit | ss_cold_3v6 | ss_hot_3v0 | ff_hot_3v0 | ff_cold_3v6 | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|---|
-| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.145 met | 1.844 met | 1.486 met | 0.9409 met | 1.371 met | 1.392 met |
-| leakage | leakage.leak_na | at most 5 nA | 0.05344 met | 0.6469 met | 2.461 met | 0.05347 met | 0.0486 met | 2.459 met |
-| phase_margin | stability.pm_deg | at least 55 deg | 79.66 (cpad=30p vcm=1.4) met | 75.61 (cpad=30p vcm=1.4) met | 69.89 (cpad=30p vcm=1.4) met | 73.5 (cpad=30p vcm=1.4) met | 73.71 (cpad=30p vcm=1.4) met | 75.65 (cpad=30p vcm=1.4) met |
-| offset_sigma | offset.offset_mv | at most 3 mV | 0.04039 met | 0.104 met | 0.01029 met | -0.03528 met | 0.04556 met | 0.004325 met |
-| offset_sigma_stretch | offset.offset_mv | at most 1.5 mV | 0.04039 stretch met | 0.104 stretch met | 0.01029 stretch met | -0.03528 stretch met | 0.04556 stretch met | 0.004325 stretch met |
-| lshift_delay | lshift.delay_ns | at most 20 ns | 4.855 (vdd=3.0) met | 7.218 (vdd=3.0) met | 5.841 (vdd=3.0) met | 3.432 (vdd=3.0) met | 4.855 (vdd=3.0) met | 5.356 (vdd=3.0) met |
-| settle | settle.settle_us | at most 10 us | 2.396 met | 3.179 met | 2.45 met | 1.896 met | 1.955 met | 3.073 met |
+| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.145 met | 1.844 met | 1.487 met | 0.9409 met | 1.371 met | 1.392 met |
+| leakage | leakage.leak_na | at most 5 nA | 0.0756 met | 0.6799 met | 2.464 met | 0.0756 met | 0.08637 met | 2.462 met |
+| phase_margin | stability.pm_deg | at least 55 deg | 75.2 (cpad=30p vcm=1.4) met | 70.88 (cpad=30p vcm=1.4) met | 64.25 (cpad=30p vcm=1.4) met | 68.16 (cpad=30p vcm=1.4) met | 68.45 (cpad=30p vcm=1.4) met | 70.79 (cpad=30p vcm=1.4) met |
+| offset_sigma | offset.offset_mv | at most 3 mV | 0.04209 met | 0.1022 met | 0.005915 met | -0.03682 met | 0.04718 met | 0.0003554 met |
+| offset_sigma_stretch | offset.offset_mv | at most 1.5 mV | 0.04209 stretch met | 0.1022 stretch met | 0.005915 stretch met | -0.03682 stretch met | 0.04718 stretch met | 0.0003554 stretch met |
+| lshift_delay | lshift.delay_ns | at most 20 ns | 3.43 (vdd=3.0) met | 4.77 (vdd=3.0) met | 3.8 (vdd=3.0) met | 2.25 (vdd=3.0) met | 3.43 (vdd=3.0) met | 3.31 (vdd=3.0) met |
+| settle | settle.settle_us | at most 10 us | 3.558 met | 4.881 met | 3.931 met | 2.795 met | 3.291 met | 3.917 met |
+| input_kick | kick.peak_mv | at most 100 mV | 48.29 met | 30.64 met | 32.37 met | 50.58 met | 42.77 met | 36.6 met |
+| switch_break | kick.break_ns | at least 0 ns | 511.1 met | 433.4 met | 467.5 met | 542.3 met | 531.8 met | 433.4 met |
 
 ## Misses
 
@@ -40,8 +42,10 @@ No row is missed at any crossing.
 
 ## Mismatch spread
 
-The lshift bench ran 20 fixed-seed mismatch samples at ss_cold (VDDA 3.0 V). The worst sample is the one with the least margin against the row, and its mark says whether every sample holds.
+The lshift, kick benches ran 20 fixed-seed mismatch samples at ss_cold (VDDA 3.0 V). The worst sample is the one with the least margin against the row, and its mark says whether every sample holds.
 
 | Row | Figure | Mean | Sigma | Worst | Limit | Mark |
 |---|---|---|---|---|---|---|
-| lshift_delay | lshift.delay_ns | 4.859 | 0.0477 | 4.938 | at most 20 ns | met |
+| lshift_delay | lshift.delay_ns | 3.426 | 0.0466 | 3.52 | at most 20 ns | met |
+| switch_break | kick.break_ns | 528.6 | 2.71 | 523.5 | at least 0 ns | met |
+| input_kick | kick.peak_mv | 43.62 | 0.209 | 44.05 | at most 100 mV | met |
