@@ -2,9 +2,8 @@
 """Input kick and break-before-make of the kick bench, from its wrdata record."""
 
 import math
-import os
-import sys
 
+import wrdata
 from wrdata import MeasureError, read_wrdata
 
 # A series device counts as conducting once its gate is more than this past the
@@ -154,14 +153,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1:
-        paths = sys.argv[1:]
-    elif "SIGNOFF_DIR" in os.environ:
-        paths = [os.path.join(os.environ["SIGNOFF_DIR"], "kick.dat")]
-    else:
-        paths = []
-    try:
-        main(paths)
-    except MeasureError as error:
-        print(f"kick: {error}", file=sys.stderr)
-        sys.exit(1)
+    wrdata.run(main, "kick")

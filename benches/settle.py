@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Settling time of the tester's voltage after each channel request."""
 
-import os
-import sys
-
+import wrdata
 from wrdata import MeasureError, read_wrdata
 
 BAND_V = 1e-3
@@ -96,14 +94,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1:
-        paths = sys.argv[1:]
-    elif "SIGNOFF_DIR" in os.environ:
-        paths = [os.path.join(os.environ["SIGNOFF_DIR"], "settle.dat")]
-    else:
-        paths = []
-    try:
-        main(paths)
-    except MeasureError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    wrdata.run(main, "settle")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 
 class MeasureError(Exception):
@@ -30,3 +31,18 @@ def read_wrdata(path):
                 raise MeasureError(f"{path}:{number}: nan in {name}")
             columns[name].append(value)
     return columns
+
+
+def run(main, name):
+    """Entry point of a post script: the files named, or NAME.dat in SIGNOFF_DIR."""
+    if len(sys.argv) > 1:
+        paths = sys.argv[1:]
+    elif "SIGNOFF_DIR" in os.environ:
+        paths = [os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.dat")]
+    else:
+        paths = []
+    try:
+        main(paths)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

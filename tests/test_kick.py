@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+from wrdata_record import write
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import kick  # noqa: E402
 
@@ -59,14 +61,6 @@ def record(closings, kicks=(), stop=20e-6, edge=1e-6):
         columns["v(buf_en)"].append(1.8 if now >= 1e-6 else 0.0)
         columns["v(bypass)"].append(0.0)
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def test_break_of_known_ramps():

@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+from wrdata_record import write
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import settle  # noqa: E402
 
@@ -27,14 +29,6 @@ def exponential_record(steps, tau, stop, dt=10e-9):
         value += (level - value) * (1 - math.exp(-dt / tau))
         now += dt
     return {"time": time, "v(tester)": tester, "v(req_s0)": request, "v(req_s1)": [0.0] * len(time)}
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def test_exponential_step_settles_at_tau_ln_ratio():
