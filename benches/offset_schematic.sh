@@ -27,7 +27,8 @@ fi
 
 # The core's devices, for the log
 core="$spice/bectap_buffer_core.spice"
-devices=$(sed -n '/^\.subckt  *bectap_buffer_core /,/^\.ends/p' "$core" | grep -c '^[A-Za-z]' || true)
+core_devices=$(sed -n '/^\.subckt  *bectap_buffer_core /,/^\.ends/p' "$core" | grep '^[A-Za-z]' || true)
+devices=$(printf '%s' "$core_devices" | grep -c . || true)
 if [ "$devices" -eq 0 ]; then
   echo "offset_schematic: $core holds no devices of bectap_buffer_core" >&2
   exit 1
@@ -47,7 +48,7 @@ fi
 cd "$SIGNOFF_DIR"
 {
   echo "offset_schematic: core from $core, $devices devices"
-  sed -n '/^\.subckt  *bectap_buffer_core /,/^\.ends/p' "$core" | grep '^[A-Za-z]'
+  printf '%s\n' "$core_devices"
 } > "$log"
 if ! ngspice -b "$deck" >> "$log" 2>&1; then
   echo "offset_schematic: ngspice failed, see $log" >&2
