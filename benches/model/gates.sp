@@ -1,0 +1,46 @@
+* bectap model extraction: switch gate lines, open phases and park through the port
+
+.include port.spice
+
+* Supplies and reference
+VDDA vdda 0 {vdd}
+VCCD vccd 0 {vccd}
+IREF vdda iref 5u
+
+* Controls: IN0 made from the start, then IN1 at 6.6 us, IN2 at 12.6 us and IN0 at 18.6 us
+* Each is opened 600 ns before the next one is made, as the controller's break would.
+VSEL0 sel0 0 PWL(0 {vccd} 6u {vccd} 6.002u 0 18.6u 0 18.602u {vccd})
+VSEL1 sel1 0 PWL(0 0 6.6u 0 6.602u {vccd} 12u {vccd} 12.002u 0)
+VSEL2 sel2 0 PWL(0 0 12.6u 0 12.602u {vccd} 18u {vccd} 18.002u 0)
+VSEL3 sel3 0 0
+VBYP byp 0 0
+VBUFEN bufen 0 {vccd}
+
+* Nodes through the source resistance
+VN0 node0 0 0.2
+VN1 node1 0 0.7
+VN2 node2 0 1.4
+VN3 node3 0 1.8
+RIN0 node0 in0 10k
+RIN1 node1 in1 10k
+RIN2 node2 in2 10k
+RIN3 node3 in3 10k
+
+XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 byp bufen bectap
+
+* Tester
+RPAD pad tester 100
+CPAD tester 0 20p
+RLOAD tester 0 1meg
+
+.control
+save v(sel0) v(sel1) v(sel2) v(in0) v(in1) v(in2) v(xdut.on1) v(xdut.on0b) v(xdut.on1b) v(xdut.on2b)
++ v(xdut.open1) v(xdut.bus)
+tran 1n 22.2u
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata gates.dat v(sel0) v(sel1) v(sel2) v(in0) v(in1) v(in2) v(xdut.on1) v(xdut.on0b) v(xdut.on1b)
++ v(xdut.on2b) v(xdut.open1) v(xdut.bus)
+.endc
+.end

@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Parameters of the port's real-number model from the block runs at one corner."""
+
+import math
+import os
+import sys
+
+import wrdata
+from wrdata import MeasureError, read_wrdata
+
+SOURCE_OHM = 10e3
+INJECTION_BANDS = 8
+
+
+# Waveform helpers
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"column {name} missing")
+    return columns[name]
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (when - time[index - 1]) / span
+            return signal[index - 1] + share * (signal[index] - signal[index - 1])
+    return signal[-1]
+
+
+def crossing(time, signal, level, after, rising):
+    """First time after `after` at which the signal crosses the level in the given sense."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = signal[index - 1], signal[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            share = (level - before) / (now - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    sense = "rising" if rising else "falling"
+    raise MeasureError(f"no {sense} crossing of {level:g} V after {after:g} s")
+
+
+def steepest(time, signal, start, end, rising, span=20e-9):
+    """Largest slope of the given sign over any span inside the window, V/s."""
+    best = 0.0
+    when = start
+    while when + span <= end:
+        slope = (value_at(time, signal, when + span) - value_at(time, signal, when)) / span
+        best = max(best, slope if rising else -slope)
+        when += span / 2
+    if best <= 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} slope between {start:g} and {end:g} s")
+    return best
+
+
+def window(time, signal, start, end):
+    return [(t, v) for t, v in zip(time, signal) if start <= t <= end]
+
+
+# First-order edges
+
+def lag_edge(time, signal, start, low, high, rising):
+    """Dead time and time constant of a first-order edge between two levels.
+
+    The 10 and 90 % points fix both: tau = (t90 - t10) / ln 9, and the dead
+    time puts the 10 % point of 1 - exp(-(t - delay) / tau) where it was seen.
+    """
+    span = high - low
+    first, second = (low + 0.1 * span, low + 0.9 * span) if rising else (high - 0.1 * span, high - 0.9 * span)
+    t_first = crossing(time, signal, first, start, rising)
+    t_second = crossing(time, signal, second, t_first, rising)
+    tau = (t_second - t_first) / math.log(9.0)
+    delay = t_first - start - tau * math.log(10.0 / 9.0)
+    return max(delay, 0.0), tau
+
+
+# Switch conductance law
+
+def switch_law(volts, gn, vt0, body, gp, vtp, vdda):
+    """Conductance of a made switch, NMOS and PMOS in triode with the gates at the rails.
+
+    The NMOS threshold rises with its source by the body effect, vt0 + body v.
+    """
+    return gn * max(vdda - volts - vt0 - body * volts, 0.0) + gp * max(volts - vtp, 0.0)
+
+
+def fit_threshold(gate, source, top=1.6):
+    """NMOS threshold against its source voltage, vt0 + body v, from a follower sweep."""
+    points = [(s, g - s) for g, s in zip(gate, source) if 0.05 <= s <= top]
+    if len(points) < 5:
+        raise MeasureError("too few follower points to fit the NMOS threshold")
+    count = len(points)
+    mean_s = sum(s for s, _ in points) / count
+    mean_t = sum(v for _, v in points) / count
+    slope = sum((s - mean_s) * (v - mean_t) for s, v in points) / sum((s - mean_s) ** 2 for s, _ in points)
+    return mean_t - slope * mean_s, slope
+
+
+def fit_switch(volts, ohms, vdda, vt0, body):
+    """Least-squares fit of the switch law to measured resistances.
+
+    For each PMOS threshold on a grid, both slopes follow from a 2 x 2 normal
+    equation on the relative conductance error; the best threshold is kept.
+    """
+    conductance = [1.0 / r for r in ohms]
+    best = None
+    steps = 120
+    for j in range(steps + 1):
+        vtp = 0.2 + 1.6 * j / steps
+        a = [max(vdda - v - vt0 - body * v, 0.0) for v in volts]
+        b = [max(v - vtp, 0.0) for v in volts]
+        w = [1.0 / g for g in conductance]
+        saa = sum((x * k) ** 2 for x, k in zip(a, w))
+        sbb = sum((x * k) ** 2 for x, k in zip(b, w))
+        sab = sum(x * y * k * k for x, y, k in zip(a, b, w))
+        sag = sum(x * g * k * k for x, g, k in zip(a, conductance, w))
+        sbg = sum(x * g * k * k for x, g, k in zip(b, conductance, w))
+        det = saa * sbb - sab * sab
+        if det <= 0:
+            continue
+        gn = (sag * sbb - sbg * sab) / det
+        gp = (sbg * saa - sag * sab) / det
+        if gn <= 0 or gp <= 0:
+            continue
+        error = max(abs(switch_law(v, gn, vt0, body, gp, vtp, vdda) * r - 1.0) for v, r in zip(volts, ohms))
+        if best is None or error < best[0]:
+            best = (error, gn, gp, vtp)
+    if best is None:
+        raise MeasureError("the switch law fits no measured resistance")
+    return best
+
+
+# Two-pole loop
+
+def loop_step(unity_hz, pole2_hz, duration, step=1e-9):
+    """Unit step response of the follower: x' = wu (1 - y), y' = wp2 (x - y)."""
+    unity = 2 * math.pi * unity_hz
+    pole2 = 2 * math.pi * pole2_hz
+    x = y = 0.0
+    response = []
+    t = 0.0
+    while t <= duration:
+        response.append((t, y))
+        x += step * unity * (1.0 - y)
+        y += step * pole2 * (x - y)
+        t += step
+    return response
+
+
+def fit_loop(samples, duration):
+    """Unity-gain and second-pole frequencies whose step matches the sampled one.
+
+    samples holds (time from the step, normalised response). The search is on a
+    logarithmic grid, then refined once around the best point.
+    """
+    def error(unity_hz, pole2_hz):
+        model = loop_step(unity_hz, pole2_hz, duration, step=duration / 2000)
+        times = [t for t, _ in model]
+        values = [v for _, v in model]
+        return max(abs(value_at(times, values, t) - v) for t, v in samples)
+
+    best = None
+    for lo_u, hi_u, lo_p, hi_p, count in [(1e5, 2e7, 1e5, 1e8, 24)]:
+        for i in range(count + 1):
+            unity_hz = lo_u * (hi_u / lo_u) ** (i / count)
+            for j in range(count + 1):
+                pole2_hz = lo_p * (hi_p / lo_p) ** (j / count)
+                e = error(unity_hz, pole2_hz)
+                if best is None or e < best[0]:
+                    best = (e, unity_hz, pole2_hz)
+    _, unity_hz, pole2_hz = best
+    for _ in range(2):
+        base_u, base_p = unity_hz, pole2_hz
+        for i in range(-6, 7):
+            for j in range(-6, 7):
+                u = base_u * 1.05 ** i
+                p = base_p * 1.05 ** j
+                e = error(u, p)
+                if e < best[0]:
+                    best = (e, u, p)
+        _, unity_hz, pole2_hz = best
+    return best
+
+
+# Measurements
+
+def switch_parameters(columns, vdda):
+    volts = column(columns, "v(node)")
+    channel = column(columns, "r_channel")
+    path = column(columns, "r_path")
+    bypass = [p - c for p, c in zip(path, channel)]
+    if min(channel) <= 0 or min(bypass) <= 0:
+        raise MeasureError("a switch resistance is not positive")
+    # The bypass has the channel's NMOS, so it shares the threshold law
+    vt0, body = fit_threshold(column(columns, "v(gate)"), column(columns, "v(busf)"))
+    error, gn, gp, vtp = fit_switch(volts, channel, vdda, vt0, body)
+    b_error, bgn, bgp, bvtp = fit_switch(volts, bypass, vdda, vt0, body)
+    return {
+        "nmos_vt0": vt0, "nmos_body": body,
+        "switch_gn": gn, "switch_gp": gp, "switch_vtp": vtp,
+        "bypass_gn": bgn, "bypass_gp": bgp, "bypass_vtp": bvtp,
+        "park_ohm": column(columns, "r_park")[0],
+        "protect_ohm": column(columns, "r_protect")[0],
+    }, {"switch_fit_error_pct": 100 * error, "bypass_fit_error_pct": 100 * b_error}
+
+
+def buffer_parameters(columns, vdda):
+    time = column(columns, "time")
+    inp = column(columns, "v(inp)")
+    padi = column(columns, "v(padi)")
+
+    # Offset at 0.7 V, settled before the small step
+    offset = value_at(time, padi, 13.9e-6) - value_at(time, inp, 13.9e-6)
+
+    # Slew: the steepest 20 ns of each 0.5 V step
+    slew_down = steepest(time, padi, 2.0e-6, 5.0e-6, rising=False)
+    slew_up = steepest(time, padi, 8.0e-6, 11.0e-6, rising=True)
+
+    # Loop from the 10 mV step at 14 us
+    start = 14.005e-6
+    initial = value_at(time, padi, start)
+    final = value_at(time, padi, 16.9e-6)
+    if abs(final - initial) < 5e-3:
+        raise MeasureError(f"the small step moved the output by {1e3 * (final - initial):.2f} mV only")
+    duration = 2.0e-6
+    samples = [(t - start, (v - initial) / (final - initial))
+               for t, v in window(time, padi, start, start + duration)]
+    loop_error, unity_hz, pole2_hz = fit_loop(samples[::4], duration)
+
+    # Output range
+    out_min = value_at(time, padi, 31.9e-6)
+    peak = max(v for _, v in window(time, padi, 22.0e-6, 24.0e-6))
+
+    # Wake: the output first runs up to its peak, then slews down from it
+    enable = 22.005e-6
+    leave = crossing(time, padi, peak - 0.05, enable, rising=False)
+    wake_delay = leave - enable - 0.05 / slew_down
+    if wake_delay <= 0:
+        raise MeasureError(f"wake delay {wake_delay:g} s is not positive")
+
+    return {
+        "buffer_offset": offset,
+        "buffer_slew_up": slew_up,
+        "buffer_slew_down": slew_down,
+        "buffer_unity_hz": unity_hz,
+        "buffer_pole2_hz": pole2_hz,
+        "buffer_out_min": out_min,
+        "buffer_out_max": peak,
+        "buffer_wake_delay": wake_delay,
+    }, {"loop_fit_error_pct": 100 * loop_error}
+
+
+def gate_parameters(columns, vdda, vccd):
+    time = column(columns, "time")
+    sel = column(columns, "v(sel1)")
+    node_in = column(columns, "v(in1)")
+    on = column(columns, "v(xdut.on1)")
+    onb = column(columns, "v(xdut.on1b)")
+    open_phase = column(columns, "v(xdut.open1)")
+    bus = column(columns, "v(xdut.bus)")
+
+    close = crossing(time, sel, 0.5 * vccd, 6.0e-6, rising=True)
+    release = crossing(time, sel, 0.5 * vccd, close, rising=False)
+
+    on_close_delay, on_close_tau = lag_edge(time, on, close, 0.0, vdda, rising=True)
+    onb_close_delay, onb_close_tau = lag_edge(time, onb, close, 0.0, vdda, rising=False)
+    open_fall_delay = crossing(time, open_phase, 0.5 * vdda, close - 1e-9, rising=False) - close
+    on_open_delay, on_open_tau = lag_edge(time, on, release, 0.0, vdda, rising=False)
+    onb_open_delay, onb_open_tau = lag_edge(time, onb, release, 0.0, vdda, rising=True)
+    open_rise_delay = crossing(time, open_phase, 0.5 * vdda, release, rising=True) - release
+
+    # BUS charge as the channel closes onto the parked BUS
+    # The input sits behind its 10 kohm, so the charge it lends is the integral of
+    # its dip, up to the point where the PMOS gate starts to move.
+    node_volts = value_at(time, node_in, close - 10e-9)
+    bus_before = value_at(time, bus, close - 10e-9)
+    charge_end = close + onb_close_delay
+    points = window(time, node_in, close, charge_end)
+    charge = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        charge += 0.5 * ((node_volts - v0) + (node_volts - v1)) / SOURCE_OHM * (t1 - t0)
+    if node_volts - bus_before < 0.1 or charge <= 0:
+        raise MeasureError("no BUS charge seen as the channel closed")
+    bus_farad = charge / (node_volts - bus_before)
+
+    # Injection of each channel as it closes, at three input levels
+    injection = {}
+    explained = []
+    for level, channel, after in [("low", 0, 18.0e-6), ("mid", 1, 6.0e-6), ("high", 2, 12.0e-6)]:
+        edge = crossing(time, column(columns, f"v(sel{channel})"), 0.5 * vccd, after, rising=True)
+        found, share = injection_bands(time, column(columns, f"v(in{channel})"),
+                                       column(columns, f"v(xdut.on{channel}b)"), edge,
+                                       edge + onb_close_delay - 0.1e-6, edge + 3.5e-6, vdda)
+        injection[f"inject_{level}_v"] = found.pop("volts")
+        injection.update({f"inject_{level}_{name}": value for name, value in found.items()})
+        explained.append(share)
+
+    return {
+        "bus_farad": bus_farad,
+        "on_close_delay": on_close_delay, "on_close_tau": on_close_tau,
+        "onb_close_delay": onb_close_delay, "onb_close_tau": onb_close_tau,
+        "open_fall_delay": open_fall_delay,
+        "on_open_delay": on_open_delay, "on_open_tau": on_open_tau,
+        "onb_open_delay": onb_open_delay, "onb_open_tau": onb_open_tau,
+        "open_rise_delay": open_rise_delay,
+        **injection,
+    }, {"injection_explained_pct": min(explained)}
+
+
+def injection_bands(time, node_in, onb, edge, start, end, vdda, step=10e-9):
+    """Capacitance C(ONB) of the charge that a closing channel puts on its input.
+
+    The input's time constant is tens of ns, so its deviation from the source
+    is 10 kohm times the current that the channel injects. That current is
+    C(ONB) dONB/dt, where C is the slope of the charge held on the input side
+    against the gate line (PMOS gate, well and their junctions). It is fitted
+    in bands of ONB, and the share of the deviation that the fit explains is
+    returned with it.
+    """
+    node_volts = value_at(time, node_in, edge - 10e-9)
+    grid = [start + k * step for k in range(int((end - start) / step))]
+    if len(grid) < 10:
+        raise MeasureError("too few points in the injection window")
+    current = [(value_at(time, node_in, t) - node_volts) / SOURCE_OHM for t in grid]
+    level = [value_at(time, onb, t) for t in grid]
+    rate = [(value_at(time, onb, t + step / 2) - value_at(time, onb, t - step / 2)) / step for t in grid]
+
+    found = {"volts": node_volts}
+    residual = total = sum(i * i for i in current)
+    for band in range(INJECTION_BANDS):
+        low = vdda * band / INJECTION_BANDS
+        high = vdda * (band + 1) / INJECTION_BANDS
+        chosen = [(i, r) for i, g, r in zip(current, level, rate)
+                  if low <= g < high or (band == INJECTION_BANDS - 1 and g >= high)
+                  or (band == 0 and g < low)]
+        srr = sum(r * r for _, r in chosen)
+        farad = sum(i * r for i, r in chosen) / srr if srr > 0 else 0.0
+        residual -= sum(i * i - (i - farad * r) ** 2 for i, r in chosen)
+        found[f"farad_{band}"] = farad
+    return found, 100.0 * (1.0 - residual / total) if total > 0 else 0.0
+
+
+def write_parameters(path, parameters, corner):
+    with open(path, "w") as handle:
+        handle.write(f"# bectap model parameters at {corner}, written by benches/model_params.py\n")
+        for name, value in parameters.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"parameter {name} is not finite")
+            handle.write(f"{name} {value:.9g}\n")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise MeasureError("usage: model_params.py RUN_FOLDER PARAMETER_FILE")
+    folder, out = arguments
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+
+    parameters = {"vdda": vdda}
+    quality = {}
+    for measure, name in [(switch_parameters, "switch.dat"), (buffer_parameters, "buffer.dat")]:
+        found, fit = measure(read_wrdata(os.path.join(folder, name)), vdda)
+        parameters.update(found)
+        quality.update(fit)
+    found, fit = gate_parameters(read_wrdata(os.path.join(folder, "gates.dat")), vdda, vccd)
+    parameters.update(found)
+    quality.update(fit)
+
+    write_parameters(out, parameters, corner)
+    for name, value in parameters.items():
+        print(f"model parameter {name} = {value:.6g}")
+    for name, value in quality.items():
+        print(f"model fit {name} = {value:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        sys.exit(1)

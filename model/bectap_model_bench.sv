@@ -1,0 +1,200 @@
+// Model bench: the controller and the port's model through the same requests as
+// the transistor benches. +sequence=settle repeats the settle bench's channel
+// switches and records the tester's voltage. +sequence=ready makes the wake
+// cases and every channel change, and checks the pad whenever ready rises.
+`timescale 1ns / 1ps
+
+module bectap_model_bench;
+
+    // Harness timing, as in benches/lib/harness.spice with t_boot = 1 us
+    localparam real BOOT_NS     = 1000.0;
+    localparam real RECORD_NS   = 5.0;
+    localparam real READ_LIMIT  = 3.0e-3;
+    localparam logic [15:0] KEY = 16'hA5C3;
+
+    logic       clk = 1'b0, rst_n = 1'b0, test_pin = 1'b0;
+    logic [1:0] sel_req = 2'd0;
+    logic       byp_req = 1'b0, en_req = 1'b0;
+    logic [3:0] sel;
+    logic       byp, buf_en, ready, unlocked;
+    logic       force_on = 1'b0;
+    real        force_v = 0.0;
+    real        node0 = 0.2, node1 = 0.9, node2 = 0.35, node3 = 1.8;
+    real        pad;
+
+    bectap_ctrl controller (
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
+        .sel, .byp, .buf_en, .ready, .unlocked
+    );
+
+    bectap_model port (
+        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .pad
+    );
+
+    // Clock: first rising edge 249 ns before reset is released
+    initial begin
+        #(BOOT_NS - 249.0);
+        forever begin
+            clk = 1'b1;
+            #50.0 clk = 1'b0;
+            #50.0;
+        end
+    end
+
+    // Reset and key, MSB first, one bit a clock
+    initial begin
+        #(BOOT_NS + 1.0) rst_n = 1'b1;
+        #199.0;
+        for (int bit_index = 15; bit_index >= 0; bit_index--) begin
+            test_pin = KEY[bit_index];
+            #100.0;
+        end
+        test_pin = 1'b0;
+    end
+
+    // Record of the tester's voltage and the requests
+    integer record = 0;
+    string  record_path;
+
+    initial begin
+        if ($value$plusargs("record=%s", record_path)) begin
+            record = $fopen(record_path, "w");
+            if (record == 0)
+                $fatal(1, "bectap_model_bench: cannot write %s", record_path);
+            $fdisplay(record, "time v(tester) v(req_s0) v(req_s1)");
+            forever begin
+                $fdisplay(record, "%.9e %.9e %0d %0d", $realtime * 1.0e-9, pad,
+                          sel_req[0], sel_req[1]);
+                #(RECORD_NS);
+            end
+        end
+    end
+
+    // Checks at every rise of ready
+    real worst_error = 0.0;
+    int  checks = 0, misses = 0;
+
+    function automatic real selected_node(input logic [3:0] made);
+        case (made)
+            4'b0001: return node0;
+            4'b0010: return node1;
+            4'b0100: return node2;
+            default: return node3;
+        endcase
+    endfunction
+
+    always @(posedge ready) begin
+        real expected, error;
+        if (!force_on && !(sel[3] && !byp)) begin
+            #1.0;
+            expected = selected_node(sel);
+            if (byp)
+                expected = expected * port.TESTER_LOAD
+                         / (port.TESTER_LOAD + port.SOURCE_OHM + port.bypass_path_ohm(expected));
+            error = pad - expected;
+            if (error < 0.0)
+                error = -error;
+            checks++;
+            if (error > worst_error)
+                worst_error = error;
+            if (error > READ_LIMIT)
+                misses++;
+            $display("ready at %.3f us: sel %b byp %b pad %.6f V expected %.6f V error %.3f mV",
+                     $realtime * 1.0e-3, sel, byp, pad, expected, error * 1.0e3);
+        end
+    end
+
+    // Requests
+    task automatic request(input logic [1:0] channel, input logic bypass, input logic enable);
+        sel_req = channel;
+        byp_req = bypass;
+        en_req  = enable;
+    endtask
+
+    task automatic at_time(input real ns);
+        #(ns - $realtime);
+    endtask
+
+    // Edges at the settle bench's times, each 1 ns into its 2 ns ramp
+    task automatic settle_sequence();
+        node0 = 0.2;
+        node1 = 0.7;
+        node2 = 0.9;
+        node3 = 1.4;
+        request(2'd0, 1'b0, 1'b1);
+        at_time(14001.0);
+        sel_req[0] = 1'b1;
+        at_time(26001.0);
+        sel_req[0] = 1'b0;
+        at_time(38001.0);
+        sel_req[1] = 1'b1;
+        at_time(50001.0);
+        sel_req[0] = 1'b1;
+        at_time(62001.0);
+        sel_req[0] = 1'b0;
+        at_time(74000.0);
+    endtask
+
+    task automatic ready_sequence();
+        real vdda;
+        vdda = port.vdda;
+
+        // Bypass of IN2 with the pad forced to VDDA - 0.3 V, then a read of IN2
+        force_v  = vdda - 0.3;
+        force_on = 1'b1;
+        request(2'd2, 1'b1, 1'b1);
+        #(10000.0 + 1.0) force_on = 1'b0;
+        request(2'd2, 1'b0, 1'b1);
+        #12000.0;
+
+        // Bypass of IN0 with the pad forced to 0.3 V, then a read of IN0
+        force_v  = 0.3;
+        force_on = 1'b1;
+        request(2'd0, 1'b1, 1'b1);
+        #10000.0 force_on = 1'b0;
+        request(2'd0, 1'b0, 1'b1);
+        #12000.0;
+
+        // Disabled, then a read of IN0
+        request(2'd0, 1'b0, 1'b0);
+        #10000.0 request(2'd0, 1'b0, 1'b1);
+        #12000.0;
+
+        // Every change between IN0, IN1 and IN2, and a bypass of IN1 read by the tester
+        request(2'd1, 1'b0, 1'b1);
+        #10000.0 request(2'd2, 1'b0, 1'b1);
+        #10000.0 request(2'd0, 1'b0, 1'b1);
+        #10000.0 request(2'd2, 1'b0, 1'b1);
+        #10000.0 request(2'd1, 1'b0, 1'b1);
+        #10000.0 request(2'd0, 1'b0, 1'b1);
+        #10000.0 request(2'd1, 1'b1, 1'b1);
+        #12000.0;
+    endtask
+
+    initial begin
+        string sequence_name;
+        if (!$value$plusargs("sequence=%s", sequence_name))
+            $fatal(1, "bectap_model_bench: no +sequence=settle or +sequence=ready given");
+        #(BOOT_NS);
+        if (sequence_name == "settle")
+            settle_sequence();
+        else if (sequence_name == "ready")
+            ready_sequence();
+        else
+            $fatal(1, "bectap_model_bench: unknown sequence %s", sequence_name);
+
+        if (!unlocked)
+            $fatal(1, "bectap_model_bench: the controller never unlocked");
+        if (record != 0)
+            $fclose(record);
+        if (sequence_name == "ready") begin
+            if (checks == 0)
+                $fatal(1, "bectap_model_bench: ready never rose");
+            $display("ready checks = %0d", checks);
+            $display("ready misses = %0d", misses);
+            $display("pad_error_mv = %.6f", worst_error * 1.0e3);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,245 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from wrdata_record import write
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_compare  # noqa: E402
+import model_params  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+COMPARE = os.path.join(ROOT, "benches", "model_compare.py")
+PARAMS = os.path.join(ROOT, "benches", "model_params.py")
+
+
+def first_order(start, delay, tau, low, high, stop, dt=2e-9):
+    time, value = [], []
+    now = 0.0
+    while now <= stop:
+        time.append(now)
+        if now < start + delay:
+            value.append(low)
+        else:
+            value.append(high + (low - high) * math.exp(-(now - start - delay) / tau))
+        now += dt
+    return time, value
+
+
+# First-order edges
+
+def test_rising_edge_gives_its_delay_and_time_constant():
+    time, value = first_order(1e-6, 50e-9, 400e-9, 0.0, 3.3, 6e-6)
+    delay, tau = model_params.lag_edge(time, value, 1e-6, 0.0, 3.3, rising=True)
+    assert tau == pytest.approx(400e-9, rel=0.02)
+    assert delay == pytest.approx(50e-9, abs=5e-9)
+
+
+def test_falling_edge_gives_its_delay_and_time_constant():
+    time, value = first_order(1e-6, 600e-9, 200e-9, 3.3, 0.0, 6e-6)
+    delay, tau = model_params.lag_edge(time, value, 1e-6, 0.0, 3.3, rising=False)
+    assert tau == pytest.approx(200e-9, rel=0.02)
+    assert delay == pytest.approx(600e-9, abs=5e-9)
+
+
+def test_edge_taken_in_the_wrong_sense_fails():
+    time, value = first_order(1e-6, 50e-9, 400e-9, 3.3, 0.0, 6e-6)
+    with pytest.raises(MeasureError):
+        model_params.lag_edge(time, value, 1e-6, 0.0, 3.3, rising=True)
+
+
+# Slew
+
+def ramps(fall, rise, dt=2e-9):
+    """0.7 V, down to 0.2 V at `fall` V/s from 2 us, back up at `rise` V/s from 8 us."""
+    time, value = [], []
+    now = 0.0
+    while now <= 12e-6:
+        if now < 2e-6:
+            v = 0.7
+        elif now < 8e-6:
+            v = max(0.2, 0.7 - fall * (now - 2e-6))
+        else:
+            v = min(0.7, 0.2 + rise * (now - 8e-6))
+        time.append(now)
+        value.append(v)
+        now += dt
+    return time, value
+
+
+def test_steepest_slope_of_each_edge():
+    time, value = ramps(0.8e6, 0.5e6)
+    assert model_params.steepest(time, value, 2e-6, 5e-6, rising=False) == pytest.approx(0.8e6, rel=0.01)
+    assert model_params.steepest(time, value, 8e-6, 11e-6, rising=True) == pytest.approx(0.5e6, rel=0.01)
+
+
+def test_slope_of_the_wrong_sign_fails():
+    time, value = ramps(0.8e6, 0.5e6)
+    with pytest.raises(MeasureError):
+        model_params.steepest(time, value, 2e-6, 5e-6, rising=True)
+
+
+# Loop
+
+def test_loop_fit_recovers_both_poles():
+    duration = 2e-6
+    samples = model_params.loop_step(0.8e6, 2.6e6, duration, step=0.5e-9)[::80]
+    error, unity, pole2 = model_params.fit_loop(samples, duration)
+    assert unity == pytest.approx(0.8e6, rel=0.05)
+    assert pole2 == pytest.approx(2.6e6, rel=0.1)
+    assert error < 0.01
+
+
+def test_loop_with_half_the_bandwidth_is_told_apart():
+    duration = 2e-6
+    slow = model_params.loop_step(0.4e6, 2.6e6, duration, step=0.5e-9)[::80]
+    _, unity, _ = model_params.fit_loop(slow, duration)
+    assert unity == pytest.approx(0.4e6, rel=0.05)
+
+
+# Switch law
+
+def test_switch_law_fit_recovers_its_parameters():
+    vdda = 3.3
+    gate = [0.05 * k for k in range(4, 66)]
+    source = [g - (0.75 + 0.2 * s) for g, s in ((g, (g - 0.75) / 1.2) for g in gate)]
+    vt0, body = model_params.fit_threshold(gate, source)
+    assert vt0 == pytest.approx(0.75, abs=0.01)
+    assert body == pytest.approx(0.2, abs=0.01)
+
+    volts = [0.05 + 0.063 * k for k in range(51)]
+    ohms = [1.0 / model_params.switch_law(v, 1e-3, vt0, body, 2.5e-3, 0.8, vdda) for v in volts]
+    error, gn, gp, vtp = model_params.fit_switch(volts, ohms, vdda, vt0, body)
+    assert gn == pytest.approx(1e-3, rel=0.02)
+    assert gp == pytest.approx(2.5e-3, rel=0.02)
+    assert vtp == pytest.approx(0.8, abs=0.02)
+    assert error < 0.02
+
+
+# Injection
+
+def test_injection_bands_recover_a_known_charge_slope():
+    vdda = 3.3
+    edge = 1e-6
+    time, onb = first_order(edge, 0.6e-6, 0.6e-6, vdda, 0.0, 5e-6, dt=1e-9)
+    farad = [2e-13 if g < vdda / 2 else -1e-13 for g in onb]
+    node = [0.7] * len(time)
+    for index in range(1, len(time) - 1):
+        rate = (onb[index + 1] - onb[index - 1]) / (time[index + 1] - time[index - 1])
+        node[index] = 0.7 + model_params.SOURCE_OHM * farad[index] * rate
+    found, explained = model_params.injection_bands(time, node, onb, edge, edge + 0.5e-6, edge + 3.5e-6, vdda)
+    assert found["volts"] == pytest.approx(0.7)
+    for band in range(model_params.INJECTION_BANDS):
+        expected = 2e-13 if band < model_params.INJECTION_BANDS // 2 else -1e-13
+        if abs(found[f"farad_{band}"]) > 0:
+            assert found[f"farad_{band}"] == pytest.approx(expected, rel=0.05)
+    assert explained > 95
+
+
+# Comparison
+
+def test_error_is_relative_to_the_transistors_in_both_orders():
+    longer = [((14e-6, 3.3e-6, 0.5), (14e-6, 3.0e-6, 0.5))]
+    shorter = [((14e-6, 3.0e-6, 0.5), (14e-6, 3.3e-6, 0.5))]
+    assert model_compare.settle_error_pct(longer) == pytest.approx(100 * 0.3 / 3.3)
+    assert model_compare.settle_error_pct(shorter) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_worst_pair_is_picked_whatever_its_place(order):
+    pairs = [((1e-6, 3.0e-6, 0.5), (1e-6, 3.1e-6, 0.5)),
+             ((2e-6, 3.0e-6, -0.5), (2e-6, 2.4e-6, -0.5)),
+             ((3e-6, 3.0e-6, 0.5), (3e-6, 3.3e-6, 0.5))]
+    assert model_compare.settle_error_pct([pairs[i] for i in order]) == pytest.approx(20.0)
+
+
+def test_steps_are_paired_by_time_and_sign():
+    transistor = [(14e-6, 3.2e-6, 0.5), (26e-6, 3.4e-6, -0.5)]
+    model = [(26.0e-6, 3.1e-6, -0.5), (14.0e-6, 3.0e-6, 0.5)]
+    pairs = model_compare.pair_steps(transistor, model)
+    assert [p[1][2] for p in pairs] == [0.5, -0.5]
+    with pytest.raises(MeasureError):
+        model_compare.pair_steps(transistor, model[:1])
+    with pytest.raises(MeasureError):
+        model_compare.pair_steps(transistor, [(14e-6, 3.0e-6, -0.5), (26e-6, 3.1e-6, -0.5)])
+
+
+def write_tester_record(path, stop=40e-6, dt=10e-9, tau=0.4e-6):
+    time, tester, request = [], [], []
+    value, level, now = 0.2, 0.2, 0.0
+    while now <= stop:
+        request_level = 1.8 if 14e-6 <= now < 26e-6 else 0.0
+        level = 0.7 if request_level else 0.2
+        time.append(now)
+        tester.append(value)
+        request.append(request_level)
+        value += (level - value) * (1 - math.exp(-dt / tau))
+        now += dt
+    write(path, {"time": time, "v(tester)": tester, "v(req_s0)": request, "v(req_s1)": [0.0] * len(time)})
+
+
+def test_equal_records_compare_to_zero(tmp_path):
+    path = tmp_path / "record.dat"
+    write_tester_record(path)
+    run = subprocess.run([sys.executable, COMPARE, str(path), str(path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "settle_error_pct = 0.000" in run.stdout
+
+
+def test_missing_record_fails(tmp_path):
+    path = tmp_path / "record.dat"
+    write_tester_record(path)
+    run = subprocess.run([sys.executable, COMPARE, str(path), str(tmp_path / "none.dat")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "settle_error_pct" not in run.stdout
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "record.dat"
+    write_tester_record(path)
+    garbled = tmp_path / "garbled.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    run = subprocess.run([sys.executable, COMPARE, str(path), str(garbled)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "not a number" in run.stderr
+
+
+def test_parameters_fail_without_a_block_run(tmp_path):
+    environment = dict(os.environ, SIGNOFF_VDD="3.3", SIGNOFF_VCCD="1.8", SIGNOFF_CORNER="tt")
+    run = subprocess.run([sys.executable, PARAMS, str(tmp_path), str(tmp_path / "model.params")],
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode != 0
+    assert not (tmp_path / "model.params").exists()
+
+
+# Model's parameter file
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+@pytest.mark.parametrize("damage", ["drop", "garble"])
+def test_model_stops_on_a_bad_parameter_file(tmp_path, damage):
+    source = os.path.join(HERE, "cases", "model", "tt.params")
+    lines = open(source).read().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("buffer_slew_up "))
+    if damage == "drop":
+        del lines[index]
+    else:
+        lines[index] = "buffer_slew_up fast"
+    params = tmp_path / "model.params"
+    params.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "bectap_ctrl.sv"),
+                    os.path.join(ROOT, "model", "bectap_model.sv"),
+                    os.path.join(ROOT, "model", "bectap_model_bench.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary), f"+bectap_params={params}", "+sequence=ready"],
+                         capture_output=True, text=True)
+    assert "FATAL" in run.stdout + run.stderr
+    assert "pad_error_mv" not in run.stdout
