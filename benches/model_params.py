@@ -232,8 +232,11 @@ def buffer_parameters(columns, vdda):
     loop_error, unity_hz, pole2_hz = fit_loop(samples[::4], duration)
 
     # Output range
-    out_min = value_at(time, padi, 31.9e-6)
-    peak = max(v for _, v in window(time, padi, 22.0e-6, 24.0e-6))
+    # The floor must have been reached, which a slow buffer may not do in time.
+    out_min = value_at(time, padi, 39.9e-6)
+    if abs(out_min - value_at(time, padi, 38.9e-6)) > 2e-3:
+        raise MeasureError(f"the output is still moving at its floor, {out_min:.4f} V at 39.9 us")
+    peak = max(v for _, v in window(time, padi, 22.0e-6, 27.0e-6))
 
     # Wake: the output first runs up to its peak, then slews down from it
     enable = 22.005e-6

@@ -13,7 +13,7 @@ VENB enb 0 PWL(0 0 17u 0 17.01u {vdd} 22u {vdd} 22.01u 0)
 * Input: a 0.5 V step down and up, a 10 mV step, then 0.2 V for the wake and 0 V for the floor
 * The source stands for a closed channel, 1 kohm from a stiff node.
 VSIG sig 0 PWL(0 0.7 2u 0.7 2.01u 0.2 8u 0.2 8.01u 0.7 14u 0.7 14.01u 0.71
-+ 20u 0.71 20.01u 0.2 27u 0.2 27.01u 0 32u 0)
++ 20u 0.71 20.01u 0.2 27u 0.2 27.01u 0 40u 0)
 RSIG sig inp 1k
 
 * Buffer and its bank, as in the top level
@@ -34,7 +34,7 @@ VRELAY relay 0 PWL(0 0 17u 0 17.01u 1 22u 1 22.01u 0)
 
 .control
 save v(inp) v(padi) v(tester)
-tran 2n 32u
+tran 2n 40u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
