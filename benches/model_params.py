@@ -208,22 +208,53 @@ def switch_parameters(columns, vdda):
     }, {"switch_fit_error_pct": 100 * error, "bypass_fit_error_pct": 100 * b_error}
 
 
+def takeover_level(start, wake, bias_delay, rise, slew, out_max):
+    """M6's gate at the end of a wake: the output's rise through Cc plus the slew."""
+    running = wake - bias_delay
+    return min(start + rise * running, out_max) - start + slew * running
+
+
+def wake_takeover(cases, rise, slew, out_max):
+    """Bias delay and takeover level that fit two wakes, each (pad, wake time, peak).
+
+    Both wakes must end at one takeover level, so the bias delay is the root of
+    the difference of their levels, found by bisection.
+    """
+    (low_v, low_wake, _), (high_v, high_wake, _) = sorted(cases)[:1] + sorted(cases)[1:]
+
+    def difference(delay):
+        return (takeover_level(low_v, low_wake, delay, rise, slew, out_max)
+                - takeover_level(high_v, high_wake, delay, rise, slew, out_max))
+
+    lower, upper = 0.0, min(low_wake, high_wake)
+    if difference(lower) * difference(upper) > 0:
+        raise MeasureError("no bias delay fits both wakes")
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        if difference(lower) * difference(middle) <= 0:
+            upper = middle
+        else:
+            lower = middle
+    delay = 0.5 * (lower + upper)
+    return delay, takeover_level(low_v, low_wake, delay, rise, slew, out_max)
+
+
 def buffer_parameters(columns, vdda):
     time = column(columns, "time")
     inp = column(columns, "v(inp)")
     padi = column(columns, "v(padi)")
 
     # Offset at 0.7 V, settled before the small step
-    offset = value_at(time, padi, 13.9e-6) - value_at(time, inp, 13.9e-6)
+    offset = value_at(time, padi, 17.9e-6) - value_at(time, inp, 17.9e-6)
 
     # Slew: the steepest 20 ns of each 0.5 V step
-    slew_down = steepest(time, padi, 2.0e-6, 5.0e-6, rising=False)
-    slew_up = steepest(time, padi, 8.0e-6, 11.0e-6, rising=True)
+    slew_down = steepest(time, padi, 2.0e-6, 10.0e-6, rising=False)
+    slew_up = steepest(time, padi, 10.0e-6, 18.0e-6, rising=True)
 
-    # Loop from the 10 mV step at 14 us
-    start = 14.005e-6
+    # Loop from the 10 mV step at 18 us
+    start = 18.005e-6
     initial = value_at(time, padi, start)
-    final = value_at(time, padi, 16.9e-6)
+    final = value_at(time, padi, 21.9e-6)
     if abs(final - initial) < 5e-3:
         raise MeasureError(f"the small step moved the output by {1e3 * (final - initial):.2f} mV only")
     duration = 2.0e-6
@@ -232,18 +263,27 @@ def buffer_parameters(columns, vdda):
     loop_error, unity_hz, pole2_hz = fit_loop(samples[::4], duration)
 
     # Output range
-    # The floor must have been reached, which a slow buffer may not do in time.
-    out_min = value_at(time, padi, 39.9e-6)
-    if abs(out_min - value_at(time, padi, 38.9e-6)) > 2e-3:
-        raise MeasureError(f"the output is still moving at its floor, {out_min:.4f} V at 39.9 us")
-    peak = max(v for _, v in window(time, padi, 22.0e-6, 27.0e-6))
+    # The floor must have been reached to within 10 mV a microsecond, which a slow
+    # buffer may not do in time.
+    out_min = value_at(time, padi, 59.9e-6)
+    if abs(out_min - value_at(time, padi, 58.9e-6)) > 10e-3:
+        raise MeasureError(f"the output is still moving at its floor, {out_min:.4f} V at 59.9 us")
 
-    # Wake: the output first runs up to its peak, then slews down from it
-    enable = 22.005e-6
-    leave = crossing(time, padi, peak - 0.05, enable, rising=False)
-    wake_delay = leave - enable - 0.05 / slew_down
-    if wake_delay <= 0:
-        raise MeasureError(f"wake delay {wake_delay:g} s is not positive")
+    # Wake from a pad forced near VDDA and from one forced near VSS
+    # The output is first pulled up by the second stage's load, until the first
+    # stage has lifted M6's gate to where M6 takes over. That gate follows the
+    # output's rise through Cc and climbs at the slew rate on its own, so the
+    # charge that the forced pad left on Cc sets how long it takes.
+    wake = {}
+    wake_rise = steepest(time, padi, 65.005e-6, 66.0e-6, rising=True)
+    cases = []
+    for enable, stop in [(27.005e-6, 35.0e-6), (65.005e-6, 70.0e-6)]:
+        start_volts = value_at(time, padi, enable - 10e-9)
+        peak = max(v for _, v in window(time, padi, enable, stop))
+        leave = crossing(time, padi, peak - 0.05, enable, rising=False)
+        cases.append((start_volts, leave - enable - 0.05 / slew_down, peak))
+    out_max = cases[0][2]
+    bias_delay, takeover = wake_takeover(cases, wake_rise, slew_down, out_max)
 
     return {
         "buffer_offset": offset,
@@ -252,8 +292,10 @@ def buffer_parameters(columns, vdda):
         "buffer_unity_hz": unity_hz,
         "buffer_pole2_hz": pole2_hz,
         "buffer_out_min": out_min,
-        "buffer_out_max": peak,
-        "buffer_wake_delay": wake_delay,
+        "buffer_out_max": out_max,
+        "buffer_wake_rise": wake_rise,
+        "buffer_bias_delay": bias_delay,
+        "buffer_takeover_v": takeover,
     }, {"loop_fit_error_pct": 100 * loop_error}
 
 

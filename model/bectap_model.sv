@@ -42,7 +42,8 @@ module bectap_model #(
     real inject_volts [LEVELS];
     real inject_farad [LEVELS][BANDS];
     real buffer_offset, buffer_slew_up, buffer_slew_down;
-    real buffer_unity_hz, buffer_pole2_hz, buffer_out_min, buffer_out_max, buffer_wake_delay;
+    real buffer_unity_hz, buffer_pole2_hz, buffer_out_min, buffer_out_max;
+    real buffer_wake_rise, buffer_bias_delay, buffer_takeover_v;
 
     localparam int MOST_PARAMETERS = 64;
     string parameter_name [MOST_PARAMETERS];
@@ -120,10 +121,13 @@ module bectap_model #(
         buffer_pole2_hz   = lookup("buffer_pole2_hz");
         buffer_out_min    = lookup("buffer_out_min");
         buffer_out_max    = lookup("buffer_out_max");
-        buffer_wake_delay = lookup("buffer_wake_delay");
+        buffer_wake_rise  = lookup("buffer_wake_rise");
+        buffer_bias_delay = lookup("buffer_bias_delay");
+        buffer_takeover_v = lookup("buffer_takeover_v");
 
         if (bus_farad <= 0.0 || park_ohm <= 0.0 || protect_ohm <= 0.0 || buffer_slew_up <= 0.0
-            || buffer_slew_down <= 0.0 || buffer_unity_hz <= 0.0 || buffer_pole2_hz <= 0.0)
+            || buffer_slew_down <= 0.0 || buffer_unity_hz <= 0.0 || buffer_pole2_hz <= 0.0
+            || buffer_wake_rise <= 0.0 || buffer_takeover_v <= 0.0)
             $fatal(1, "bectap_model: a parameter in %s is not positive", path);
         loaded = 1'b1;
     endtask
@@ -187,7 +191,8 @@ module bectap_model #(
     real on_line [PATHS], onb_line [PATHS], edge_time [PATHS];
     bit  made [PATHS], open_phase [PATHS];
     real in_node [4], bus, padi, tester;
-    real stage, output_v, enable_time;
+    real stage, output_v, enable_time, wake_start;
+    bit  awake;
     bit  enabled;
 
     wire [PATHS-1:0] request = {byp, sel};
@@ -210,6 +215,8 @@ module bectap_model #(
         output_v    = 0.0;
         enabled     = 1'b0;
         enable_time = 0.0;
+        wake_start  = 0.0;
+        awake       = 1'b0;
         pad         = 0.0;
     end
 
@@ -223,8 +230,11 @@ module bectap_model #(
     end
 
     always @(buf_en) begin
-        if (buf_en && !enabled)
+        if (buf_en && !enabled) begin
             enable_time = $realtime * 1.0e-9;
+            wake_start  = padi;
+            awake       = 1'b0;
+        end
         enabled = buf_en;
     end
 
@@ -232,7 +242,7 @@ module bectap_model #(
     always #(STEP_NS) begin
         real step, now, since, onb_before, conductance [PATHS], injected [4];
         real node_source [4], park, unity, pole2, error, slew, rate, c_bus, c_tester;
-        real sum_g, sum_i, series_g, relay_g, bus_before, tester_before;
+        real sum_g, sum_i, series_g, relay_g, bus_before, tester_before, running;
         bit  every_open, driven;
 
         step = STEP_NS * 1.0e-9;
@@ -277,20 +287,27 @@ module bectap_model #(
         park = every_open ? 1.0 / park_ohm : 0.0;
 
         // Buffer: wake, then the two-pole loop, its first stage slew-limited
-        // While it wakes, the second stage's load pulls the output up before the
-        // first stage has charged the compensation capacitor.
+        // While it wakes, the second stage's load pulls the output up. M6's gate
+        // follows that rise through Cc and climbs at the slew rate on its own, and
+        // M6 takes over once the gate reaches its takeover level.
         unity  = 2.0 * PI * buffer_unity_hz;
         pole2  = 2.0 * PI * buffer_pole2_hz;
         driven = enabled;
-        if (enabled) begin
-            if (now - enable_time < buffer_wake_delay) begin
-                stage = stage + buffer_slew_up * step;
-            end else begin
-                error = bus + buffer_offset - output_v;
-                slew  = (error > 0.0) ? buffer_slew_up : buffer_slew_down;
-                rate  = slew * tanh_of(unity * error / slew);
-                stage = stage + rate * step;
+        if (enabled && !awake) begin
+            running = now - enable_time - buffer_bias_delay;
+            if (running > 0.0) begin
+                stage = stage + buffer_wake_rise * step;
+                if (stage > buffer_out_max)
+                    stage = buffer_out_max;
+                if (stage - wake_start + buffer_slew_down * running >= buffer_takeover_v)
+                    awake = 1'b1;
             end
+            output_v = lag(output_v, stage, 1.0 / pole2, step);
+        end else if (enabled) begin
+            error = bus + buffer_offset - output_v;
+            slew  = (error > 0.0) ? buffer_slew_up : buffer_slew_down;
+            rate  = slew * tanh_of(unity * error / slew);
+            stage = stage + rate * step;
             if (stage > buffer_out_max)
                 stage = buffer_out_max;
             if (stage < buffer_out_min)

@@ -139,11 +139,18 @@ module bectap_model_bench;
         real vdda;
         vdda = port.vdda;
 
-        // Bypass of IN2 with the pad forced to VDDA - 0.3 V, then a read of IN2
+        // Bypass of IN2 with the pad forced to VDDA - 0.3 V, then a read of IN0, as the
+        // wake bench does it, and then of IN2 itself
         force_v  = vdda - 0.3;
         force_on = 1'b1;
         request(2'd2, 1'b1, 1'b1);
         #(10000.0 + 1.0) force_on = 1'b0;
+        request(2'd0, 1'b0, 1'b1);
+        #12000.0;
+
+        force_on = 1'b1;
+        request(2'd2, 1'b1, 1'b1);
+        #10000.0 force_on = 1'b0;
         request(2'd2, 1'b0, 1'b1);
         #12000.0;
 

@@ -122,6 +122,33 @@ def test_switch_law_fit_recovers_its_parameters():
     assert error < 0.02
 
 
+# Wake
+
+def wake_time(start, bias_delay, takeover, rise, slew, out_max):
+    """Time from the enable at which the wake reaches the takeover level."""
+    step = 1e-10
+    when = bias_delay
+    while model_params.takeover_level(start, when, bias_delay, rise, slew, out_max) < takeover:
+        when += step
+    return when
+
+
+def test_wake_fit_recovers_bias_delay_and_takeover_level():
+    rise, slew, out_max = 3.5e6, 0.58e6, 3.3
+    cases = [(v, wake_time(v, 0.26e-6, 0.78, rise, slew, out_max), 0.0) for v in (0.3, 3.0)]
+    delay, takeover = model_params.wake_takeover(cases, rise, slew, out_max)
+    assert delay == pytest.approx(0.26e-6, rel=0.01)
+    assert takeover == pytest.approx(0.78, rel=0.01)
+    assert model_params.wake_takeover(cases[::-1], rise, slew, out_max) == pytest.approx((delay, takeover))
+
+
+def test_wake_from_near_vdda_lasts_longer_with_a_slower_first_stage():
+    rise, out_max = 3.5e6, 3.3
+    fast = wake_time(3.0, 0.26e-6, 0.78, rise, 0.58e6, out_max)
+    slow = wake_time(3.0, 0.26e-6, 0.78, rise, 0.145e6, out_max)
+    assert slow - 0.26e-6 > 3.5 * (fast - 0.26e-6)
+
+
 # Injection
 
 def test_injection_bands_recover_a_known_charge_slope():

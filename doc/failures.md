@@ -108,3 +108,17 @@ The first `make crossings` after the kick mend, with the core extracted, lost th
 ## Disabling the buffer with every path open stalled ngspice
 
 The lshift bench at ss_cold with VDDA at 3.6 V stopped 8 ns after the buffer's enable fell ("timestep too small" on the inner node of the protection's diode to VSS). In that bench the buffer was enabled with no channel made, so BUS was parked at VSS and the output sat near 30 mV. Power-down then pulled stage1 from 1.58 to 0.37 V through XMOFFS, and Cc took PADI to -0.1 V, where the diode's series-resistance node stalled the step control. The circuit is not harmed by this, because 0.1 V does not forward-bias the diode. The bench now makes channel 0 together with the enable, as the controller does. A disable in the middle of a break (en_req dropped during a channel change) reaches the same state, and no bench runs it yet.
+
+## First model settled 14 % early at the top of the input range
+
+The first cut of the model, against the transistors at tt through the settle bench's requests, settled 2.99 us after the 0.9 to 1.4 V step where the transistors took 3.46 us. The switch law had one NMOS threshold, fitted to full-on resistances, and that fit put it at 0.31 V. A closing channel charges BUS as a follower of its slow ON line, and there the threshold with its body effect is 0.76 V plus 0.2 V per volt of source, so the model's BUS rose too early. The switch run now sweeps the NMOS as a follower to fit that law, and the full-on resistances then fix the slopes. The hard slew clamp also ended each slew too sharply. The first stage now saturates as tanh of its input, as a differential pair does, which gives the soft end that the transistors show. The error at tt fell to 9.2 %.
+
+## Model's injection from one input level
+
+The charge that a closing channel puts on its input was first fitted at 0.7 V alone. At 0.2 V the transistors' input dips by 3.7 mV as ONB falls, against 2.6 mV in the model, and at 1.4 V the PMOS conducts during the fall and the charge changes sign. The gate run now closes a channel at 0.2, 0.7 and 1.4 V, and the model takes C(ONB) between them by the input voltage.
+
+## Model missed a slow buffer's wake
+
+A first planted fault drew Cc at twice its area. The transistors' wake bench then read 9.1 mV at ready at tt, and the model's ready check read 0.47 mV. Two causes were found. The buffer run measured the output's floor at a fixed time, which the slow buffer had not reached, so the model got a floor of 0.99 V. That measurement now fails unless the output has stopped moving. The model's wake also raised the output at the first stage's slew rate for a fixed time. In the transistors the second stage's load pulls the output up at about 3.5 V/us, until the first stage has lifted M6's gate to where M6 takes over. That gate follows the output's rise through Cc and climbs at the slew rate on its own, so the charge that the forced pad left on Cc sets the wake: 0.45 us from a pad at 0.3 V and 1.09 us from VDDA - 0.3 V at tt. The buffer run now wakes from both, and the bias delay (0.26 us) and the takeover level (0.78 V) that fit both are the model's wake parameters.
+
+With those changes the model read 0.08 mV at ready on the doubled Cc, where the transistors read 8.8 mV on the same case. The transistors settle slowly in the last few millivolts at 0.2 V, where M6 is close to leaving saturation, and the model's loop has one bandwidth, taken at 0.7 V. So the model cannot resolve a miss of a few millivolts at the bottom of the range, and the planted fault is now Cc with its side doubled (four times the area). That fault misses wake_read by 1444 mV in the transistors and model_ready by 121 mV in the model, at tt.
