@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Parameters of the port's real-number model from the block runs at one corner."""
 
+import bisect
 import math
 import os
 import sys
@@ -23,12 +24,10 @@ def column(columns, name):
 def value_at(time, signal, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:g} s lies outside the record")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            share = 0.0 if span == 0 else (when - time[index - 1]) / span
-            return signal[index - 1] + share * (signal[index] - signal[index - 1])
-    return signal[-1]
+    index = max(bisect.bisect_left(time, when), 1)
+    span = time[index] - time[index - 1]
+    share = 0.0 if span == 0 else (when - time[index - 1]) / span
+    return signal[index - 1] + share * (signal[index] - signal[index - 1])
 
 
 def crossing(time, signal, level, after, rising):
@@ -173,12 +172,12 @@ def fit_loop(samples, duration):
                 if best is None or e < best[0]:
                     best = (e, unity_hz, pole2_hz)
     _, unity_hz, pole2_hz = best
-    for _ in range(2):
+    for factor in (1.05, 1.05, 1.01, 1.01):
         base_u, base_p = unity_hz, pole2_hz
         for i in range(-6, 7):
             for j in range(-6, 7):
-                u = base_u * 1.05 ** i
-                p = base_p * 1.05 ** j
+                u = base_u * factor ** i
+                p = base_p * factor ** j
                 e = error(u, p)
                 if e < best[0]:
                     best = (e, u, p)
