@@ -49,7 +49,6 @@ module bectap_model #(
     string parameter_name [MOST_PARAMETERS];
     real   parameter_value [MOST_PARAMETERS];
     int    parameter_count = 0;
-    bit    loaded = 1'b0;
 
     function automatic real lookup(input string name);
         for (int index = 0; index < parameter_count; index++)
@@ -129,7 +128,6 @@ module bectap_model #(
             || buffer_slew_down <= 0.0 || buffer_unity_hz <= 0.0 || buffer_pole2_hz <= 0.0
             || buffer_wake_rise <= 0.0 || buffer_takeover_v <= 0.0)
             $fatal(1, "bectap_model: a parameter in %s is not positive", path);
-        loaded = 1'b1;
     endtask
 
     // Switch law: NMOS and PMOS in triode, each from the lower or upper terminal
@@ -192,8 +190,7 @@ module bectap_model #(
     bit  made [PATHS], open_phase [PATHS];
     real in_node [4], bus, padi, tester;
     real stage, output_v, enable_time, wake_start;
-    bit  awake;
-    bit  enabled;
+    bit  awake, enabled;
 
     wire [PATHS-1:0] request = {byp, sel};
 
