@@ -125,9 +125,12 @@ module bectap_ctrl #(
                     default: begin
                         if (want_bypass)
                             buf_en <= 1'b0;
+                        // A bypass request on the break's last clock finds the
+                        // buffer still on, so the break is held one more clock
+                        // to turn it off before the bypass switch closes.
                         if (break_count > 1) begin
                             break_count <= break_count - 1'b1;
-                        end else begin
+                        end else if (!(want_bypass && buf_en)) begin
                             state        <= PATH_MADE;
                             made_channel <= want_channel;
                             made_bypass  <= want_bypass;
