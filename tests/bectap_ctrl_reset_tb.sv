@@ -1,0 +1,119 @@
+// Reset test of the controller: no output bit may be unknown once reset is asserted
+`timescale 1ns / 1ps
+
+module bectap_ctrl_reset_tb;
+
+    localparam logic [15:0] KEY = 16'hA5C3;
+
+    // Every input starts unknown, the clock and reset too
+    logic       clk;
+    logic       rst_n;
+    logic       test_pin;
+    logic [1:0] sel_req;
+    logic       byp_req;
+    logic       en_req;
+    logic [3:0] sel;
+    logic       byp, buf_en, ready, unlocked;
+
+    bectap_ctrl dut (
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
+        .sel, .byp, .buf_en, .ready, .unlocked
+    );
+
+    bit clock_running = 1'b0;
+    bit counting = 1'b0;
+    int unknowns = 0;
+    int samples = 0;
+
+    always #50 if (clock_running) clk = ~clk;
+
+    task automatic count_unknowns();
+        logic [7:0] outputs;
+
+        outputs = {sel, byp, buf_en, ready, unlocked};
+        samples++;
+        for (int i = 0; i < 8; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+                unknowns++;
+                if (unknowns <= 50)
+                    $display("unknown at %0t: sel %b byp %b buf_en %b ready %b unlocked %b",
+                             $realtime, sel, byp, buf_en, ready, unlocked);
+            end
+    endtask
+
+    always @(posedge clk)
+        if (counting) begin
+            #1;
+            count_unknowns();
+        end
+
+    task automatic clocks(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic unknown_inputs();
+        test_pin = 1'bx;
+        sel_req  = 2'bxx;
+        byp_req  = 1'bx;
+        en_req   = 1'bx;
+    endtask
+
+    task automatic send_key();
+        for (int i = 15; i >= 0; i--) begin
+            test_pin = KEY[i];
+            clocks(1);
+        end
+    endtask
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+
+        // Reset asserted with the clock still unknown
+        #200;
+        rst_n = 1'b0;
+        #1;
+        counting = 1'b1;
+        count_unknowns();
+
+        clk = 1'b0;
+        clock_running = 1'b1;
+        clocks(10);
+
+        // Released with every input unknown, then known
+        rst_n = 1'b1;
+        clocks(20);
+        test_pin = 1'b0;
+        sel_req  = 2'd0;
+        byp_req  = 1'b0;
+        en_req   = 1'b0;
+        clocks(20);
+
+        // A read and a bypass once unlocked
+        sel_req = 2'd2;
+        en_req  = 1'b1;
+        send_key();
+        clocks(200);
+        byp_req = 1'b1;
+        clocks(100);
+
+        // Reset in the middle of a clock with the inputs unknown again
+        #20;
+        unknown_inputs();
+        rst_n = 1'b0;
+        #1;
+        count_unknowns();
+        clocks(5);
+        rst_n = 1'b1;
+        clocks(10);
+        test_pin = 1'b1;
+        sel_req  = 2'd1;
+        byp_req  = 1'b0;
+        en_req   = 1'b1;
+        clocks(40);
+
+        $display("output samples = %0d", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

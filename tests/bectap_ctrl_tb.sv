@@ -1,0 +1,631 @@
+// Self-checking testbench of the controller around the port's real-number model
+`timescale 1ns / 1ps
+
+module bectap_ctrl_tb;
+
+    // Controller figures of the specification
+    localparam logic [15:0] KEY           = 16'hA5C3;
+    localparam int          BREAK_CLOCKS  = 6;
+    localparam int          WAKE_CLOCKS   = 80;
+    localparam int          SETTLE_CLOCKS = 60;
+
+    // A request at the pins is acted on at the third rising edge after it is driven,
+    // behind the two synchroniser flops.
+    localparam int SYNC_CLOCKS = 2;
+
+    localparam int          SEED            = 7411;
+    localparam int          RANDOM_REQUESTS = 200;
+    localparam int          MAX_CLOCKS      = 100_000;
+    localparam int          READ_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + WAKE_CLOCKS + SETTLE_CLOCKS + 10;
+    localparam int          MADE_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + 2;
+    localparam int          LONG_AGO        = 1_000_000;
+
+    localparam real TOLERANCE_V = 3e-3;
+    localparam real TESTER_OHM  = 1e6;
+    localparam real SOURCE_OHM  = 1e4;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test_pin = 1'b0;
+    logic [1:0] sel_req = 2'd0;
+    logic       byp_req = 1'b0;
+    logic       en_req = 1'b0;
+    logic [3:0] sel;
+    logic       byp, buf_en, ready, unlocked;
+
+    real  node0 = 1.2;
+    real  node1 = 0.9;
+    real  node2 = 0.6;
+    real  node3 = 1.8;
+    logic force_on = 1'b0;
+    real  force_v = 0.0;
+    real  pad;
+
+    bectap_ctrl dut (
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
+        .sel, .byp, .buf_en, .ready, .unlocked
+    );
+
+    bectap_model model (
+        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .pad
+    );
+
+    always #50 clk = ~clk;
+
+    // Failure count
+    int    failures = 0;
+    string case_name = "reset";
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 200)
+            $display("FAIL at %0t in %s: %s", $realtime, case_name, what);
+    endtask
+
+    // Watchdog by clock count
+    int clock_count = 0;
+
+    always @(posedge clk) begin
+        clock_count++;
+        if (clock_count > MAX_CLOCKS)
+            $fatal(1, "watchdog: %0d clocks without the end of the test", MAX_CLOCKS);
+    end
+
+    // Node voltages
+    function automatic real node_volts(input int channel);
+        case (channel)
+            0:       return node0;
+            1:       return node1;
+            2:       return node2;
+            default: return node3;
+        endcase
+    endfunction
+
+    function automatic real draw_volts(input real low, input real high);
+        return low + (high - low) * real'($urandom_range(0, 1000)) / 1000.0;
+    endfunction
+
+    function automatic logic [3:0] channel_bit(input int channel);
+        return 4'b0001 << channel;
+    endfunction
+
+    function automatic int channel_of(input logic [3:0] bits);
+        for (int i = 0; i < 4; i++)
+            if (bits[i])
+                return i;
+        return -1;
+    endfunction
+
+    // Reference of the pins as the controller acts on them
+    typedef struct packed {
+        logic       test;
+        logic [1:0] channel;
+        logic       bypass;
+        logic       enable;
+    } pins_t;
+
+    pins_t       sampled, seen, used, last_sampled;
+    logic [15:0] key_window;
+    int          edge_index, key_edge, stable_edges, since_unlocked;
+
+    // Rule state from the observed outputs
+    logic [3:0]  last_sel;
+    logic        last_byp, last_buf_en, last_ready, last_unlocked;
+    int          open_run, since_made, since_wake;
+
+    // Read figures
+    int pad_checks = 0;
+    int forced_rises = 0;
+    int unchecked_rises = 0;
+    real worst_error_v = 0.0;
+
+    task automatic reference_reset();
+        sampled        = '0;
+        seen           = '0;
+        used           = '0;
+        last_sampled   = '0;
+        key_window     = '0;
+        edge_index     = 0;
+        key_edge       = -1;
+        stable_edges   = 0;
+        since_unlocked = 0;
+        last_sel       = '0;
+        last_byp       = 1'b0;
+        last_buf_en    = 1'b0;
+        last_ready     = 1'b0;
+        last_unlocked  = 1'b0;
+        open_run       = 0;
+        since_made     = 0;
+        since_wake     = LONG_AGO;
+    endtask
+
+    initial reference_reset();
+
+    always @(negedge rst_n) reference_reset();
+
+    // Pad at a rise of ready
+    task automatic check_pad();
+        int  channel;
+        real expected, error;
+
+        channel = channel_of(sel);
+        if (force_on) begin
+            forced_rises++;
+            return;
+        end
+        // IN3 lies above the buffer's input range, so its buffered value means nothing.
+        if (!byp && channel == 3) begin
+            unchecked_rises++;
+            return;
+        end
+
+        if (byp)
+            expected = node_volts(channel) * TESTER_OHM
+                       / (TESTER_OHM + SOURCE_OHM + model.bypass_path_ohm(node_volts(channel)));
+        else
+            expected = node_volts(channel);
+        error = pad - expected;
+        if (error < 0.0)
+            error = -error;
+        pad_checks++;
+        if (error > worst_error_v)
+            worst_error_v = error;
+        if (pad != pad || error > TOLERANCE_V)
+            fail($sformatf("pad %.4f V at ready, expected %.4f V (%s IN%0d at %.3f V)",
+                           pad, expected, byp ? "bypass of" : "buffered", channel,
+                           node_volts(channel)));
+    endtask
+
+    // Rules, checked just after every rising edge
+    task automatic check_clock();
+        logic expected_unlocked, path_made, path_changed, expected_ready;
+
+        // Icarus finds an X in any concatenation with $isunknown, so reduce instead
+        if ((^{sel, byp, buf_en, ready, unlocked}) === 1'bx) begin
+            fail($sformatf("unknown output: sel %b byp %b buf_en %b ready %b unlocked %b",
+                           sel, byp, buf_en, ready, unlocked));
+            return;
+        end
+
+        // Key
+        expected_unlocked = key_edge >= 0 && edge_index >= key_edge + SYNC_CLOCKS;
+        if (unlocked !== expected_unlocked)
+            fail($sformatf("unlocked %b, expected %b", unlocked, expected_unlocked));
+
+        // Nothing made while locked or disabled
+        if ((!last_unlocked || !used.enable) && (sel != 0 || byp || buf_en))
+            fail($sformatf("sel %b byp %b buf_en %b with the port %s", sel, byp, buf_en,
+                           last_unlocked ? "disabled" : "locked"));
+
+        // One path at a time
+        if ($countones(sel) > 1)
+            fail($sformatf("two channels closed at once, sel %b", sel));
+        if (byp && $countones(sel) != 1)
+            fail($sformatf("bypass closed with sel %b", sel));
+
+        // Buffer off before and while the bypass is closed
+        if (byp && buf_en)
+            fail("buffer enabled with the bypass closed");
+        if (byp && !last_byp && last_buf_en)
+            fail("bypass closed on the clock that turns the buffer off");
+
+        // Break before make
+        path_made    = sel != 0;
+        path_changed = {sel, byp} != {last_sel, last_byp};
+        if (path_made && path_changed) begin
+            if (last_sel != 0 || last_byp)
+                fail($sformatf("path sel %b byp %b made straight from sel %b byp %b",
+                               sel, byp, last_sel, last_byp));
+            else if (open_run < BREAK_CLOCKS)
+                fail($sformatf("path sel %b byp %b made after a break of %0d clocks",
+                               sel, byp, open_run));
+        end
+        if (!path_made && !byp)
+            open_run++;
+        else
+            open_run = 0;
+
+        // Buffer on for a buffered read
+        if (path_made && !byp && !buf_en)
+            fail($sformatf("buffered path sel %b made with the buffer off", sel));
+
+        // Requested path made in time
+        if (last_unlocked && sampled.enable && stable_edges >= MADE_CLOCKS
+            && since_unlocked >= MADE_CLOCKS
+            && (sel != channel_bit(sampled.channel) || byp != sampled.bypass))
+            fail($sformatf("sel %b byp %b, IN%0d%s requested %0d clocks ago", sel, byp,
+                           sampled.channel, sampled.bypass ? " bypass" : "", stable_edges));
+
+        // Ready after the later of the wake and the settle
+        if (path_made && path_changed)
+            since_made = 0;
+        else if (since_made < LONG_AGO)
+            since_made++;
+        if (buf_en && !last_buf_en)
+            since_wake = 0;
+        else if (since_wake < LONG_AGO)
+            since_wake++;
+        expected_ready = path_made && sel == channel_bit(seen.channel) && byp == seen.bypass
+                         && since_made >= SETTLE_CLOCKS && since_wake >= WAKE_CLOCKS;
+        if (ready !== expected_ready)
+            fail($sformatf("ready %b, expected %b (sel %b byp %b, %0d clocks after the path, %0d after the wake)",
+                           ready, expected_ready, sel, byp, since_made,
+                           since_wake < LONG_AGO ? since_wake : -1));
+
+        if (ready && !last_ready)
+            check_pad();
+
+        if (unlocked && since_unlocked < LONG_AGO)
+            since_unlocked++;
+        last_sel      = sel;
+        last_byp      = byp;
+        last_buf_en   = buf_en;
+        last_ready    = ready;
+        last_unlocked = unlocked;
+    endtask
+
+    always @(posedge clk) begin
+        if (rst_n === 1'b1) begin
+            used    = seen;
+            seen    = sampled;
+            sampled = {test_pin, sel_req, byp_req, en_req};
+            if (sampled[3:0] == last_sampled[3:0])
+                stable_edges++;
+            else
+                stable_edges = 1;
+            last_sampled = sampled;
+            edge_index++;
+            key_window = {key_window[14:0], sampled.test};
+            if (key_window == KEY && key_edge < 0)
+                key_edge = edge_index;
+
+            #0.001;
+            check_clock();
+        end else if (rst_n === 1'b0) begin
+            #0.001;
+            if ({sel, byp, buf_en, ready, unlocked} !== '0)
+                fail($sformatf("outputs %b during reset", {sel, byp, buf_en, ready, unlocked}));
+        end
+    end
+
+    // Stimulus, driven on falling edges
+    int directed = 0;
+
+    task automatic clocks(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic restart();
+        rst_n    = 1'b0;
+        test_pin = 1'b0;
+        en_req   = 1'b0;
+        byp_req  = 1'b0;
+        sel_req  = 2'd0;
+        clocks(3);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic send_bits(input logic [15:0] bits, input int count);
+        for (int i = count - 1; i >= 0; i--) begin
+            test_pin = bits[i];
+            clocks(1);
+        end
+    endtask
+
+    task automatic expect_unlocked(input logic expected, input string what);
+        case_name = what;
+        clocks(SYNC_CLOCKS + 2);
+        directed++;
+        if (unlocked !== expected)
+            fail($sformatf("%s: unlocked %b", what, unlocked));
+    endtask
+
+    task automatic request(input int channel, input logic bypass, input logic enable);
+        sel_req = 2'(channel);
+        byp_req = bypass;
+        en_req  = enable;
+    endtask
+
+    // Waits for the requested path to be made and ready
+    task automatic wait_read(input int channel, input logic bypass, input string what);
+        for (int i = 0; i < READ_CLOCKS; i++) begin
+            clocks(1);
+            if (ready === 1'b1 && sel === channel_bit(channel) && byp === bypass)
+                return;
+        end
+        fail($sformatf("%s: no ready within %0d clocks", what, READ_CLOCKS));
+    endtask
+
+    task automatic read(input int channel, input logic bypass, input string what);
+        int checks;
+
+        case_name = what;
+        checks = pad_checks + forced_rises + unchecked_rises;
+        request(channel, bypass, 1'b1);
+        wait_read(channel, bypass, what);
+        directed++;
+        if (pad_checks + forced_rises + unchecked_rises == checks)
+            fail($sformatf("%s: ready never rose for the read", what));
+    endtask
+
+    // Makes a path for the case that follows
+    task automatic prepare(input int channel, input logic bypass, input string what);
+        case_name = what;
+        request(channel, bypass, 1'b1);
+        wait_read(channel, bypass, what);
+    endtask
+
+    task automatic disable_port();
+        en_req = 1'b0;
+        clocks(MADE_CLOCKS);
+    endtask
+
+    task automatic unlock();
+        send_bits(KEY, 16);
+        clocks(SYNC_CLOCKS + 2);
+        if (unlocked !== 1'b1)
+            $fatal(1, "the key did not unlock the port");
+    endtask
+
+    // Key cases
+    task automatic key_cases();
+        restart();
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key straight after reset");
+
+        restart();
+        send_bits(16'h0000, 7);
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key after seven idle zeros");
+
+        restart();
+        send_bits(16'hFFFF, 5);
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key after five idle ones");
+
+        restart();
+        send_bits(16'hFFFF, 5);
+        send_bits(16'b01, 2);
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key after idle ones and a 0,1 prefix");
+
+        restart();
+        send_bits(16'b01, 2);
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key after a 0,1 prefix");
+
+        for (int bit_index = 0; bit_index < 16; bit_index++) begin
+            restart();
+            send_bits(16'h0000, 3);
+            send_bits(KEY ^ (16'h0001 << bit_index), 16);
+            test_pin = 1'b0;
+            expect_unlocked(1'b0, $sformatf("key with bit %0d wrong", bit_index));
+        end
+
+        restart();
+        send_bits(KEY ^ 16'h0400, 16);
+        send_bits(16'h0000, 4);
+        send_bits(KEY, 16);
+        expect_unlocked(1'b1, "key after a refused one");
+
+        // Later bits never lock the port again
+        for (int i = 0; i < 300; i++) begin
+            test_pin = $urandom_range(0, 1);
+            clocks(1);
+        end
+        send_bits(KEY ^ 16'h8000, 16);
+        send_bits(16'h0000, 16);
+        send_bits(16'hFFFF, 16);
+        expect_unlocked(1'b1, "test_pin noise after the key");
+
+        restart();
+        clocks(1);
+        directed++;
+        if (unlocked !== 1'b0)
+            fail("reset leaves the port unlocked");
+
+        // Requests while locked, then the key with the enable held
+        request(1, 1'b0, 1'b1);
+        clocks(40);
+        send_bits(KEY, 16);
+        wait_read(1, 1'b0, "read requested before the key");
+        directed++;
+    endtask
+
+    // Buffered reads and channel changes
+    task automatic read_cases();
+        int delays[6] = '{1, 3, 5, 8, 12, 30};
+        int delay;
+
+        node0 = 1.2;
+        node1 = 0.9;
+        node2 = 0.6;
+
+        disable_port();
+        read(0, 1'b0, "disabled then IN0");
+
+        for (int from = 0; from < 3; from++)
+            for (int to = 0; to < 3; to++)
+                if (from != to) begin
+                    prepare(from, 1'b0, $sformatf("IN%0d before a change", from));
+                    clocks(5);
+                    read(to, 1'b0, $sformatf("change from IN%0d to IN%0d", from, to));
+                end
+
+        // Ends of each node's range
+        node0 = 0.2;
+        read(0, 1'b0, "IN0 at 0.2 V");
+        node1 = 1.4;
+        read(1, 1'b0, "IN1 at 1.4 V");
+        node0 = 1.25;
+        read(0, 1'b0, "IN0 at 1.25 V");
+        node2 = 0.9;
+        read(2, 1'b0, "IN2 at 0.9 V");
+        node1 = 0.2;
+        read(1, 1'b0, "IN1 at 0.2 V");
+        node2 = 0.35;
+        read(2, 1'b0, "IN2 at 0.35 V");
+
+        node3 = 1.8;
+        read(3, 1'b0, "buffered IN3");
+
+        // A channel change a few clocks after an enable
+        node0 = 1.2;
+        node1 = 0.9;
+        node2 = 0.6;
+        foreach (delays[i]) begin
+            delay = delays[i];
+            disable_port();
+            request(i % 3, 1'b0, 1'b1);
+            clocks(delay);
+            read((i + 1) % 3, 1'b0, $sformatf("channel change %0d clocks after an enable", delay));
+        end
+
+        // Enable dropped in a break and in the wake
+        prepare(0, 1'b0, "IN0 before a dropped enable");
+        request(2, 1'b0, 1'b1);
+        clocks(SYNC_CLOCKS + 3);
+        disable_port();
+        read(2, 1'b0, "IN2 after an enable dropped in the break");
+        disable_port();
+        request(1, 1'b0, 1'b1);
+        clocks(30);
+        disable_port();
+        read(1, 1'b0, "IN1 after an enable dropped in the wake");
+
+        // A one-clock change of the request while ready
+        request(0, 1'b0, 1'b1);
+        clocks(1);
+        request(1, 1'b0, 1'b1);
+        wait_read(1, 1'b0, "IN1 after a one-clock request of IN0");
+        directed++;
+    endtask
+
+    // Bypass reads, wake after a forced pad
+    task automatic bypass_cases();
+        real vdda;
+
+        vdda = model.vdda;
+        if (!(vdda > 2.9 && vdda < 3.7))
+            fail($sformatf("model supply %.3f V", vdda));
+
+        node0 = 1.25;
+        node1 = 1.4;
+        node2 = 0.35;
+        node3 = 1.8;
+        for (int channel = 0; channel < 4; channel++)
+            read(channel, 1'b1, $sformatf("bypass of IN%0d", channel));
+        node0 = 0.2;
+        node1 = 0.2;
+        node2 = 0.9;
+        for (int channel = 0; channel < 3; channel++)
+            read(channel, 1'b1, $sformatf("bypass of IN%0d at the bottom", channel));
+
+        // Leaving bypass and changing channel on one clock
+        node0 = 1.2;
+        node1 = 0.9;
+        read(1, 1'b1, "bypass of IN1");
+        read(0, 1'b0, "IN0 straight from the bypass of IN1");
+
+        // Pad forced to VDDA - 0.3 V in the bypass of IN2, then a read of IN2 as the relay opens
+        node2   = 0.35;
+        force_v = vdda - 0.3;
+        force_on = 1'b1;
+        read(2, 1'b1, "bypass of IN2 forced to VDDA - 0.3 V");
+        force_on = 1'b0;
+        read(2, 1'b0, "IN2 at 0.35 V after the pad was forced to VDDA - 0.3 V");
+
+        // Pad forced to 0.3 V in a bypass, then a read of IN0
+        force_v = 0.3;
+        force_on = 1'b1;
+        read(1, 1'b1, "bypass of IN1 forced to 0.3 V");
+        force_on = 1'b0;
+        read(0, 1'b0, "IN0 after the pad was forced to 0.3 V");
+
+        disable_port();
+        force_v = 0.3;
+        force_on = 1'b1;
+        read(0, 1'b1, "bypass of IN0 forced to 0.3 V");
+        force_on = 1'b0;
+        node0 = 1.25;
+        read(0, 1'b0, "IN0 at 1.25 V after its bypass was forced to 0.3 V");
+
+        // Bypass requested a few clocks into a buffered channel change
+        node0 = 1.2;
+        node1 = 0.9;
+        node2 = 0.6;
+        for (int delay = 0; delay <= BREAK_CLOCKS + 3; delay++) begin
+            prepare(0, 1'b0, "IN0 before a change");
+            request(1, 1'b0, 1'b1);
+            clocks(delay);
+            read(1, 1'b1, $sformatf("bypass of IN1 %0d clocks into a change to IN1", delay));
+        end
+
+        // Bypass left a few clocks into its own break
+        for (int delay = 0; delay <= BREAK_CLOCKS + 3; delay++) begin
+            prepare(2, 1'b0, "IN2 before a bypass");
+            request(0, 1'b1, 1'b1);
+            clocks(delay);
+            read(0, 1'b0, $sformatf("IN0 %0d clocks into a bypass of IN0", delay));
+        end
+    endtask
+
+    // Constrained-random requests
+    task automatic random_requests();
+        int    channel, hold, kind, made;
+        logic  bypass, enable;
+        string mode;
+
+        for (int i = 0; i < RANDOM_REQUESTS; i++) begin
+            channel = $urandom_range(0, 3);
+            bypass  = $urandom_range(0, 3) == 0;
+            enable  = $urandom_range(0, 9) != 0;
+            kind    = $urandom_range(0, 9);
+            if (kind < 4)
+                hold = $urandom_range(1, MADE_CLOCKS);
+            else if (kind < 6)
+                hold = $urandom_range(MADE_CLOCKS, SETTLE_CLOCKS + 10);
+            else
+                hold = $urandom_range(WAKE_CLOCKS + MADE_CLOCKS, READ_CLOCKS + 20);
+
+            // Move only the nodes whose switch is open
+            made = channel_of(sel);
+            if (made != 0) node0 = draw_volts(0.2, 1.25);
+            if (made != 1) node1 = draw_volts(0.2, 1.4);
+            if (made != 2) node2 = draw_volts(0.35, 0.9);
+
+            mode = bypass ? "bypass of " : "";
+            if (!enable)
+                mode = {"disabled ", mode};
+            case_name = $sformatf("random request %0d (%sIN%0d for %0d clocks)", i, mode,
+                                  channel, hold);
+            request(channel, bypass, enable);
+            for (int clock = 0; clock < hold; clock++) begin
+                test_pin = $urandom_range(0, 1);
+                clocks(1);
+            end
+        end
+    endtask
+
+    int unsigned seed = SEED;
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        void'($urandom(seed));
+        $display("seed = %0d", SEED);
+
+        key_cases();
+        read_cases();
+        bypass_cases();
+        random_requests();
+        disable_port();
+        clocks(4);
+
+        $display("directed cases = %0d, random requests = %0d", directed, RANDOM_REQUESTS);
+        $display("pad checks = %0d, worst error %.3f mV; ready with the pad forced = %0d, buffered IN3 = %0d",
+                 pad_checks, worst_error_v * 1e3, forced_rises, unchecked_rises);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
