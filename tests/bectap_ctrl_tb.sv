@@ -612,7 +612,7 @@ module bectap_ctrl_tb;
     initial begin
         $timeformat(-9, 0, " ns", 0);
         void'($urandom(seed));
-        $display("seed = %0d", SEED);
+        $display("random seed %0d", SEED);
 
         key_cases();
         read_cases();
@@ -621,8 +621,8 @@ module bectap_ctrl_tb;
         disable_port();
         clocks(4);
 
-        $display("directed cases = %0d, random requests = %0d", directed, RANDOM_REQUESTS);
-        $display("pad checks = %0d, worst error %.3f mV; ready with the pad forced = %0d, buffered IN3 = %0d",
+        $display("directed cases %0d, random requests %0d", directed, RANDOM_REQUESTS);
+        $display("pad checks %0d, worst pad error %.3f mV, unchecked ready rises %0d forced and %0d on buffered IN3",
                  pad_checks, worst_error_v * 1e3, forced_rises, unchecked_rises);
         $display("failures = %0d", failures);
         $finish;
