@@ -89,6 +89,13 @@ module bectap_ctrl_tb;
         return 4'b0001 << channel;
     endfunction
 
+    // A ?: of two string literals pads the shorter one, so names are built with if
+    function automatic string path_name(input int channel, input logic bypass);
+        if (bypass)
+            return $sformatf("bypass of IN%0d", channel);
+        return $sformatf("IN%0d", channel);
+    endfunction
+
     function automatic int channel_of(input logic [3:0] bits);
         for (int i = 0; i < 4; i++)
             if (bits[i])
@@ -171,9 +178,8 @@ module bectap_ctrl_tb;
         if (error > worst_error_v)
             worst_error_v = error;
         if (pad != pad || error > TOLERANCE_V)
-            fail($sformatf("pad %.4f V at ready, expected %.4f V (%s IN%0d at %.3f V)",
-                           pad, expected, byp ? "bypass of" : "buffered", channel,
-                           node_volts(channel)));
+            fail($sformatf("pad %.4f V at ready, expected %.4f V (%s at %.3f V)",
+                           pad, expected, path_name(channel, byp), node_volts(channel)));
     endtask
 
     // Rules, checked just after every rising edge
@@ -193,9 +199,10 @@ module bectap_ctrl_tb;
             fail($sformatf("unlocked %b, expected %b", unlocked, expected_unlocked));
 
         // Nothing made while locked or disabled
-        if ((!last_unlocked || !used.enable) && (sel != 0 || byp || buf_en))
-            fail($sformatf("sel %b byp %b buf_en %b with the port %s", sel, byp, buf_en,
-                           last_unlocked ? "disabled" : "locked"));
+        if (!last_unlocked && (sel != 0 || byp || buf_en))
+            fail($sformatf("sel %b byp %b buf_en %b with the port locked", sel, byp, buf_en));
+        else if (!used.enable && (sel != 0 || byp || buf_en))
+            fail($sformatf("sel %b byp %b buf_en %b with the port disabled", sel, byp, buf_en));
 
         // One path at a time
         if ($countones(sel) > 1)
@@ -233,8 +240,8 @@ module bectap_ctrl_tb;
         if (last_unlocked && sampled.enable && stable_edges >= MADE_CLOCKS
             && since_unlocked >= MADE_CLOCKS
             && (sel != channel_bit(sampled.channel) || byp != sampled.bypass))
-            fail($sformatf("sel %b byp %b, IN%0d%s requested %0d clocks ago", sel, byp,
-                           sampled.channel, sampled.bypass ? " bypass" : "", stable_edges));
+            fail($sformatf("sel %b byp %b, %s requested %0d clocks ago", sel, byp,
+                           path_name(sampled.channel, sampled.bypass), stable_edges));
 
         // Ready after the later of the wake and the settle
         if (path_made && path_changed)
@@ -594,11 +601,10 @@ module bectap_ctrl_tb;
             if (made != 1) node1 = draw_volts(0.2, 1.4);
             if (made != 2) node2 = draw_volts(0.35, 0.9);
 
-            mode = bypass ? "bypass of " : "";
+            mode = path_name(channel, bypass);
             if (!enable)
                 mode = {"disabled ", mode};
-            case_name = $sformatf("random request %0d (%sIN%0d for %0d clocks)", i, mode,
-                                  channel, hold);
+            case_name = $sformatf("random request %0d (%s for %0d clocks)", i, mode, hold);
             request(channel, bypass, enable);
             for (int clock = 0; clock < hold; clock++) begin
                 test_pin = $urandom_range(0, 1);
