@@ -21,7 +21,7 @@ module bectap_ctrl_tb;
     localparam int          LONG_AGO        = 1_000_000;
 
     localparam real TOLERANCE_V = 3e-3;
-    localparam real TESTER_OHM  = 1e6;
+    localparam real LOAD_OHM  = 1e6;
     localparam real SOURCE_OHM  = 1e4;
 
     logic       clk = 1'b0;
@@ -167,8 +167,8 @@ module bectap_ctrl_tb;
         end
 
         if (byp)
-            expected = node_volts(channel) * TESTER_OHM
-                       / (TESTER_OHM + SOURCE_OHM + model.bypass_path_ohm(node_volts(channel)));
+            expected = node_volts(channel) * LOAD_OHM
+                       / (LOAD_OHM + SOURCE_OHM + model.bypass_path_ohm(node_volts(channel)));
         else
             expected = node_volts(channel);
         error = pad - expected;
