@@ -21,7 +21,7 @@ module bectap_ctrl_tb;
     localparam int          LONG_AGO        = 1_000_000;
 
     localparam real TOLERANCE_V = 3e-3;
-    localparam real LOAD_OHM  = 1e6;
+    localparam real LOAD_OHM    = 1e6;
     localparam real SOURCE_OHM  = 1e4;
 
     logic       clk = 1'b0;
