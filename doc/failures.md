@@ -108,3 +108,9 @@ The first `make crossings` after the kick mend, with the core extracted, lost th
 ## Disabling the buffer with every path open stalled ngspice
 
 The lshift bench at ss_cold with VDDA at 3.6 V stopped 8 ns after the buffer's enable fell ("timestep too small" on the inner node of the protection's diode to VSS). In that bench the buffer was enabled with no channel made, so BUS was parked at VSS and the output sat near 30 mV. Power-down then pulled stage1 from 1.58 to 0.37 V through XMOFFS, and Cc took PADI to -0.1 V, where the diode's series-resistance node stalled the step control. The circuit is not harmed by this, because 0.1 V does not forward-bias the diode. The bench now makes channel 0 together with the enable, as the controller does. A disable in the middle of a break (en_req dropped during a channel change) reaches the same state, and no bench runs it yet.
+
+## Bypass closed on the clock that turned the buffer off
+
+The logic bench found the controller raising `byp` on the same clock edge at which it dropped `buf_en`. Through the break of a buffered channel change the buffer stays on. When a bypass request reaches the controller on the last clock of that break, the one clock both turns the buffer off and makes the bypass path, so the buffer is not off before the bypass closes. The bench meets it in its sweep of bypass requests 0 to 9 clocks into a change, at exactly 6 clocks (BREAK_CLOCKS) after the change at the pins, and once among the 200 random requests. At every other delay of the sweep the buffer is off for at least one clock before the bypass closes.
+
+A scratch copy of the controller that holds the break one more clock while `buf_en` is still high gives no failed check in the bench, with the model's parameters from a tt run. The controller in the repository is not changed yet, so logic_bench stays on the pending list.
