@@ -286,6 +286,8 @@ module bectap_ctrl_tb;
             if (key_window == KEY && key_edge < 0)
                 key_edge = edge_index;
 
+            // Check 1 ps after the edge, once every flop has settled, so that a
+            // zero-width glitch of ready between two updates never counts as a rise.
             #0.001;
             check_clock();
         end else if (rst_n === 1'b0) begin
