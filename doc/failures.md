@@ -122,3 +122,9 @@ The charge that a closing channel puts on its input was first fitted at 0.7 V al
 A first planted fault drew Cc at twice its area. The transistors' wake bench then read 9.1 mV at ready at tt, and the model's ready check read 0.47 mV. Two causes were found. The buffer run measured the output's floor at a fixed time, which the slow buffer had not reached, so the model got a floor of 0.99 V. That measurement now fails unless the output has stopped moving. The model's wake also raised the output at the first stage's slew rate for a fixed time. In the transistors the second stage's load pulls the output up at about 3.5 V/us, until the first stage has lifted M6's gate to where M6 takes over. That gate follows the output's rise through Cc and climbs at the slew rate on its own, so the charge that the forced pad left on Cc sets the wake: 0.45 us from a pad at 0.3 V and 1.09 us from VDDA - 0.3 V at tt. The buffer run now wakes from both, and the bias delay (0.26 us) and the takeover level (0.78 V) that fit both are the model's wake parameters.
 
 With those changes the model read 0.08 mV at ready on the doubled Cc, where the transistors read 8.8 mV on the same case. The transistors settle slowly in the last few millivolts at 0.2 V, where M6 is close to leaving saturation, and the model's loop has one bandwidth, taken at 0.7 V. So the model cannot resolve a miss of a few millivolts at the bottom of the range, and the planted fault is now Cc with its side doubled (four times the area). That fault misses wake_read by 1444 mV in the transistors and model_ready by 121 mV in the model, at tt.
+
+## Bypass closed on the clock that turned the buffer off
+
+The logic bench found the controller raising `byp` on the same clock edge at which it dropped `buf_en`. Through the break of a buffered channel change the buffer stays on. When a bypass request reaches the controller on the last clock of that break, the one clock both turns the buffer off and makes the bypass path, so the buffer is not off before the bypass closes. The bench meets it in its sweep of bypass requests 0 to 9 clocks into a change, at exactly 6 clocks (BREAK_CLOCKS) after the change at the pins, and once among the 200 random requests. At every other delay of the sweep the buffer is off for at least one clock before the bypass closes.
+
+A scratch copy of the controller that holds the break one more clock while `buf_en` is still high gives no failed check in the bench, with the model's parameters from a tt run. The controller in the repository is not changed yet, so logic_bench stays on the pending list.
