@@ -127,4 +127,4 @@ With those changes the model read 0.08 mV at ready on the doubled Cc, where the 
 
 The logic bench found the controller raising `byp` on the same clock edge at which it dropped `buf_en`. Through the break of a buffered channel change the buffer stays on. When a bypass request reaches the controller on the last clock of that break, the one clock both turns the buffer off and makes the bypass path, so the buffer is not off before the bypass closes. The bench meets it in its sweep of bypass requests 0 to 9 clocks into a change, at exactly 6 clocks (BREAK_CLOCKS) after the change at the pins, and once among the 200 random requests. At every other delay of the sweep the buffer is off for at least one clock before the bypass closes.
 
-A scratch copy of the controller that holds the break one more clock while `buf_en` is still high gives no failed check in the bench, with the model's parameters from a tt run. The controller in the repository is not changed yet, so logic_bench stays on the pending list.
+The controller now holds the break one more clock when a bypass request finds `buf_en` still high at the break's last clock, so the buffer is turned off on that clock and the bypass closes on the next.
