@@ -1,0 +1,7 @@
+# Timing repair against the port budgets of the built tree
+set ::clock_tree_built 1
+source $::env(BECTAP_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
