@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BECTAP_FLOW)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
-# Two threads, because the machine is shared with two other workers
+# Two threads, to leave the other cores to the benches that run beside the flow
 export NUM_CORES = 2
 
 # Floorplan

@@ -47,7 +47,8 @@ figure() {
 
 # Output load
 # The port's control pins are measured at the header's corner, and 30 fF of
-# wire is added for the 300 um from the controller (0.1 fF/um).
+# wire is added for the 300 um from the controller (0.1 fF/um). ready and
+# unlocked go back to the microcontroller and are given the same load.
 sh "$root/benches/lib/port_deck.sh" "$work/load/port.spice"
 cp "$root/flow/pin_load.sp" "$work/load/"
 printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > "$work/load/.spiceinit"

@@ -17,7 +17,7 @@ Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, bu
  clk, rst_n, test_pin, requests --> bectap_ctrl (SystemVerilog) --> ready, unlocked
 ```
 
-A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks.
+A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow), and timed on the routed layout at the slow and fast corners with its outputs loaded by the port's control pins.
 
 ## Results
 
@@ -48,7 +48,7 @@ The planted circuit fault `tests/faults/shunt_on_series_gate.patch` puts the shu
 
 Every block was also run outside CI at six crossings of process, supply, temperature and passives, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
 
-The real-number model, the controller's self-checking bench, reset test and flow, and the planted logic fault and the circuit fault that must move a figure of the model are not built yet. Their rows fail and stand in `signoff/pending`.
+The real-number model, the controller's self-checking bench and reset test, and the planted logic fault and the circuit fault that must move a figure of the model are not built yet. Their rows fail and stand in `signoff/pending`.
 
 ## Drawn buffer core
 
@@ -85,6 +85,7 @@ CI runs `.ci/run`, which installs what is missing and then calls `make check`. T
 | `spice/` | One subcircuit a block, the top level `bectap`, and the sizing sheets of the buffer, its core and the bias bank |
 | `layout/` | The Magic script that draws the buffer core |
 | `rtl/` | The controller |
+| `flow/` | The controller's OpenROAD flow script, its configuration, SDC and final timing script |
 | `benches/` | ngspice testbenches and their measurement scripts |
 | `gmid/` | The gm/ID sizing tool and its tests |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
