@@ -23,7 +23,8 @@ done
 
 root=$(pwd)
 [ -f "$root/flow/config.mk" ] || fail "run from the project's root"
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME names no ORFS flow"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME names no ORFS flow ($FLOW_HOME)"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 for tool in make ngspice openroad yosys; do
   command -v $tool > /dev/null || fail "no $tool on the path"
@@ -66,8 +67,10 @@ load_pf=$(awk -v pin="$pin_ff" -v wire="$wire_ff" 'BEGIN { printf "%.5f", (pin +
 export BECTAP_LOAD=$work/load.sdc
 
 # Flow
-# MAKEFLAGS from a calling make would reach the flow's own make.
+# MAKEFLAGS from a calling make would reach the flow's own make. Yosys's abc
+# can hang under a long TMPDIR where TERM is unset, as in CI.
 unset MAKEFLAGS MAKELEVEL MFLAGS
+export TMPDIR=/tmp
 orfs="make -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work/orfs"
 $orfs finish > "$work/orfs.log" 2>&1 || fail "the flow stopped, see $work/orfs.log"
 results=$work/orfs/results/sky130hd/bectap_ctrl/base
