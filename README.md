@@ -17,7 +17,7 @@ Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, bu
  clk, rst_n, test_pin, requests --> bectap_ctrl (SystemVerilog) --> ready, unlocked
 ```
 
-A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow), and timed on the routed layout at the slow and fast corners with its outputs loaded by the port's control pins.
+A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow).
 
 ## Results
 
@@ -47,6 +47,8 @@ The worst kick is the disable, where the buffer powers down while the channel is
 The planted circuit fault `tests/faults/shunt_on_series_gate.patch` puts the shunt back on the series gate's phase. The faults check of the same run found it through input_kick.
 
 Every block was also run outside CI at six crossings of process, supply, temperature and passives, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
+
+The controller's flow bench, run by `signoff run signoff/bectap.toml --only spec` on 2026-12-25, routes the controller with no DRC or antenna violation. Over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with a 5 % derate, the worst setup slack is 75.86 ns and the worst hold slack 0.150 ns. Each output is loaded with 31.3 fF, the 1.33 fF of the port's control pin at tt and 30 fF of wire. The whole flow takes some 2.5 minutes on two threads.
 
 The real-number model, the controller's self-checking bench and reset test, and the planted logic fault and the circuit fault that must move a figure of the model are not built yet. Their rows fail and stand in `signoff/pending`.
 
