@@ -29,8 +29,12 @@ export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 for tool in make ngspice openroad yosys; do
   command -v $tool > /dev/null || fail "no $tool on the path"
 done
-export SIGNOFF_HEADER=$(realpath "$header")
-export SIGNOFF_NETLIST=$(realpath "$netlist")
+for file in "$header" "$netlist"; do
+  [ -s "$file" ] || fail "no file $file"
+done
+SIGNOFF_HEADER=$(realpath "$header")
+SIGNOFF_NETLIST=$(realpath "$netlist")
+export SIGNOFF_HEADER SIGNOFF_NETLIST
 
 work=$root/build/flow
 rm -rf "$work"
