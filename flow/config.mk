@@ -7,6 +7,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(abspath $(BECTAP_FLOW)/../rtl/bectap_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BECTAP_FLOW)/constraint.sdc
+# The flow takes abc's period from the SDC's text, where it is a variable
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # Two threads, to leave the other cores to the benches that run beside the flow
