@@ -1,0 +1,104 @@
+# Bectap analog test port
+
+Bectap lets a production tester read the internal analog nodes of a microcontroller on one pad. Four nodes reach a 4-to-1 multiplexer: the bandgap (IN0), the core LDO's feedback tap (IN1), the temperature sensor's VBE (IN2) and the LDO rail itself (IN3). In a buffered read a unity-gain buffer drives the pad, so the tester's cable and load never touch the node. In bypass the buffer is powered down with its output high-impedance, and the tester reaches the node directly through the switches, to read it with its own meter or to force it. The port runs from VDDA of 3.0 to 3.6 V over -40 to 125 C on SKY130's g5v0d10v5 devices, and its controls come from 1.8 V sky130_fd_sc_hd logic. The buffer's offset is untrimmed.
+
+## Operation
+
+The port is locked after reset. The tester unlocks it by shifting the 16-bit key A5C3 (MSB first, one bit a clock) into test_pin. The controller compares the last 16 bits at every clock, so any idle bits may come before the key. A wrong bit only restarts the comparison, and once unlocked, test_pin is ignored until the next reset.
+
+With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp_req selects bypass. Every change goes through a break: the controller opens every path, holds them open for 6 clocks while BUS is parked at VSS, and then closes the new one. Entering bypass turns the buffer off before the bypass switch closes. `ready` rises once the path has settled by design time.
+
+| Mode | Buffer | Selected channel | Other channels | Bypass switch | Pad |
+|---|---|---|---|---|---|
+| Locked, disabled or VCCD absent | off, high-impedance | open | open | open | high-impedance |
+| Buffered read | on | closed | open, shunted to the guard | open | driven by the buffer |
+| Bypass | off, high-impedance | closed | open, shunted to VSS | closed | tied to the node |
+
+| Event | `ready` rises after |
+|---|---|
+| Enable, or leaving bypass | 80 clocks (8 us at 10 MHz) after the new path is made |
+| Channel change in a buffered read | 60 clocks (6 us) after the new path is made |
+| Both on one clock | the later of the two |
+
+The 80 clocks cover a wake from a pad left near VDDA by a bypass, when the output must come down to 0.2 V. Any channel may be read through the buffer, but IN3 lies above the buffer's input range, so its buffered value has no meaning. IN3 is read in bypass.
+
+A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req = 0, wait for `ready`, read the pad, then change sel_req and wait for `ready` again. To read the LDO rail, set byp_req with sel_req = 3 and read the pad with the tester's own high-impedance meter. In bypass the tester's 1 Mohm load draws current through the path, so a node behind 10 kohm reads about 1.1 % low (bypass path resistance in the table below).
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | Analog supply |
+| VCCD | supply | 1.62 to 1.98 V | Logic supply of the controller and the shifters' inputs |
+| VSS | ground | 0 V | The one ground |
+| IN0 to IN3 | analog input | 0 to VDDA | Bandgap, LDO feedback tap, VBE, LDO rail |
+| PAD | analog inout | 0 to VDDA | Test pad, behind the secondary protection |
+| IREF | input | 5 uA | Reference current into the bias bank |
+| clk, rst_n | input | VCCD | Controller clock (10 MHz) and asynchronous reset, active low |
+| test_pin | input | VCCD | Serial key |
+| sel_req[1:0], byp_req, en_req | input | VCCD | Requested channel, bypass and enable, synchronised in the controller |
+| ready, unlocked | output | VCCD | The path has settled, and the key was accepted |
+
+## Electrical characteristics
+
+Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 00d953a. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Read error through the whole port (read, read_typical) | at most 3 mV | 0.584 mV | 0.605 mV | 0.566 mV | transistors |
+| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.46 us | 4.02 us | 3.46 us | transistors |
+| Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 69.7 deg | 75.5 deg | 63.6 deg | transistors |
+| Leakage into any input (leakage) | at most 5 nA | - | - | 2.46 nA | transistors |
+| Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.28 kohm | 1.48 kohm | 1.28 kohm | transistors |
+| Enabled supply current (idd_enabled) | at most 180 uA | 69.4 uA | - | - | transistors |
+| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 25.8 nA | transistors |
+| Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 44.7 uVrms | 36.6 uVrms | 57.5 uVrms | transistors, `.noise` |
+| Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.011 mV | 0.021 mV | 0.059 mV | transistors |
+| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.23 ns | 3.43 ns | 3.30 ns | transistors |
+| Paths closed and buffer on during power sequencing (powerseq_paths, powerseq_buffer) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | transistors |
+| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 41.8 mV | 43.7 mV | 36.5 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 508 ns | 529 ns | 453 ns | transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 7.92 % | 11.06 % | 8.56 % | model and transistors |
+| Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.430 mV | 0.443 mV | 0.416 mV | model |
+| Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
+| Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
+| Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.4 ns | - | - | routed controller |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.147 ns | - | - | routed controller |
+
+The offset is untrimmed. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt: 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C with the core extracted (offset_sigma), and 1.29, 1.28 and 1.27 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV. No trim is built, and a tester that needs better must calibrate the offset out.
+
+The noise is an estimate from `.noise` of the enabled buffer, because ngspice's devices make no noise in a transient.
+
+## Model
+
+`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake from the charge left on Cc, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. `benches/model_params.sh` makes its parameters at the corner from three block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, and the gate lines of three closing channels), and `benches/model.sh` runs the settle bench's requests on the model and on the transistors. The model settles within 11.1 % of the transistors at every corner (model_settle). It runs 74 us of the port in about 8 s, against about 70 s for ngspice.
+
+## Curves
+
+The curves come from the same run of `signoff run signoff/bectap.toml` as the table, and `make datasheet-png` redraws them with `doc/plot_datasheet.py`. The settling curve is the model bench's transistor run (core extracted) beside the model at tt. The phase margin is the stability bench's, with the core extracted. The bypass resistance is the model bench's switch run on the schematics of the mux and the protection, channel and bypass switch in series with the protection resistor. The histogram holds offset_sigma's 40 samples at 27 C, with the core extracted.
+
+![Settling after a channel switch](datasheet_settle.png)
+
+![Phase margin against pad capacitance](datasheet_phase_margin.png)
+
+![Bypass path resistance against node voltage](datasheet_bypass.png)
+
+![Offset over the mismatch samples](datasheet_offset.png)
+
+![Drawn buffer core](bectap_buffer_core.png)
+
+## Area
+
+The drawn buffer core measures 6016 um2 (bectap_buffer_core.area_um2, from `signoff run signoff/bectap_buffer_core.toml`). The rest of the port is not drawn, so its area is an estimate. `doc/area_estimate.py` sums every device's own area through the schematics (a MOS with 0.29 um of diffusion on each side) and scales it by 5.54, the ratio of the drawn core's area to its own devices, which covers guard rings, dummies and wiring. MIM capacitors and standard cells are counted at their own area. The controller's area is the die of its routed block from the OpenROAD flow, at 40 % utilisation. Wiring between the blocks is not counted.
+
+| Block | Estimated area (um2) |
+|---|---|
+| bectap_mux | 5530 |
+| bectap_buffer (drawn core included, Cc is 3481) | 10294 |
+| bectap_lshift (MIM on the gate lines 1492) | 4442 |
+| bectap_bias | 831 |
+| bectap_protect | 301 |
+| Control input buffers | 30 |
+| bectap_ctrl (routed die, 314 cells) | 6547 |
+| Whole port, without the pad | about 28000 |
