@@ -12,11 +12,10 @@ REQUESTS = ["v(req_s0)", "v(req_s1)"]
 def measured_steps(path):
     """(start, settling time, step size) of every 0.5 V step in a record."""
     steps = settle.settle_steps(read_wrdata(path), "v(tester)", REQUESTS)
-    chosen = [step for step in steps
-              if abs(abs(step[2]) - settle.STEP_V) <= settle.STEP_TOLERANCE_V]
-    if not chosen:
-        raise MeasureError(f"{path}: no step of {settle.STEP_V} V")
-    return chosen
+    try:
+        return settle.sized_steps(steps)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def pair_steps(transistor, model, slack=0.5e-6):

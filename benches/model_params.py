@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Parameters of the port's real-number model from the block runs at one corner."""
 
-import bisect
 import math
 import os
 import sys
 
-import wrdata
-from wrdata import MeasureError, read_wrdata
+from wrdata import MeasureError, read_wrdata, value_at
 
 SOURCE_OHM = 10e3
 INJECTION_BANDS = 8
@@ -19,15 +17,6 @@ def column(columns, name):
     if name not in columns:
         raise MeasureError(f"column {name} missing")
     return columns[name]
-
-
-def value_at(time, signal, when):
-    if when < time[0] or when > time[-1]:
-        raise MeasureError(f"time {when:g} s lies outside the record")
-    index = max(bisect.bisect_left(time, when), 1)
-    span = time[index] - time[index - 1]
-    share = 0.0 if span == 0 else (when - time[index - 1]) / span
-    return signal[index - 1] + share * (signal[index] - signal[index - 1])
 
 
 def crossing(time, signal, level, after, rising):
@@ -106,17 +95,17 @@ def fit_switch(volts, ohms, vdda, vt0, body):
     equation on the relative conductance error; the best threshold is kept.
     """
     conductance = [1.0 / r for r in ohms]
+    w = [1.0 / g for g in conductance]
+    a = [max(vdda - v - vt0 - body * v, 0.0) for v in volts]
+    saa = sum((x * k) ** 2 for x, k in zip(a, w))
+    sag = sum(x * g * k * k for x, g, k in zip(a, conductance, w))
     best = None
     steps = 120
     for j in range(steps + 1):
         vtp = 0.2 + 1.6 * j / steps
-        a = [max(vdda - v - vt0 - body * v, 0.0) for v in volts]
         b = [max(v - vtp, 0.0) for v in volts]
-        w = [1.0 / g for g in conductance]
-        saa = sum((x * k) ** 2 for x, k in zip(a, w))
         sbb = sum((x * k) ** 2 for x, k in zip(b, w))
         sab = sum(x * y * k * k for x, y, k in zip(a, b, w))
-        sag = sum(x * g * k * k for x, g, k in zip(a, conductance, w))
         sbg = sum(x * g * k * k for x, g, k in zip(b, conductance, w))
         det = saa * sbb - sab * sab
         if det <= 0:

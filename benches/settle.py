@@ -2,7 +2,7 @@
 """Settling time of the tester's voltage after each channel request."""
 
 import wrdata
-from wrdata import MeasureError, read_wrdata
+from wrdata import MeasureError, read_wrdata, value_at
 
 BAND_V = 1e-3
 STEP_V = 0.5
@@ -19,18 +19,6 @@ def edges(time, signal, threshold):
             share = before / (before - after)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
-
-
-def value_at(time, signal, when):
-    """Linear interpolation of the signal at a time inside the record."""
-    if when < time[0] or when > time[-1]:
-        raise MeasureError(f"time {when:g} s lies outside the record")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            share = 0.0 if span == 0 else (when - time[index - 1]) / span
-            return signal[index - 1] + share * (signal[index] - signal[index - 1])
-    return signal[-1]
 
 
 def settle_time(time, signal, start, end, band=BAND_V):
@@ -75,12 +63,17 @@ def settle_steps(columns, output, requests, band=BAND_V):
     return [(start, *settle_time(time, signal, start, end, band)) for start, end in zip(starts, ends)]
 
 
-def worst_step(steps, step=STEP_V, tolerance=STEP_TOLERANCE_V):
-    """Longest settling time over the steps of the given size, either sign."""
-    chosen = [duration for _, duration, size in steps if abs(abs(size) - step) <= tolerance]
+def sized_steps(steps, step=STEP_V, tolerance=STEP_TOLERANCE_V):
+    """The steps of the given size, either sign."""
+    chosen = [entry for entry in steps if abs(abs(entry[2]) - step) <= tolerance]
     if not chosen:
         raise MeasureError(f"no step of {step} V found")
-    return max(chosen)
+    return chosen
+
+
+def worst_step(steps, step=STEP_V, tolerance=STEP_TOLERANCE_V):
+    """Longest settling time over the steps of the given size, either sign."""
+    return max(duration for _, duration, _ in sized_steps(steps, step, tolerance))
 
 
 def main(arguments):

@@ -1,5 +1,6 @@
 """Reader of the ngspice wrdata records that the benches' scripts measure."""
 
+import bisect
 import math
 import os
 import sys
@@ -31,6 +32,16 @@ def read_wrdata(path):
                 raise MeasureError(f"{path}:{number}: nan in {name}")
             columns[name].append(value)
     return columns
+
+
+def value_at(time, signal, when):
+    """Linear interpolation of the signal at a time inside the record."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the record")
+    index = max(bisect.bisect_left(time, when), 1)
+    span = time[index] - time[index - 1]
+    share = 0.0 if span == 0 else (when - time[index - 1]) / span
+    return signal[index - 1] + share * (signal[index] - signal[index - 1])
 
 
 def run(main, name):
