@@ -240,7 +240,7 @@ module bectap_model #(
         real step, now, since, onb_before, conductance [PATHS], injected [4];
         real node_source [4], park, unity, pole2, error, slew, rate, c_bus, c_tester;
         real sum_g, sum_i, series_g, relay_g, bus_before, tester_before, running;
-        bit  every_open, driven;
+        bit  every_open;
 
         step = STEP_NS * 1.0e-9;
         now  = $realtime * 1.0e-9;
@@ -289,7 +289,6 @@ module bectap_model #(
         // M6 takes over once the gate reaches its takeover level.
         unity  = 2.0 * PI * buffer_unity_hz;
         pole2  = 2.0 * PI * buffer_pole2_hz;
-        driven = enabled;
         if (enabled && !awake) begin
             running = now - enable_time - buffer_bias_delay;
             if (running > 0.0) begin
@@ -299,7 +298,6 @@ module bectap_model #(
                 if (stage - wake_start + buffer_slew_down * running >= buffer_takeover_v)
                     awake = 1'b1;
             end
-            output_v = lag(output_v, stage, 1.0 / pole2, step);
         end else if (enabled) begin
             error = bus + buffer_offset - output_v;
             slew  = (error > 0.0) ? buffer_slew_up : buffer_slew_down;
@@ -309,8 +307,9 @@ module bectap_model #(
                 stage = buffer_out_max;
             if (stage < buffer_out_min)
                 stage = buffer_out_min;
-            output_v = lag(output_v, stage, 1.0 / pole2, step);
         end
+        if (enabled)
+            output_v = lag(output_v, stage, 1.0 / pole2, step);
 
         // Nodes by backward Euler, three Gauss-Seidel sweeps
         for (int path = 0; path < 4; path++)
@@ -339,7 +338,7 @@ module bectap_model #(
             end
             bus = sum_i / sum_g;
 
-            if (driven)
+            if (enabled)
                 padi = output_v;
             else
                 padi = (conductance[4] * bus + series_g * tester) / (conductance[4] + series_g);
