@@ -31,7 +31,16 @@ VSEL3 sel3 0 PWL(0 0 240.2u 0 240.202u {vccd} 320u {vccd} 320.002u 0)
 VBYP bypass 0 0
 VBUF buf_en 0 PWL(0 0 0.2u 0 0.202u {vccd} 320u {vccd} 320.002u 0)
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
+XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+
+* Trim code 0, the untrimmed buffer
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 0 0
+VTRIM5 trim5 0 0
+VTRIM6 trim6 0 0
 
 * Tester
 RPAD pad tester 100

@@ -30,7 +30,16 @@ VSEL3 sel3 0 PWL(0 0 30.5u 0 30.502u {vccd} 38.5u {vccd} 38.502u 0)
 VBYP bypass 0 PWL(0 0 40.5u 0 40.502u {vccd} 48.5u {vccd} 48.502u 0)
 VBUF buf_en 0 PWL(0 0 50.5u 0 50.502u {vccd} 58.5u {vccd} 58.502u 0)
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en bectap
+XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+
+* Trim code 0, the untrimmed buffer
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 0 0
+VTRIM5 trim5 0 0
+VTRIM6 trim6 0 0
 
 * Tester
 RPAD pad tester 100

@@ -26,6 +26,15 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
+* Trim code 0, the untrimmed buffer
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 0 0
+VTRIM5 trim5 0 0
+VTRIM6 trim6 0 0
+
 * Port wired as in the top level, but with the loop opened at INN
 XIBUF0 sel0 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
 XIBUF1 sel1 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
@@ -33,12 +42,20 @@ XIBUF2 sel2 0 0 vccd vccd d2 sky130_fd_sc_hd__buf_2
 XIBUF3 sel3 0 0 vccd vccd d3 sky130_fd_sc_hd__buf_2
 XIBUF4 byp 0 0 vccd vccd d4 sky130_fd_sc_hd__buf_2
 XIBUF5 bufen 0 0 vccd vccd d5 sky130_fd_sc_hd__buf_2
+XIBUFT0 trim0 0 0 vccd vccd dt0 sky130_fd_sc_hd__buf_2
+XIBUFT1 trim1 0 0 vccd vccd dt1 sky130_fd_sc_hd__buf_2
+XIBUFT2 trim2 0 0 vccd vccd dt2 sky130_fd_sc_hd__buf_2
+XIBUFT3 trim3 0 0 vccd vccd dt3 sky130_fd_sc_hd__buf_2
+XIBUFT4 trim4 0 0 vccd vccd dt4 sky130_fd_sc_hd__buf_2
+XIBUFT5 trim5 0 0 vccd vccd dt5 sky130_fd_sc_hd__buf_2
+XIBUFT6 trim6 0 0 vccd vccd dt6 sky130_fd_sc_hd__buf_2
 XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb bufonb
-+ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp vccd vdda 0 bectap_lshift
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vccd vdda 0 bectap_lshift
 XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
 + open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
 XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
-XBUF bus inn padi vbp bufon bufonb vdda 0 bectap_buffer
+XBUF bus inn padi vbp bufon bufonb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
 
 * Wire loads of the top level on the analog nets

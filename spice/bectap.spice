@@ -8,6 +8,7 @@
 .include bectap_protect.spice
 
 .subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * Control input buffers
 XIBUF0 SEL0 VSS VSS VCCD VCCD D0 sky130_fd_sc_hd__buf_2
@@ -16,16 +17,26 @@ XIBUF2 SEL2 VSS VSS VCCD VCCD D2 sky130_fd_sc_hd__buf_2
 XIBUF3 SEL3 VSS VSS VCCD VCCD D3 sky130_fd_sc_hd__buf_2
 XIBUF4 BYP VSS VSS VCCD VCCD D4 sky130_fd_sc_hd__buf_2
 XIBUF5 BUFEN VSS VSS VCCD VCCD D5 sky130_fd_sc_hd__buf_2
+XIBUFT0 TRIM0 VSS VSS VCCD VCCD DT0 sky130_fd_sc_hd__buf_2
+XIBUFT1 TRIM1 VSS VSS VCCD VCCD DT1 sky130_fd_sc_hd__buf_2
+XIBUFT2 TRIM2 VSS VSS VCCD VCCD DT2 sky130_fd_sc_hd__buf_2
+XIBUFT3 TRIM3 VSS VSS VCCD VCCD DT3 sky130_fd_sc_hd__buf_2
+XIBUFT4 TRIM4 VSS VSS VCCD VCCD DT4 sky130_fd_sc_hd__buf_2
+XIBUFT5 TRIM5 VSS VSS VCCD VCCD DT5 sky130_fd_sc_hd__buf_2
+XIBUFT6 TRIM6 VSS VSS VCCD VCCD DT6 sky130_fd_sc_hd__buf_2
 
 * Level shifters and VCCD-low hold
 XSHIFT D0 D1 D2 D3 D4 D5 ON0 ON1 ON2 ON3 BYPON BUFON ON0B ON1B ON2B ON3B BYPONB BUFONB
-+ OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP VCCD VDDA VSS bectap_lshift
++ OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP
++ DT0 DT1 DT2 DT3 DT4 DT5 DT6 T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6
++ VCCD VDDA VSS bectap_lshift
 
 * Signal path
 XMUX IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B BYPON BYPONB
 + OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP BUFON BUFONB VDDA VSS bectap_mux
 XBIAS IREF VBP BUFON BUFONB VDDA VSS bectap_bias
-XBUF BUS PADI PADI VBP BUFON BUFONB VDDA VSS bectap_buffer
+XBUF BUS PADI PADI VBP BUFON BUFONB T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6
++ VDDA VSS bectap_buffer
 XPROT PAD PADI VDDA VSS bectap_protect
 
 * Wire loads, estimated at 0.1 fF/um of minimum-width metal 2 over field
@@ -48,4 +59,19 @@ CWBYP BYPON VSS 15f
 CWBYPB BYPONB VSS 15f
 CWEN BUFON VSS 15f
 CWENB BUFONB VSS 15f
+* The trim lines are static, and each runs 100 um to the buffer
+CWT0 T0 VSS 10f
+CWTB0 TB0 VSS 10f
+CWT1 T1 VSS 10f
+CWTB1 TB1 VSS 10f
+CWT2 T2 VSS 10f
+CWTB2 TB2 VSS 10f
+CWT3 T3 VSS 10f
+CWTB3 TB3 VSS 10f
+CWT4 T4 VSS 10f
+CWTB4 TB4 VSS 10f
+CWT5 T5 VSS 10f
+CWTB5 TB5 VSS 10f
+CWT6 T6 VSS 10f
+CWTB6 TB6 VSS 10f
 .ends bectap

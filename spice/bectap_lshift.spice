@@ -1,4 +1,4 @@
-* bectap lshift: six level shifters from VCCD to VDDA and their VCCD-low hold
+* bectap lshift: thirteen level shifters from VCCD to VDDA and their VCCD-low hold
 
 * This file carries the only include of the standard cells, so a deck that includes
 * it runs under plain ngspice as well. signoff reads the same cells from the kit.
@@ -133,7 +133,7 @@ XPKEEPV SENSE VCCD KEEP VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 a
 * re-assertion, which charges it from the pull-up alone.
 XCRAMP SENSE VDDA sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 
-* outputs: RUN drives the six cut devices, HOLD the six hold devices
+* outputs: RUN drives the cut devices, HOLD the hold devices, thirteen of each
 * The first inverter trips low, near 1 V, so that a weak pull-up soon asserts it.
 XNRUN RUN SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRUN RUN SENSE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -142,7 +142,9 @@ XPHOLD HOLD RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.
 .ends bectap_lshift_hold
 
 .subckt bectap_lshift D0 D1 D2 D3 D4 D5 Q0 Q1 Q2 Q3 Q4 Q5 QB0 QB1 QB2 QB3 QB4 QB5
-+ OPEN0 OPEN1 OPEN2 OPEN3 OPEN4 OPENB0 OPENB1 OPENB2 OPENB3 OPENB4 VCCD VDDA VSS
++ OPEN0 OPEN1 OPEN2 OPEN3 OPEN4 OPENB0 OPENB1 OPENB2 OPENB3 OPENB4
++ DT0 DT1 DT2 DT3 DT4 DT5 DT6 QT0 QT1 QT2 QT3 QT4 QT5 QT6 QTB0 QTB1 QTB2 QTB3 QTB4 QTB5 QTB6
++ VCCD VDDA VSS
 
 * switch bits: sel[3:0], byp
 XBIT0 D0 Q0 QB0 OPEN0 OPENB0 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
@@ -154,10 +156,19 @@ XBIT4 D4 Q4 QB4 OPEN4 OPENB4 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
 * buf_en, fast
 XBIT5 D5 Q5 QB5 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
 
+* trim code, static and fast, held at code 0 while VCCD is low
+XBITT0 DT0 QT0 QTB0 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT1 DT1 QT1 QTB1 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT2 DT2 QT2 QTB2 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT3 DT3 QT3 QTB3 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT4 DT4 QT4 QTB4 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT5 DT5 QT5 QTB5 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+XBITT6 DT6 QT6 QTB6 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
+
 XHOLD VCCD RUN HOLD VDDA VSS bectap_lshift_hold
 
 * wire loads, estimated at 0.1 fF/um of minimum-width metal 2 over field
-* RUN and HOLD run 120 um along the six bits
-CWRUN RUN VSS 12f
-CWHOLD HOLD VSS 12f
+* RUN and HOLD run 260 um along the thirteen bits
+CWRUN RUN VSS 26f
+CWHOLD HOLD VSS 26f
 .ends bectap_lshift

@@ -35,7 +35,7 @@ done
   done
 
   # The parent of the drawn core, and the top level without its includes
-  sed -n '/^\.subckt  *bectap_buffer /,/^\.ends/p' "$spice/bectap_buffer.spice"
+  sed "/^\.include /d" "$spice/bectap_buffer.spice"
   sed -n '/^\.subckt  *bectap /,/^\.ends/p' "$spice/bectap.spice"
 } > "$out"
 

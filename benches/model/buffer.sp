@@ -20,7 +20,7 @@ RSIG sig inp 1k
 
 * Buffer and its bank, as in the top level
 XBIAS iref vbp en enb vdda 0 bectap_bias
-XBUF inp padi padi vbp en enb vdda 0 bectap_buffer
+XBUF inp padi padi vbp en enb 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
 CWPADI padi 0 15f
 CWVBP vbp 0 10f

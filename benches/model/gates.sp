@@ -26,7 +26,16 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 byp bufen bectap
+XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 byp bufen trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+
+* Trim code 0, the untrimmed buffer
+VTRIM0 trim0 0 0
+VTRIM1 trim1 0 0
+VTRIM2 trim2 0 0
+VTRIM3 trim3 0 0
+VTRIM4 trim4 0 0
+VTRIM5 trim5 0 0
+VTRIM6 trim6 0 0
 
 * Tester
 RPAD pad tester 100

@@ -5,7 +5,7 @@
 * input rises) or case_qb0 to case_qb5 (Y). Each gate line follows its latch node
 * through an RC of case_tau0 to case_tau4 (ON) or case_taub0 to case_taub4 (ONB).
 * With case_stuck = 1, Y of bit 3 never moves.
-.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
+.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * inputs of the shifters
 BD0 d0 VSS V = v(SEL0, VSS)

@@ -3,7 +3,7 @@
 * Each input sinks a set current (in nA) to VSS: case_sel while it is read,
 * case_other while another channel is read, and case_off while the port is disabled.
 * case_drift adds a slope in nA/us, and case_offset puts PADI that far off BUS.
-.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
+.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * controls at VDDA, as the shifters give them
 BON0 on0 VSS V = v(SEL0, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
