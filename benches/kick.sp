@@ -8,14 +8,14 @@
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
 
-* Nodes: the settle bench's pairs, then IN3 at 1.8 V and IN2 at 0.35 V
+* Nodes: the settle bench's pairs, then IN3 at the rail and IN2 at 0.35 V
 * The unselected inputs move over 1 us, well away from any switch edge.
 VN0 node0 0 0.2
 VN1 node1 0 0.7
 VN2 node2 0 PWL(0 0.9 70u 0.9 71u 0.35)
-VN3 node3 0 PWL(0 1.4 60u 1.4 61u 1.8)
+VN3 node3 0 PWL(0 1.4 60u 1.4 61u {vccd})
 
-* Requests: IN0, IN1, IN0, IN2, IN3, IN2, IN3 at 1.8 V, IN2 at 0.35 V, disable
+* Requests: IN0, IN1, IN0, IN2, IN3, IN2, IN3 at the rail, IN2 at 0.35 V, disable
 Ven req_en 0 PWL(0 {vccd} 84u {vccd} 84.002u 0)
 Vbyp req_byp 0 0
 Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 24u {vccd} 24.002u 0 44u 0 44.002u {vccd}

@@ -13,11 +13,11 @@ IREF vdda iref 5u
 * pattern 2: IN0 at 0.2 V, IN1 and IN2 at 1.4 V
 * pattern 3: IN0 at 1.4 V, IN1 and IN2 at 0.2 V
 * Selections of four states each: IN0, IN1, IN2 and IN3 in a buffered read, then
-* disabled. IN3 stays at 1.8 V throughout.
+* disabled. IN3 stays at the LDO rail, the corner's VCCD, throughout.
 VN0 node0 0 PULSE(0.2 1.4 20u 20n 20n 19.98u 40u)
 VN1 node1 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
 VN2 node2 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 RIN0 node0 in0 10k
 RIN1 node1 in1 10k
 RIN2 node2 in2 10k

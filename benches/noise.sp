@@ -14,7 +14,7 @@ VN1 node1 0 0.9
 RIN1 node1 in1 10k
 VN2 node2 0 0.6
 RIN2 node2 in2 10k
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 RIN3 node3 in3 10k
 
 * Buffered read of IN0, controls held

@@ -15,7 +15,8 @@ VCCD vccd 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.087m {vccd} 1.088m 0 1.094m 0 1.095
 VN0 node0 0 1.2
 VN1 node1 0 0.9
 VN2 node2 0 0.6
-VN3 node3 0 1.8
+* IN3 is the LDO rail, which is VCCD itself
+VN3 node3 vccd 0
 
 * Requests from the VCCD domain: read IN0, then bypass of IN0 from 1.097 ms
 * The bypass request is a 2 ns edge on a unit step, scaled by VCCD, so that the
@@ -40,9 +41,19 @@ Bn2 margin_on2b 0 V = 0.5 * v(vdda) - v(xdut.on2b)
 Bn3 margin_on3b 0 V = 0.5 * v(vdda) - v(xdut.on3b)
 Bn4 margin_bypb 0 V = 0.5 * v(vdda) - v(xdut.byponb)
 
+* Trim lines: positive where a bit of the code is set
+Bt0 margin_t0 0 V = v(xdut.t0) - 0.5 * v(vdda)
+Bt1 margin_t1 0 V = v(xdut.t1) - 0.5 * v(vdda)
+Bt2 margin_t2 0 V = v(xdut.t2) - 0.5 * v(vdda)
+Bt3 margin_t3 0 V = v(xdut.t3) - 0.5 * v(vdda)
+Bt4 margin_t4 0 V = v(xdut.t4) - 0.5 * v(vdda)
+Bt5 margin_t5 0 V = v(xdut.t5) - 0.5 * v(vdda)
+Bt6 margin_t6 0 V = v(xdut.t6) - 0.5 * v(vdda)
+
 .control
 save v(margin_on0) v(margin_on1) v(margin_on2) v(margin_on3) v(margin_byp) v(margin_buf)
 + v(margin_on0b) v(margin_on1b) v(margin_on2b) v(margin_on3b) v(margin_bypb)
++ v(margin_t0) v(margin_t1) v(margin_t2) v(margin_t3) v(margin_t4) v(margin_t5) v(margin_t6)
 + v(ready) v(vdda) v(vccd)
 tran 10n 1.108m
 
@@ -51,6 +62,7 @@ compose window_from values 0.3m 1.053m 1.065m 1.090m 1.103m
 compose window_to values 1.01m 1.065m 1.075m 1.094m 1.107m
 let paths = 0
 let buffer = 0
+let trim = 0
 let index = 0
 while index < length(window_from)
   let from = window_from[index]
@@ -66,6 +78,13 @@ while index < length(window_from)
   meas tran worst_on2b max v(margin_on2b) from=$&from to=$&to
   meas tran worst_on3b max v(margin_on3b) from=$&from to=$&to
   meas tran worst_bypb max v(margin_bypb) from=$&from to=$&to
+  meas tran worst_t0 max v(margin_t0) from=$&from to=$&to
+  meas tran worst_t1 max v(margin_t1) from=$&from to=$&to
+  meas tran worst_t2 max v(margin_t2) from=$&from to=$&to
+  meas tran worst_t3 max v(margin_t3) from=$&from to=$&to
+  meas tran worst_t4 max v(margin_t4) from=$&from to=$&to
+  meas tran worst_t5 max v(margin_t5) from=$&from to=$&to
+  meas tran worst_t6 max v(margin_t6) from=$&from to=$&to
   let closed = (worst_on0 gt 0) + (worst_on1 gt 0) + (worst_on2 gt 0) + (worst_on3 gt 0) + (worst_byp gt 0)
   let closed = closed + (worst_on0b gt 0) + (worst_on1b gt 0) + (worst_on2b gt 0) + (worst_on3b gt 0)
   let closed = closed + (worst_bypb gt 0)
@@ -77,7 +96,10 @@ while index < length(window_from)
   end
   let paths = paths + closed
   let buffer = buffer + (worst_buf gt 0)
-  echo "window $&index: gate lines past half of VDDA $&closed, worst gate margin $&worst_gate V, buffer margin $&worst_buf V"
+  let set = (worst_t0 gt 0) + (worst_t1 gt 0) + (worst_t2 gt 0) + (worst_t3 gt 0)
+  let set = set + (worst_t4 gt 0) + (worst_t5 gt 0) + (worst_t6 gt 0)
+  let trim = trim + set
+  echo "window $&index: gate lines past half of VDDA $&closed, worst gate margin $&worst_gate V, buffer margin $&worst_buf V, trim bits set $&set"
   let index = index + 1
 end
 
@@ -94,9 +116,11 @@ if made eq 0
   echo "powerseq: the read or the bypass was never made, so the drops prove nothing"
   echo "paths_closed = nan"
   echo "buffer_on = nan"
+  echo "trim_set = nan"
 else
   echo "paths_closed = $&paths"
   echo "buffer_on = $&buffer"
+  echo "trim_set = $&trim"
 end
 .endc
 .end

@@ -12,7 +12,7 @@ VCCD vccd 0 {vccd}
 VN0 node0 0 1.2
 VN1 node1 0 0.9
 VN2 node2 0 0.6
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 
 * Requests: enable on IN0, then IN1 at 14 us and IN2 at 22 us
 Ven req_en 0 {vccd}

@@ -12,7 +12,7 @@ VCCD vccd 0 {vccd}
 VN0 node0 0 1.2
 VN1 node1 0 0.9
 VN2 node2 0 0.6
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 
 * Requests: a read of IN0 once unlocked
 Ven req_en 0 {vccd}

@@ -12,7 +12,7 @@ VCCD vccd 0 {vccd}
 VN0 node0 0 0.2
 VN1 node1 0 0.9
 VN2 node2 0 0.35
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 
 * Tester forces the pad to VDDA - 0.3 V through its relay while in bypass of IN2
 VFORCE force 0 {vdd - 0.3}

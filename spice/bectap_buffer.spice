@@ -14,7 +14,7 @@ XCORE INP INN stage1 mirror VBP ENB VDDA VSS bectap_buffer_core
 * second stage
 * 50 uA at the mirror's gm/ID of 8, so its VGS matches the mirror's and the systematic
 * offset vanishes. L = 1 keeps its gate near 0.1 pF. Folded in two.
-XM6 OUT stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16.08 L=1 ad=4.663 as=4.663 pd=17.24 ps=33.32
+XM6 OUT stage1 sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=16.08 L=1 ad=4.663 as=4.663 pd=17.24 ps=33.32
 * second-stage load
 * Ten copies of the bank's VBP diode, because one wide device lands in another W bin
 * of the model and carries 8% less. Drawn as one fold of ten fingers, so each copy
@@ -37,10 +37,14 @@ XM7J OUT VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=5.6 L=1 ad=1.624 as=1.624 
 XRZ stage1 zero VSS sky130_fd_pr__res_high_po W=1.41 L=20.5
 XCC zero OUT sky130_fd_pr__cap_mim_m3_1 W=59 L=59
 
-* first-stage power-down, minimum switch (the core holds the mirror's)
-* The bank holds VBP at VDDA while EN is low, so M5 and M7 need no pull-up here and
-* EN is not used.
-XMOFFS stage1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down of the second stage, in M6's source
+* The switch opens M6 and leaves STAGE1 where it was. A pull-down on STAGE1 would
+* carry its whole fall through Cc into PADI, about 0.3 V below the level that the
+* pad's 20 pF held, and from a read at 0.2 V that forward-biases the protection
+* diode. About 110 ohm at L = 0.5 in four fingers, so it drops 6 mV at 50 uA and
+* takes 4 % of M6's gm.
+* The bank holds VBP at VDDA while EN is low, so M5 and M7 need no pull-up here.
+XMOFFS sink EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
 
 * offset trim, a current sunk from one side of the mirror
 XTRIM stage1 mirror VBP ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
