@@ -2,6 +2,13 @@
 VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+
+# The kit's usual place, as in CI and the gm/ID tool
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error no sky130A kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds sky130A)
+endif
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEST_TARGETS :=
 
