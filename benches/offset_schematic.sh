@@ -7,10 +7,10 @@ spice="${BECTAP_SPICE:-$root/spice}"
 deck="$SIGNOFF_DIR/offset_schematic.sp"
 log="$SIGNOFF_DIR/offset_schematic.log"
 
-# The buffer's and the core's schematic files, by name
+# The buffer's, its trim's and the core's schematic files, by name
 # The core never comes from $SIGNOFF_NETLIST, which holds its extraction once it
 # is drawn. The netlist brings only the bank, the one cell that this bench lists.
-for block in bectap_buffer bectap_buffer_core; do
+for block in bectap_buffer bectap_trim bectap_buffer_core; do
   if [ ! -s "$spice/$block.spice" ]; then
     echo "offset_schematic: no schematic $spice/$block.spice" >&2
     exit 1
@@ -34,12 +34,12 @@ if [ "$devices" -eq 0 ]; then
   exit 1
 fi
 
-# Deck: the offset bench with the corner's header, the bank and the two schematics
+# Deck: the offset bench with the corner's header, the bank and the three schematics
 {
-  echo "* bectap offset_schematic: buffer, core and bias bank schematics in unity gain"
+  echo "* bectap offset_schematic: buffer, trim, core and bias bank schematics in unity gain"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  for block in bectap_buffer bectap_buffer_core; do
+  for block in bectap_buffer bectap_trim bectap_buffer_core; do
     echo ".include $spice/$block.spice"
   done
   sed -e '1d' -e '/^\.include /d' "$root/benches/offset.sp"

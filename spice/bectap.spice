@@ -4,6 +4,7 @@
 .include bectap_mux.spice
 .include bectap_buffer_core.spice
 .include bectap_buffer.spice
+.include bectap_trim.spice
 .include bectap_bias.spice
 .include bectap_protect.spice
 

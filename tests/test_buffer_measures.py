@@ -171,7 +171,8 @@ def test_missing_probe_gives_no_margin(tmp_path):
 # bench must read the offset back with its sign.
 def follower_cells(offset_v, r_top="350k", r_bottom="650k"):
     return f"""* offset case cells
-.subckt bectap_buffer INP INN OUT VBP EN ENB VDDA VSS
+.subckt bectap_buffer INP INN OUT VBP EN ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TRIMB6 VDDA VSS
 EOUT OUT SHIFT INP VSS 1
 VSHIFT SHIFT VSS {offset_v}
 .ends
@@ -239,6 +240,7 @@ def test_schematic_script_takes_the_buffer_and_core_by_name(tmp_path):
     run_script(script_env(tmp_path, bank_netlist()))
     deck = (tmp_path / "offset_schematic.sp").read_text()
     assert f".include {CASES}/bectap_buffer.spice" in deck
+    assert f".include {CASES}/bectap_trim.spice" in deck
     assert f".include {CASES}/bectap_buffer_core.spice" in deck
 
 
@@ -250,7 +252,7 @@ def test_schematic_script_logs_the_core_devices(tmp_path):
 
 
 def test_schematic_script_refuses_a_core_in_the_netlist(tmp_path):
-    drawn = bank_netlist() + ".subckt bectap_buffer_core INP INN STAGE1 VBP ENB VDDA VSS\n.ends\n"
+    drawn = bank_netlist() + ".subckt bectap_buffer_core INP INN STAGE1 MIRROR VBP ENB VDDA VSS\n.ends\n"
     result = run_script(script_env(tmp_path, drawn))
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
@@ -266,17 +268,19 @@ def test_schematic_script_fails_without_the_core_schematic(tmp_path):
     spice = tmp_path / "spice"
     spice.mkdir()
     (spice / "bectap_buffer.spice").write_text((CASES / "bectap_buffer.spice").read_text())
+    (spice / "bectap_trim.spice").write_text((CASES / "bectap_trim.spice").read_text())
     result = run_script(script_env(tmp_path, bank_netlist(), spice=spice))
     assert result.returncode != 0
-    assert "offset_schematic:" in result.stderr
+    assert "no schematic" in result.stderr and "bectap_buffer_core" in result.stderr
 
 
 def test_schematic_script_fails_on_a_garbled_core(tmp_path):
     spice = tmp_path / "spice"
     spice.mkdir()
     (spice / "bectap_buffer.spice").write_text((CASES / "bectap_buffer.spice").read_text())
+    (spice / "bectap_trim.spice").write_text((CASES / "bectap_trim.spice").read_text())
     (spice / "bectap_buffer_core.spice").write_text(
-        ".subckt bectap_buffer_core INP INN STAGE1 VBP ENB VDDA VSS\nM1 a b\n.ends\n")
+        ".subckt bectap_buffer_core INP INN STAGE1 MIRROR VBP ENB VDDA VSS\nM1 a b\n.ends\n")
     result = run_script(script_env(tmp_path, bank_netlist(), spice=spice))
     assert result.returncode != 0
     assert "offset_schematic:" in result.stderr

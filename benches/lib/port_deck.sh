@@ -1,8 +1,8 @@
 #!/bin/sh
 # Writes the include part of a command bench's deck for the whole port
 # Usage: port_deck.sh FILE. The deck gets the corner's header, the leaf cells from
-# $SIGNOFF_NETLIST, the standard cells that the top level adds, the buffer's parent
-# and the top level bectap, in that order.
+# $SIGNOFF_NETLIST, the standard cells that the top level adds, the buffer's parent,
+# its trim and the top level bectap, in that order.
 set -eu
 
 out=$1
@@ -10,7 +10,7 @@ root=$(pwd)
 spice="$root/spice"
 cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$spice/bectap.spice" "$spice/bectap_buffer.spice" "$cells"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$spice/bectap.spice" "$spice/bectap_buffer.spice" "$spice/bectap_trim.spice" "$cells"; do
   if [ ! -s "$file" ]; then
     echo "port_deck: no file $file" >&2
     exit 1
@@ -34,12 +34,12 @@ done
     fi
   done
 
-  # The parent of the drawn core, and the top level without its includes
-  sed "/^\.include /d" "$spice/bectap_buffer.spice"
+  # The parent of the drawn core with its trim, and the top level without its includes
+  sed "/^\.include /d" "$spice/bectap_buffer.spice" "$spice/bectap_trim.spice"
   sed -n '/^\.subckt  *bectap /,/^\.ends/p' "$spice/bectap.spice"
 } > "$out"
 
-for block in bectap_buffer bectap; do
+for block in bectap_buffer bectap_trim bectap; do
   if ! grep -qi "^\.subckt  *$block " "$out"; then
     echo "port_deck: $out has no $block" >&2
     exit 1

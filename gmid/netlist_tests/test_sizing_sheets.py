@@ -12,7 +12,13 @@ from gmid.sheet import check_netlist  # noqa: E402
 SPICE = Path(__file__).resolve().parents[2] / "spice"
 
 
-@pytest.mark.parametrize("block", ["bectap_buffer_core", "bectap_buffer", "bectap_bias"])
-def test_netlist_follows_its_sheet(block):
-    problems = check_netlist(SPICE / f"{block}.sizing.md", SPICE / f"{block}.spice", block)
+# The trim's one sized device is its unit, a subcircuit of its own in the trim's file
+@pytest.mark.parametrize("block, subcircuit", [
+    ("bectap_buffer_core", "bectap_buffer_core"),
+    ("bectap_buffer", "bectap_buffer"),
+    ("bectap_bias", "bectap_bias"),
+    ("bectap_trim", "bectap_trim_unit"),
+])
+def test_netlist_follows_its_sheet(block, subcircuit):
+    problems = check_netlist(SPICE / f"{block}.sizing.md", SPICE / f"{block}.spice", subcircuit)
     assert not problems, f"{block}.spice differs from {block}.sizing.md:\n  " + "\n  ".join(problems)

@@ -1,5 +1,5 @@
 * stand-in core: STAGE1 follows INP with the header's offset
-.subckt bectap_buffer_core INP INN STAGE1 VBP ENB VDDA VSS
+.subckt bectap_buffer_core INP INN STAGE1 MIRROR VBP ENB VDDA VSS
 VSHIFT SHIFT VSS {shift}
 ESTAGE STAGE1 SHIFT INP VSS 1
 .ends bectap_buffer_core

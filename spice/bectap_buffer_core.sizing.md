@@ -6,8 +6,8 @@ Each width is the drain current over the table's current density at the device's
 
 | Device | Instances | Type | Role | L (um) | VDS (V) | gm/ID (1/V) | ID (uA) | W (um) | ID/W (uA/um) | VGS (V) | gm (uS) | fT (MHz) | gm/gds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | XM1A XM1B XM1C XM1D | pfet | input pair (INN) | 5 | 0.5 | 15.22 | 2 | 59.83 | 0.03343 | 1.092 | 30.44 | 11.22 | 330 |
-| M2 | XM2A XM2B XM2C XM2D | pfet | input pair (INP) | 5 | 0.5 | 15.22 | 2 | 59.83 | 0.03343 | 1.092 | 30.44 | 11.22 | 330 |
-| M3 | XM3A XM3B | nfet | mirror diode | 16 | 1.5 | 8 | 2 | 12.31 | 0.1624 | 1.011 | 16 | 6.023 | 2433 |
-| M4 | XM4A XM4B | nfet | mirror output | 16 | 1.5 | 8 | 2 | 12.31 | 0.1624 | 1.011 | 16 | 6.023 | 2433 |
-| M5 | XM5 | pfet | tail | 1 | 1.5 | 10 | 4 | 4.50 | 0.8883 | 1.187 | 40 | 906.3 | 148 |
+| M1 | XM1A XM1B XM1C XM1D | pfet | input pair (INN) | 5 | 0.5 | 14.5 | 2.5 | 60.36 | 0.04142 | 1.106 | 36.25 | 13.01 | 328 |
+| M2 | XM2A XM2B XM2C XM2D | pfet | input pair (INP) | 5 | 0.5 | 14.5 | 2.5 | 60.36 | 0.04142 | 1.106 | 36.25 | 13.01 | 328 |
+| M3 | XM3A XM3B | nfet | mirror diode | 16 | 1.5 | 7.2 | 2.5 | 12.25 | 0.204 | 1.041 | 18 | 6.795 | 2264 |
+| M4 | XM4A XM4B | nfet | mirror output | 16 | 1.5 | 7.2 | 2.5 | 12.25 | 0.204 | 1.041 | 18 | 6.795 | 2264 |
+| M5 | XM5 | pfet | tail | 1 | 1.5 | 10 | 5 | 5.63 | 0.8883 | 1.187 | 50 | 906.3 | 148 |
