@@ -248,7 +248,9 @@ else
   let zero_minus = abs(os_minus_zero - os_untrimmed)
   let zero_error_mv = (zero_plus + zero_minus + abs(zero_plus - zero_minus)) / 2
   let residual_mv = abs(os_found)
+  let untrimmed_here_mv = sweep[63]
   echo "untrimmed_mv = $&os_untrimmed"
+  echo "untrimmed_here_mv = $&untrimmed_here_mv"
   echo "code = $&found"
   echo "residual_mv = $&residual_mv"
   echo "trimmed_mv = $&os_trimmed"

@@ -111,11 +111,41 @@ def offset(run, out):
     save(fig, os.path.join(out, "datasheet_offset.png"))
 
 
+def sample_figures(log, names):
+    found = {}
+    for line in open(log):
+        name, _, value = line.partition(" = ")
+        if name in names:
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def trim(run, out):
+    folders = {27: "tt_sample_*", -40: "tt_temp_-40_sample_*", 125: "tt_temp_125_sample_*"}
+    fig, axes = figure()
+    for position, (temp, pattern) in enumerate(sorted(folders.items())):
+        logs = sorted(glob.glob(os.path.join(run, "spec", "trim", pattern, "run.log")))
+        if len(logs) < 10:
+            raise MeasureError(f"only {len(logs)} trim samples at {temp} C")
+        values = [sample_figures(log, ["untrimmed_here_mv", "trimmed_mv"]) for log in logs]
+        for offset, name, colour in [(-0.15, "untrimmed_here_mv", "tab:grey"), (0.15, "trimmed_mv", "tab:blue")]:
+            axes.plot([position + offset] * len(values), [v[name] for v in values], "o", ms=3,
+                      color=colour, alpha=0.7, label=None if position else name.split("_")[0])
+    axes.set_xticks([0, 1, 2], ["-40 C", "27 C", "125 C"])
+    axes.set_ylabel("input offset (mV)")
+    axes.set_title("Offset before and after the 27 C trim, schematic, tt", fontsize=9)
+    axes.legend(fontsize=8)
+    save(fig, os.path.join(out, "datasheet_trim.png"))
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise MeasureError("usage: plot_datasheet.py SIGNOFF_RUN_FOLDER OUT_FOLDER")
     run, out = arguments
-    for plot in (settling, phase_margin, bypass, offset):
+    for plot in (settling, phase_margin, bypass, offset, trim):
         plot(run, out)
 
 
