@@ -128,3 +128,9 @@ With those changes the model read 0.08 mV at ready on the doubled Cc, where the 
 The logic bench found the controller raising `byp` on the same clock edge at which it dropped `buf_en`. Through the break of a buffered channel change the buffer stays on. When a bypass request reaches the controller on the last clock of that break, the one clock both turns the buffer off and makes the bypass path, so the buffer is not off before the bypass closes. The bench meets it in its sweep of bypass requests 0 to 9 clocks into a change, at exactly 6 clocks (BREAK_CLOCKS) after the change at the pins, and once among the 200 random requests. At every other delay of the sweep the buffer is off for at least one clock before the bypass closes.
 
 The controller now holds the break one more clock when a bypass request finds `buf_en` still high at the break's last clock, so the buffer is turned off on that clock and the bypass closes on the next.
+
+## A disable in the middle of a break stalled ngspice at ss_cold
+
+A read of IN0 at 0.2 V, then IN1 at 1.4 V requested, then `en_req` dropped 200 ns later inside the break, then an enable with IN2 at 0.7 V. At ss_cold the transient stopped with "timestep too small" at 14.63 us, with PADI at -0.1 V on the protection diode's inner node. At tt and ff_hot it completed with PADI 25 to 87 mV below VSS. The power-down pulled stage1 from about 1.6 V down by 1.1 to 1.2 V through XMOFFS. Cc carried that step to the output while the pad's 20 pF still held the 0.2 V of the last read, so PADI went below VSS. The pull-down on stage1 was the cause, not the order of the switches, because any switch that moves stage1 moves the output with it.
+
+The second stage is now powered down by a switch in M6's source (XMOFFS, 40/0.5 in four fingers, about 110 ohm at 50 uA). It opens M6 and leaves stage1 where it was, so the output only drifts up through the M7 load, which the bank turns off with VBP. The disable bench runs the case at every corner, and its rows hold the input kick at that edge, the read after the next enable and the lowest PADI, so a stall leaves the rows without a figure and fails them. At tt, ss_cold and ff_hot PADI now stays above 74, 79 and 69 mV, the kick is 20.4, 16.1 and 23.5 mV, and the read after the enable is within 0.38, 0.37 and 0.41 mV (schematic, `signoff sim signoff/bectap.toml disable --corner CORNER --schematic`).
