@@ -18,6 +18,10 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	  echo "layout: Magic failed on $<, see $(LAYOUT_BUILD)/$*.log" >&2; rm -f $@; exit 1; fi
 	@test -s $@
 	@grep '^layout: $* drawn' $(LAYOUT_BUILD)/$*.log
+	@grep -q '^layout: antenna check done' $(LAYOUT_BUILD)/$*.log || \
+	  { echo "layout: no antenna check in $(LAYOUT_BUILD)/$*.log" >&2; rm -f $@; exit 1; }
+	@echo "layout: antenna check with the kit's rules, $$(grep -c '^Antenna violation detected' $(LAYOUT_BUILD)/$*.log) violations" \
+	  | tee -a $(LAYOUT_BUILD)/$*.log
 
 # Picture of the drawn core for the documents, kept out of CI
 layout-png: $(LAYOUT_BUILD)/bectap_buffer_core.gds
