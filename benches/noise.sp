@@ -50,6 +50,9 @@ RPROBE_PA in0 xdut.xmux.xt0.mid 1g
 RPROBE_NB xdut.bus xdut.xmux.xt0.mid 1g
 RPROBE_PB xdut.bus xdut.xmux.xt0.mid 1g
 
+* and one across the closed power-down switch in M6's source
+RPROBE_S xdut.xbuf.sink 0 1g
+
 .control
 set sqrnoise
 op
@@ -82,6 +85,9 @@ echo "switch m.xdut.xmux.xt0.xnb.msky130_fd_pr__nfet_g5v0d10v5 rprobe_nb $&probe
 let gds = @m.xdut.xmux.xt0.xpb.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let probe = @rprobe_pb[resistance]
 echo "switch m.xdut.xmux.xt0.xpb.msky130_fd_pr__pfet_g5v0d10v5 rprobe_pb $&probe $&gds" >> noise_setup.txt
+let gds = @m.xdut.xbuf.xmoffs.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let probe = @rprobe_s[resistance]
+echo "switch m.xdut.xbuf.xmoffs.msky130_fd_pr__nfet_g5v0d10v5 rprobe_s $&probe $&gds" >> noise_setup.txt
 
 * KLU can't run .noise, so the default sparse solver must stay
 noise v(tester) vn0 dec 20 $&f_low $&f_high 1
