@@ -97,8 +97,8 @@ def main(arguments):
         return 1
     drawn = float(arguments[0])
     spice = os.path.join(ROOT, "spice")
-    blocks = ["bectap_lshift", "bectap_mux", "bectap_buffer_core", "bectap_buffer", "bectap_bias",
-              "bectap_protect", "bectap"]
+    blocks = ["bectap_lshift", "bectap_mux", "bectap_buffer_core", "bectap_buffer", "bectap_trim",
+              "bectap_bias", "bectap_protect", "bectap"]
     circuits = read_subcircuits([os.path.join(spice, f"{block}.spice") for block in blocks])
     memo = {}
     core, _ = device_area(circuits, "bectap_buffer_core", memo)
@@ -108,6 +108,8 @@ def main(arguments):
     for block in ["bectap_lshift", "bectap_mux", "bectap_buffer", "bectap_bias", "bectap_protect"]:
         scaled, mim = device_area(circuits, block, memo)
         if block == "bectap_buffer":
+            trim, _ = device_area(circuits, "bectap_trim", memo)
+            print(f"bectap_trim, within the buffer: devices {trim:.0f} um2, estimate {factor * trim:.0f} um2")
             scaled -= core
             estimate = drawn + factor * scaled + mim
         else:
