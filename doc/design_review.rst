@@ -5,8 +5,10 @@ The plan was broken against concrete cases before any design work, and the
 cases below held. Cases 1 to 12 were worked from the kit's model cards.
 The fix is now part of the design, and the last column names the bench or
 test that shows it. Cases 9 to 12 come from a second reading of the plan,
-and cases 13 to 19 from the waveforms of the first landing and a reading of
-the changes that followed it.
+cases 13 to 19 from the waveforms of the first landing and a reading of
+the changes that followed it. Cases 20 to 23 come from runs of the landed
+design and a reading of the trim's plan, and cases 24 to 28 from a reading
+and an extraction of the first drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +214,88 @@ the changes that followed it.
        script fails if that netlist holds a buffer or a core.
      - row offset_sigma_schematic, whose log lists the core's schematic
        devices
+   * - 20
+     - A disable in the middle of a break: a read of IN0 at 0.2 V, IN1 at
+       1.4 V requested, ``en_req`` dropped 200 ns later, then an enable with
+       IN2 at 0.7 V. At ss_cold the transient stopped at 14.62 us with PADI
+       at -0.1 V on the protection diode's inner node. The power-down pulled
+       stage1 down by about 1.2 V, and Cc carried the step to the output
+       while the pad held its charge.
+     - serious
+     - The second stage is powered down by a switch in M6's source, which
+       leaves stage1 and the output where they were. PADI now stays above
+       69 mV at every corner.
+     - disable bench at every corner, rows disable_kick, disable_read and
+       disable_padi
+   * - 21
+     - A 6 nA current step gives 0.169 to 0.240 mV from ss_cold to ff_hot,
+       so five magnitude bits reach only 5.24 mV at ss_cold. The drift of
+       ID/gm of the pair had been taken the wrong way round.
+     - serious
+     - Seven trim bits, TRIM[6] the sign and six magnitude bits, so 63 steps
+       of at least 0.15 mV reach 9.4 mV. ID/gm rises by about 22 % toward
+       125 C and falls by about 15 % toward -40 C.
+     - trim bench, rows trim_step, trim_range and trim_drift at every corner
+   * - 22
+     - A monotonicity row over the 63 steps of a sign-magnitude code fails
+       by construction, because the step from -0 to +0 is zero.
+     - moderate
+     - The row holds the 126 steps between the 127 distinct levels, and both
+       zero codes are held to the untrimmed offset within 0.1 mV.
+     - trim bench, rows trim_monotonic and trim_zero
+   * - 23
+     - The leakage bench held IN3 at 1.8 V, but at ff_hot the LDO rail is
+       VCCD at 1.98 V, where one open half leaks about 2.65 nA.
+     - moderate
+     - Every bench that stands IN3 for the rail sets it to the corner's
+       VCCD, and the leakage budget is taken at 1.98 V.
+     - leakage bench at ff_hot, row leakage
+   * - 24
+     - The core's offset row could not see the layout. With capacitance
+       alone the operating point is the schematic's, and both gave a
+       nominal offset of 0.0206 mV.
+     - moderate
+     - The core's configuration extracts resistance as well, and prints
+       the nominal offset (mismatch off) as a row of its own. The wiring's
+       resistance moves it from -0.0295 mV on the schematic to -0.0213 mV.
+     - row offset_nominal of the core's configuration
+   * - 25
+     - Metal covered the mirror's output half unevenly, 28.3 um2 over the
+       two M4 segments against 8.1 um2 over M3, because the drain tracks
+       stopped mid-row and the risers crossed an M4 gate.
+     - moderate
+     - The mirror is turned and placed under the pair, and no metal crosses
+       any mirror gate. Every pair segment has 7.52 um2 (10 %) over it.
+     - metal over each gate, printed by ``make layout-png``
+   * - 26
+     - A loose floorplan. Devices took 42.6 % of a 6016 um2 box, the mirror
+       row was 111 um long, so ABBA cancelled only linear gradients (the
+       second moments of A and B differed by 686 um2), and neighbouring
+       rings doubled their tap stripes.
+     - moderate
+     - The mirror's segments stand D A B B A D under the pair at a 7.78 um
+       pitch, and neighbouring rings share their sides. The cell is
+       3218.5 um2, and mirror A and B differ by 121 um2 in x2. The pair's A
+       and B have equal centroids and second moments.
+     - area from the core's LVS figure, second moments printed by
+       ``make layout-png``
+   * - 27
+     - Smaller imbalances. The riser order coupled the tail 5.98 fF to the
+       mirror node and 2.93 fF to STAGE1, INP was the outer gate track in
+       every row (38.88 against 37.70 fF), every via had one cut, the
+       switch sat 22 um past the mirror, and M5 (4.5/1 um) lay in another W
+       bin than the bank's 5.6/1 um diode, with no dummies.
+     - minor
+     - The tail's track runs between the two drain tracks (6.80 and
+       6.33 fF), the gate tracks swap between the rows (37.38 and
+       37.35 fF), every via has two cuts, the switch sits by the risers, and
+       M5 is one 5.6/1 um unit of the bank between two dummies.
+     - DRC, LVS and the extracted capacitances
+   * - 28
+     - ENB (0.5 um2 of gate) and VBP reach long routes at the top level,
+       and the sign-off checks no antennas.
+     - minor
+     - A 0.6 x 0.6 um diode_pw2nd_05v5 on ENB and on VBP inside the core,
+       in the netlist as well as the layout.
+     - Magic's antenna check with the kit's rules in ``make layout``, no
+       violation
