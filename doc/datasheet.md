@@ -1,6 +1,6 @@
 # Bectap analog test port
 
-Bectap lets a production tester read the internal analog nodes of a microcontroller on one pad. Four nodes reach a 4-to-1 multiplexer: the bandgap (IN0), the core LDO's feedback tap (IN1), the temperature sensor's VBE (IN2) and the LDO rail itself (IN3). In a buffered read a unity-gain buffer drives the pad, so the tester's cable and load never touch the node. In bypass the buffer is powered down with its output high-impedance, and the tester reaches the node directly through the switches, to read it with its own meter or to force it. The port runs from VDDA of 3.0 to 3.6 V over -40 to 125 C on SKY130's g5v0d10v5 devices, and its controls come from 1.8 V sky130_fd_sc_hd logic. The buffer's offset is untrimmed.
+Bectap lets a production tester read the internal analog nodes of a microcontroller on one pad. Four nodes reach a 4-to-1 multiplexer: the bandgap (IN0), the core LDO's feedback tap (IN1), the temperature sensor's VBE (IN2) and the LDO rail itself (IN3). In a buffered read a unity-gain buffer drives the pad, so the tester's cable and load never touch the node. In bypass the buffer is powered down with its output high-impedance, and the tester reaches the node directly through the switches, to read it with its own meter or to force it. The port runs from VDDA of 3.0 to 3.6 V over -40 to 125 C on SKY130's g5v0d10v5 devices, and its controls come from 1.8 V sky130_fd_sc_hd logic. A 7-bit code trims the buffer's offset, and code 0 leaves it untrimmed.
 
 ## Operation
 
@@ -22,6 +22,8 @@ With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp
 
 The 80 clocks cover a wake from a pad left near VDDA by a bypass, when the output must come down to 0.2 V. Any channel may be read through the buffer, but IN3 lies above the buffer's input range, so its buffered value has no meaning. IN3 is read in bypass.
 
+The offset trim is a sign-magnitude code on trim_req[6:0]. The controller passes it to the buffer only while the port is unlocked, clears it on reset, and restarts the settle count on every change of code, so `ready` falls and rises again 60 clocks after the last change. A positive code raises the pad against the node by one step a count (about 0.19 mV at tt), and both zero codes leave the buffer untrimmed. While VCCD is low the shifters hold the code at 0. The tester finds the code at 27 C on a node it knows, for example the bandgap forced in bypass and then read through the buffer. It takes the sign from the error at code 0 and then sets each magnitude bit from the MSB down, keeping a bit while the error keeps its sign. That is eight reads, and the tester then holds the code on trim_req for the reads that follow.
+
 A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req = 0, wait for `ready`, read the pad, then change sel_req and wait for `ready` again. To read the LDO rail, set byp_req with sel_req = 3 and read the pad with the tester's own high-impedance meter. In bypass the tester's 1 Mohm load draws current through the path, so a node behind 10 kohm reads about 1.1 % low (bypass path resistance in the table below).
 
 ## Pins
@@ -37,6 +39,7 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 | clk, rst_n | input | VCCD | Controller clock (10 MHz) and asynchronous reset, active low |
 | test_pin | input | VCCD | Serial key |
 | sel_req[1:0], byp_req, en_req | input | VCCD | Requested channel, bypass and enable, synchronised in the controller |
+| trim_req[6:0] | input | VCCD | Offset trim code, TRIM[6] the sign and TRIM[5:0] the magnitude, synchronised in the controller |
 | ready, unlocked | output | VCCD | The path has settled, and the key was accepted |
 
 ## Electrical characteristics
@@ -69,6 +72,47 @@ Every figure below comes from one run of `signoff run signoff/bectap.toml` on 20
 The offset is untrimmed. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt: 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C with the core extracted (offset_sigma), and 1.29, 1.28 and 1.27 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV. No trim is built, and a tester that needs better must calibrate the offset out.
 
 The noise is an estimate from `.noise` of the enabled buffer, because ngspice's devices make no noise in a transient.
+
+## Characterisation
+
+The figures in this section are the ones a multiplexer and buffer datasheet usually gives beyond our specification rows. No row bounds them, and CI does not run them. `make datasheet-figures` runs each bench of `benches/datasheet.toml` at tt, ss_cold and ff_hot as `signoff sim benches/datasheet.toml BENCH --corner CORNER --schematic` and keeps the logs in `build/datasheet/`. The Run column below gives the bench, and each figure comes from that bench at the corner of its column. Every figure comes from the schematic. All the blocks, the buffer core included, are simulated from their schematics with the top level's estimated wire loads. The benches set up the port as the other benches do: each node behind 10 kohm, IN3 at the corner's VCCD, IREF at 5 uA, trim code 0, and the tester's 100 ohm, 20 pF and 1 Mohm on the pad. A buffered read is of IN0 and a bypass is of IN3.
+
+| Figure | Condition | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| PSRR, VDDA to the pad, at DC | buffered read of IN0 at 1.2 V | ds_psrr | 95.0 dB | 89.8 dB | 98.3 dB |
+| PSRR at 10 kHz | as above | ds_psrr | 71.0 dB | 70.7 dB | 71.1 dB |
+| PSRR at 100 kHz | as above | ds_psrr | 50.8 dB | 50.6 dB | 50.8 dB |
+| PSRR at 1 MHz | as above | ds_psrr | 31.9 dB | 32.4 dB | 31.4 dB |
+| Least PSRR up to 10 MHz | as above | ds_psrr | 31.1 dB | 31.2 dB | 31.0 dB |
+| Closed-loop bandwidth (-3 dB), node to pad | buffered read, IN0 at 0.8 V | ds_range | 1.07 MHz | 0.96 MHz | 1.15 MHz |
+| Least closed-loop bandwidth over 0.2 to 1.4 V | at 0.2 V at every corner | ds_range | 0.83 MHz | 0.86 MHz | 0.68 MHz |
+| Slew rate at the pad, rising | IN0 stepped from 0.2 to 1.4 V, 20 to 80 % | ds_slew | 0.69 V/us | 0.59 V/us | 0.81 V/us |
+| Slew rate at the pad, falling | IN0 stepped from 1.4 to 0.2 V, 80 to 20 % | ds_slew | 0.71 V/us | 0.62 V/us | 0.82 V/us |
+| Input range of a buffered read | half the bandwidth at 0.8 V kept, read within 3 mV | ds_range | 0.150 to 2.150 V | 0.125 to 1.725 V | 0.200 to 2.625 V |
+| Largest read error over 0.2 to 1.4 V | at the tester, at 1.4 V at every corner | ds_range | 0.73 mV | 0.74 mV | 0.74 mV |
+| Off-isolation at 100 kHz | port disabled, worst of IN0 to IN3 | ds_isolation | -186 dB | -191 dB | -181 dB |
+| Off-isolation at 1 MHz | as above | ds_isolation | -146 dB | -151 dB | -147 dB |
+| Crosstalk at 100 kHz | buffered read of IN0, worst of IN1 to IN3 | ds_isolation | -133 dB | -132 dB | -134 dB |
+| Crosstalk at 1 MHz | as above | ds_isolation | -94.7 dB | -94.5 dB | -94.5 dB |
+| Crosstalk in bypass at 100 kHz | bypass of IN3, worst of IN0 to IN2 | ds_isolation | -133 dB | -132 dB | -134 dB |
+| Crosstalk in bypass at 1 MHz | as above | ds_isolation | -98.2 dB | -97.4 dB | -98.9 dB |
+| Bypass resistance, least to most | node 0.3 V to VDDA - 0.3 V, all channels | ds_flatness | 677 to 1280 ohm | 709 to 1479 ohm | 663 to 1277 ohm |
+| Bypass resistance flatness (most less least) | node 0.3 V to VDDA - 0.3 V, worst channel | ds_flatness | 603 ohm | 769 ohm | 614 ohm |
+| Bypass resistance flatness | node 0 to 1.8 V, worst channel | ds_flatness | 431 ohm | 515 ohm | 478 ohm |
+
+**Supply rejection.** The rejection falls by 20 dB a decade from about 1 kHz with the loop gain, and it stays between 31 and 33 dB from 1 MHz up to 10 MHz. This bears on a read. A 10 mV ripple on VDDA at 1 MHz puts about 0.26 mV on the pad, which reaches the tester unless it averages over many ripple periods, while the same ripple at 100 kHz gives about 30 uV. A tester that samples the pad must therefore keep VDDA ripple near 1 MHz small or filter it out.
+
+![PSRR from VDDA to the pad against frequency](datasheet_psrr.png)
+
+`doc/plot_characterisation.py` draws this curve from the ds_psrr runs as the last step of `make datasheet-figures`.
+
+**Bandwidth and slew.** The bandwidth is taken from the node's source through its 10 kohm, the closed channel and the buffer to the pad, so it is what a tester sees of a moving node. It is lowest at the bottom of the input range. A full-range step of the node slews the pad at 0.59 to 0.82 V/us, so a 1.2 V step spends about 1.5 to 2 us of the settling time in slew.
+
+**Input range.** The range is the span of node levels around 0.8 V over which a buffered read keeps at least half of its bandwidth at 0.8 V and reads within 3 mV at the tester. Its ends are the last levels of a 25 mV sweep that pass. At every corner the bandwidth sets both ends, well before the read error reaches 3 mV. The specified input range of 0.2 to 1.4 V lies inside at every corner, with no margin at its bottom at ff_hot, where 0.175 V keeps only 48 % of the bandwidth.
+
+**Isolation and crosstalk.** These figures rest on device capacitances until the mux is drawn, because the schematic holds no capacitance between wires. The T-switch's shunt leaves only two capacitive steps between an open input and BUS, so the coupling rises by nearly 40 dB a decade and stays below -94 dB at 1 MHz. A single femtofarad between an input wire and BUS would by itself give about -84 dB at 1 MHz in a buffered read, where BUS sits behind about 10.5 kohm, so the drawn mux's wiring will set the real figure. The off-isolation figures say only that the schematic has no other path while the port is disabled.
+
+**Bypass flatness.** The resistance peaks in the lower half of the range, between about 0.6 and 1.1 V as the bypass curve under Curves shows, and falls toward the top, where the switches' PMOS are strongest. ss_cold has the highest peak and so the widest spread. The four channels agree within an ohm.
 
 ## Model
 
