@@ -16,7 +16,7 @@ if ! sh "$root/benches/model_params.sh" "$params" > "$folder/model_params.log" 2
   cat "$folder/model_params.log" >&2
   fail "the block runs or their measurement failed"
 fi
-for name in buffer_slew_up buffer_slew_down buffer_unity_hz bus_farad on_close_tau onb_close_tau; do
+for name in buffer_slew_up buffer_slew_down buffer_unity_hz bus_farad on_close_tau onb_close_tau trim_step_mv; do
   grep -q "^$name " "$params" || fail "$params has no $name"
 done
 
@@ -63,4 +63,5 @@ awk '
   $1 == "buffer_slew_down" { printf "slew_down_v_us = %.4f\n", $2 * 1e-6 }
   $1 == "buffer_unity_hz"  { printf "unity_mhz = %.4f\n", $2 * 1e-6 }
   $1 == "buffer_pole2_hz"  { printf "pole2_mhz = %.4f\n", $2 * 1e-6 }
+  $1 == "trim_step_mv"     { printf "trim_step_mv = %.5f\n", $2 }
 ' "$params"

@@ -196,35 +196,16 @@ def switch_parameters(columns, vdda):
     }, {"switch_fit_error_pct": 100 * error, "bypass_fit_error_pct": 100 * b_error}
 
 
-def takeover_level(start, wake, bias_delay, rise, slew, out_max):
-    """M6's gate at the end of a wake: the output's rise through Cc plus the slew."""
-    running = wake - bias_delay
-    return min(start + rise * running, out_max) - start + slew * running
+def wake_snap(time, padi, enable, final, high=0.4, low=0.25):
+    """Level from which the output slews down after an enable, from a pad held above it.
 
-
-def wake_takeover(cases, rise, slew, out_max):
-    """Bias delay and takeover level that fit two wakes, each (pad, wake time, peak).
-
-    Both wakes must end at one takeover level, so the bias delay is the root of
-    the difference of their levels, found by bisection.
+    The slew line through the crossings of final + high and final + low is taken
+    back to the enable, so the fast drop before it counts as a step.
     """
-    (low_v, low_wake, _), (high_v, high_wake, _) = sorted(cases)[:1] + sorted(cases)[1:]
-
-    def difference(delay):
-        return (takeover_level(low_v, low_wake, delay, rise, slew, out_max)
-                - takeover_level(high_v, high_wake, delay, rise, slew, out_max))
-
-    lower, upper = 0.0, min(low_wake, high_wake)
-    if difference(lower) * difference(upper) > 0:
-        raise MeasureError("no bias delay fits both wakes")
-    for _ in range(60):
-        middle = 0.5 * (lower + upper)
-        if difference(lower) * difference(middle) <= 0:
-            upper = middle
-        else:
-            lower = middle
-    delay = 0.5 * (lower + upper)
-    return delay, takeover_level(low_v, low_wake, delay, rise, slew, out_max)
+    t_high = crossing(time, padi, final + high, enable, rising=False)
+    t_low = crossing(time, padi, final + low, t_high, rising=False)
+    slope = (high - low) / (t_low - t_high)
+    return final + high + slope * (t_high - enable)
 
 
 def buffer_parameters(columns, vdda):
@@ -258,20 +239,22 @@ def buffer_parameters(columns, vdda):
         raise MeasureError(f"the output is still moving at its floor, {out_min:.4f} V at 59.9 us")
 
     # Wake from a pad forced near VDDA and from one forced near VSS
-    # The output is first pulled up by the second stage's load, until the first
-    # stage has lifted M6's gate to where M6 takes over. That gate follows the
-    # output's rise through Cc and climbs at the slew rate on its own, so the
-    # charge that the forced pad left on Cc sets how long it takes.
-    wake = {}
-    wake_rise = steepest(time, padi, 65.005e-6, 66.0e-6, rising=True)
-    cases = []
-    for enable, stop in [(27.005e-6, 35.0e-6), (65.005e-6, 70.0e-6)]:
-        start_volts = value_at(time, padi, enable - 10e-9)
-        peak = max(v for _, v in window(time, padi, enable, stop))
-        leave = crossing(time, padi, peak - 0.05, enable, rising=False)
-        cases.append((start_volts, leave - enable - 0.05 / slew_down, peak))
-    out_max = cases[0][2]
-    bias_delay, takeover = wake_takeover(cases, wake_rise, slew_down, out_max)
+    # While the buffer is off, M6's source is open and STAGE1 floats on Cc, so it
+    # moves with the forced pad. At the enable M6 pulls the output back to the level
+    # that it left, until STAGE1 hits its ceiling near VDDA, and the first stage slews
+    # on from there. The headroom is how far above that level the forced pad may lie.
+    before_high = value_at(time, padi, 21.95e-6)
+    forced_high = value_at(time, padi, 26.95e-6)
+    snap = wake_snap(time, padi, 27.005e-6, value_at(time, inp, 34.9e-6))
+    if not before_high - 0.05 < snap < forced_high:
+        raise MeasureError(f"the wake from {forced_high:.3f} V starts its slew at {snap:.3f} V, "
+                           f"outside the levels before the disable and at the enable")
+    headroom = forced_high - snap
+
+    # The wake from near VSS returns to the floor that it left, and checks the law.
+    forced_low = value_at(time, padi, 64.95e-6)
+    lowest = min(v for _, v in window(time, padi, 65.005e-6, 65.5e-6))
+    low_miss = max(out_min, forced_low - headroom) - lowest
 
     return {
         "buffer_offset": offset,
@@ -280,11 +263,8 @@ def buffer_parameters(columns, vdda):
         "buffer_unity_hz": unity_hz,
         "buffer_pole2_hz": pole2_hz,
         "buffer_out_min": out_min,
-        "buffer_out_max": out_max,
-        "buffer_wake_rise": wake_rise,
-        "buffer_bias_delay": bias_delay,
-        "buffer_takeover_v": takeover,
-    }, {"loop_fit_error_pct": 100 * loop_error}
+        "buffer_wake_headroom": headroom,
+    }, {"loop_fit_error_pct": 100 * loop_error, "wake_low_miss_mv": 1e3 * low_miss}
 
 
 def gate_parameters(columns, vdda, vccd):
@@ -377,6 +357,49 @@ def injection_bands(time, node_in, onb, edge, start, end, vdda, step=10e-9):
     return found, 100.0 * (1.0 - residual / total) if total > 0 else 0.0
 
 
+def trim_parameters(columns, vdda):
+    """Trim step, the slope of a line through the offsets at each code, in mV per code.
+
+    The record holds one operating point a code. Its sign, MSB and LSB lines are
+    checked against the code, so that a deck that maps the code to the wrong
+    bits cannot pass. The line's worst miss is returned in steps.
+    """
+    codes = column(columns, "v(code)")
+    inp = column(columns, "v(inp)")
+    padi = column(columns, "v(padi)")
+    vbp = column(columns, "v(vbp)")
+    lines = [column(columns, f"v({name})") for name in ("t6", "t5", "t0")]
+
+    points = []
+    for index, code in enumerate(codes):
+        number = round(code)
+        if abs(code - number) > 1e-6 or abs(number) > 63:
+            raise MeasureError(f"code {code:g} is no trim code")
+        magnitude = abs(number)
+        expected = (number < 0, magnitude >= 32, magnitude % 2 == 1)
+        seen = tuple(line[index] > 0.5 * vdda for line in lines)
+        if seen != expected:
+            raise MeasureError(f"the trim lines at code {number} are not its sign and magnitude")
+        offset = padi[index] - inp[index]
+        if vdda - vbp[index] < 0.5 or abs(offset) > 0.1:
+            raise MeasureError(f"the buffer is not biased at code {number}")
+        points.append((number, offset))
+
+    numbers = [n for n, _ in points]
+    if 0 not in numbers or sum(n > 0 for n in numbers) < 2 or sum(n < 0 for n in numbers) < 2:
+        raise MeasureError("the trim record needs code 0 and two codes of each sign")
+    count = len(points)
+    mean_code = sum(numbers) / count
+    mean_offset = sum(v for _, v in points) / count
+    spread = sum((n - mean_code) ** 2 for n in numbers)
+    step = sum((n - mean_code) * (v - mean_offset) for n, v in points) / spread
+    if abs(step) < 1e-6:
+        raise MeasureError(f"the trim moves the offset by only {1e3 * step:.3g} mV a code")
+    intercept = mean_offset - step * mean_code
+    miss = max(abs(v - intercept - step * n) for n, v in points) / abs(step)
+    return {"trim_step_mv": 1e3 * step}, {"trim_line_error_steps": miss}
+
+
 def write_parameters(path, parameters, corner):
     with open(path, "w") as handle:
         handle.write(f"# bectap model parameters at {corner}, written by benches/model_params.py\n")
@@ -394,9 +417,10 @@ def main(arguments):
     vccd = float(os.environ["SIGNOFF_VCCD"])
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
 
-    parameters = {"vdda": vdda}
+    parameters = {"vdda": vdda, "vccd": vccd}
     quality = {}
-    for measure, name in [(switch_parameters, "switch.dat"), (buffer_parameters, "buffer.dat")]:
+    for measure, name in [(switch_parameters, "switch.dat"), (buffer_parameters, "buffer.dat"),
+                          (trim_parameters, "trim.dat")]:
         found, fit = measure(read_wrdata(os.path.join(folder, name)), vdda)
         parameters.update(found)
         quality.update(fit)

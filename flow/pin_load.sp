@@ -10,7 +10,7 @@ IREF vdda iref 5u
 VIN0 in0 0 1.2
 VIN1 in1 0 0.9
 VIN2 in2 0 0.6
-VIN3 in3 0 1.8
+VIN3 in3 0 {vccd}
 RPAD pad 0 1meg
 
 * Controls, all raised at 100 ns and lowered at 600 ns
@@ -21,26 +21,25 @@ VSEL2 sel2 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
 VSEL3 sel3 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
 VBYP bypass 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
 VBUF buf_en 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM0 trim0 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM1 trim1 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM2 trim2 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM3 trim3 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM4 trim4 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM5 trim5 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
+VTRIM6 trim6 0 PWL(0 0 100n 0 {100n+edge} {vccd} 600n {vccd} {600n+edge} 0)
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
 
-* Trim code 0, the untrimmed buffer
-VTRIM0 trim0 0 0
-VTRIM1 trim1 0 0
-VTRIM2 trim2 0 0
-VTRIM3 trim3 0 0
-VTRIM4 trim4 0 0
-VTRIM5 trim5 0 0
-VTRIM6 trim6 0 0
-
 .control
 save v(vccd) i(vsel0) i(vsel1) i(vsel2) i(vsel3) i(vbyp) i(vbuf)
++ i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3) i(vtrim4) i(vtrim5) i(vtrim6)
 tran 0.1n 1.1u
 
 * Each source delivers the charge of its pin, so C = Q / VCCD on either edge.
 let swing = v(vccd)[0]
 let worst = 0
-foreach pin vsel0 vsel1 vsel2 vsel3 vbyp vbuf
+foreach pin vsel0 vsel1 vsel2 vsel3 vbyp vbuf vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5 vtrim6
   meas tran charge_rise integ i($pin) from=90n to=590n
   meas tran charge_fall integ i($pin) from=590n to=1.09u
   let rise = -charge_rise / swing

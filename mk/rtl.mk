@@ -37,5 +37,6 @@ build/tests/bectap_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/bectap_ctrl_reset_tb.
 
 test-logic: build/tests/bectap_ctrl_tb.vvp build/tests/bectap_ctrl_reset_tb.vvp
 	vvp -n build/tests/bectap_ctrl_reset_tb.vvp > build/tests/bectap_ctrl_reset_tb.log
-	grep '^reset_unknowns = ' build/tests/bectap_ctrl_reset_tb.log
+	grep -E '^reset_(unknowns|trim_set) = ' build/tests/bectap_ctrl_reset_tb.log
 	grep -q '^reset_unknowns = 0$$' build/tests/bectap_ctrl_reset_tb.log
+	grep -q '^reset_trim_set = 0$$' build/tests/bectap_ctrl_reset_tb.log

@@ -1,7 +1,7 @@
 // Real-number model of the Bectap port: switches with their slow gate lines and
 // open phases, BUS parked while every path is open, a slew-limited two-pole
-// follower with its offset and wake-up, and the protection resistor into the
-// tester. Each node is solved by backward Euler every STEP_NS, so the fast
+// follower with its trimmed offset and wake-up, and the protection resistor into
+// the tester. Each node is solved by backward Euler every STEP_NS, so the fast
 // nodes stay stable. Every circuit parameter comes from the file named by
 // +bectap_params, which benches/model_params.py writes from block runs.
 `timescale 1ns / 1ps
@@ -23,6 +23,7 @@ module bectap_model #(
     input  logic       buf_en,
     input  logic       force_on,
     input  real        force_v,
+    input  logic [6:0] trim,
     output real        pad
 );
 
@@ -31,7 +32,8 @@ module bectap_model #(
     localparam real PI    = 3.14159265358979;
 
     // Parameters from the block runs
-    real vdda;
+    // vccd is the corner's logic supply, which is also the LDO rail on IN3.
+    real vdda, vccd;
     real nmos_vt0, nmos_body;
     real switch_gn, switch_gp, switch_vtp;
     real bypass_gn, bypass_gp, bypass_vtp;
@@ -42,8 +44,8 @@ module bectap_model #(
     real inject_volts [LEVELS];
     real inject_farad [LEVELS][BANDS];
     real buffer_offset, buffer_slew_up, buffer_slew_down;
-    real buffer_unity_hz, buffer_pole2_hz, buffer_out_min, buffer_out_max;
-    real buffer_wake_rise, buffer_bias_delay, buffer_takeover_v;
+    real buffer_unity_hz, buffer_pole2_hz, buffer_out_min, buffer_wake_headroom;
+    real trim_step;
 
     localparam int MOST_PARAMETERS = 64;
     string parameter_name [MOST_PARAMETERS];
@@ -83,6 +85,7 @@ module bectap_model #(
         $fclose(handle);
 
         vdda              = lookup("vdda");
+        vccd              = lookup("vccd");
         nmos_vt0          = lookup("nmos_vt0");
         nmos_body         = lookup("nmos_body");
         switch_gn         = lookup("switch_gn");
@@ -119,15 +122,15 @@ module bectap_model #(
         buffer_unity_hz   = lookup("buffer_unity_hz");
         buffer_pole2_hz   = lookup("buffer_pole2_hz");
         buffer_out_min    = lookup("buffer_out_min");
-        buffer_out_max    = lookup("buffer_out_max");
-        buffer_wake_rise  = lookup("buffer_wake_rise");
-        buffer_bias_delay = lookup("buffer_bias_delay");
-        buffer_takeover_v = lookup("buffer_takeover_v");
+        buffer_wake_headroom = lookup("buffer_wake_headroom");
+        trim_step         = lookup("trim_step_mv") * 1.0e-3;
 
-        if (bus_farad <= 0.0 || park_ohm <= 0.0 || protect_ohm <= 0.0 || buffer_slew_up <= 0.0
-            || buffer_slew_down <= 0.0 || buffer_unity_hz <= 0.0 || buffer_pole2_hz <= 0.0
-            || buffer_wake_rise <= 0.0 || buffer_takeover_v <= 0.0)
+        if (vdda <= 0.0 || vccd <= 0.0 || bus_farad <= 0.0 || park_ohm <= 0.0 || protect_ohm <= 0.0
+            || buffer_slew_up <= 0.0 || buffer_slew_down <= 0.0 || buffer_unity_hz <= 0.0
+            || buffer_pole2_hz <= 0.0 || buffer_wake_headroom <= 0.0)
             $fatal(1, "bectap_model: a parameter in %s is not positive", path);
+        if (trim_step == 0.0)
+            $fatal(1, "bectap_model: the trim step in %s is zero", path);
     endtask
 
     // Switch law: NMOS and PMOS in triode, each from the lower or upper terminal
@@ -180,6 +183,13 @@ module bectap_model #(
         return (e - 1.0) / (e + 1.0);
     endfunction
 
+    // Sign and magnitude, TRIM[6] the sign
+    function automatic real trim_offset(input logic [6:0] code);
+        real size;
+        size = real'(code[5:0]) * trim_step;
+        return code[6] ? -size : size;
+    endfunction
+
     // First-order step of a line towards its goal over one time step
     function automatic real lag(input real value, input real goal, input real tau, input real step);
         return goal + (value - goal) * $exp(-step / tau);
@@ -189,8 +199,8 @@ module bectap_model #(
     real on_line [PATHS], onb_line [PATHS], edge_time [PATHS];
     bit  made [PATHS], open_phase [PATHS];
     real in_node [4], bus, padi, tester;
-    real stage, output_v, enable_time, wake_start;
-    bit  awake, enabled;
+    real stage, output_v, held;
+    bit  enabled;
 
     wire [PATHS-1:0] request = {byp, sel};
 
@@ -211,9 +221,7 @@ module bectap_model #(
         stage       = 0.0;
         output_v    = 0.0;
         enabled     = 1'b0;
-        enable_time = 0.0;
-        wake_start  = 0.0;
-        awake       = 1'b0;
+        held        = 0.0;
         pad         = 0.0;
     end
 
@@ -226,12 +234,17 @@ module bectap_model #(
             end
     end
 
+    // Wake
+    // STAGE1 floats on Cc while the buffer is off, so the enable pulls the output back
+    // to the level that it held, or to within the headroom of a pad forced above it.
     always @(buf_en) begin
         if (buf_en && !enabled) begin
-            enable_time = $realtime * 1.0e-9;
-            wake_start  = padi;
-            awake       = 1'b0;
+            stage = padi - buffer_wake_headroom;
+            if (stage < held)
+                stage = held;
         end
+        if (!buf_en && enabled)
+            held = output_v;
         enabled = buf_en;
     end
 
@@ -239,7 +252,7 @@ module bectap_model #(
     always #(STEP_NS) begin
         real step, now, since, onb_before, conductance [PATHS], injected [4];
         real node_source [4], park, unity, pole2, error, slew, rate, c_bus, c_tester;
-        real sum_g, sum_i, series_g, relay_g, bus_before, tester_before, running;
+        real sum_g, sum_i, series_g, relay_g, bus_before, tester_before;
         bit  every_open;
 
         step = STEP_NS * 1.0e-9;
@@ -283,28 +296,16 @@ module bectap_model #(
             every_open &= open_phase[path];
         park = every_open ? 1.0 / park_ohm : 0.0;
 
-        // Buffer: wake, then the two-pole loop, its first stage slew-limited
-        // While it wakes, the second stage's load pulls the output up. M6's gate
-        // follows that rise through Cc and climbs at the slew rate on its own, and
-        // M6 takes over once the gate reaches its takeover level.
-        unity  = 2.0 * PI * buffer_unity_hz;
-        pole2  = 2.0 * PI * buffer_pole2_hz;
-        if (enabled && !awake) begin
-            running = now - enable_time - buffer_bias_delay;
-            if (running > 0.0) begin
-                stage = stage + buffer_wake_rise * step;
-                if (stage > buffer_out_max)
-                    stage = buffer_out_max;
-                if (stage - wake_start + buffer_slew_down * running >= buffer_takeover_v)
-                    awake = 1'b1;
-            end
-        end else if (enabled) begin
-            error = bus + buffer_offset - output_v;
+        // Buffer: the two-pole loop, its first stage slew-limited
+        unity = 2.0 * PI * buffer_unity_hz;
+        pole2 = 2.0 * PI * buffer_pole2_hz;
+        if (enabled) begin
+            error = bus + buffer_offset + trim_offset(trim) - output_v;
             slew  = (error > 0.0) ? buffer_slew_up : buffer_slew_down;
             rate  = slew * tanh_of(unity * error / slew);
             stage = stage + rate * step;
-            if (stage > buffer_out_max)
-                stage = buffer_out_max;
+            if (stage > vdda)
+                stage = vdda;
             if (stage < buffer_out_min)
                 stage = buffer_out_min;
         end

@@ -1,7 +1,8 @@
 // Model bench: the controller and the port's model through the same requests as
 // the transistor benches. +sequence=settle repeats the settle bench's channel
 // switches and records the tester's voltage. +sequence=ready makes the wake
-// cases and every channel change, and checks the pad whenever ready rises.
+// cases, every channel change and trim changes of full scale, and checks the pad
+// whenever ready rises.
 `timescale 1ns / 1ps
 
 module bectap_model_bench;
@@ -17,6 +18,7 @@ module bectap_model_bench;
     logic       byp_req = 1'b0, en_req = 1'b0;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
+    logic [6:0] trim_req = '0, trim;
     logic       force_on = 1'b0;
     real        force_v = 0.0;
     real        node0 = 0.2, node1 = 0.9, node2 = 0.35, node3 = 1.8;
@@ -24,11 +26,11 @@ module bectap_model_bench;
 
     bectap_ctrl controller (
         .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
-        .sel, .byp, .buf_en, .ready, .unlocked
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim_req, .trim
     );
 
     bectap_model port (
-        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .pad
+        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .trim, .pad
     );
 
     // Clock: first rising edge 249 ns before reset is released
@@ -88,6 +90,8 @@ module bectap_model_bench;
         if (!force_on && !(sel[3] && !byp)) begin
             #1.0;
             expected = selected_node(sel);
+            if (!byp)
+                expected += port.trim_offset(trim);
             if (byp)
                 expected = expected * port.TESTER_LOAD
                          / (port.TESTER_LOAD + port.SOURCE_OHM + port.bypass_path_ohm(expected));
@@ -176,6 +180,13 @@ module bectap_model_bench;
         #10000.0 request(2'd0, 1'b0, 1'b1);
         #10000.0 request(2'd1, 1'b1, 1'b1);
         #12000.0;
+
+        // Trim changes of full scale during a read of IN1, then back to code 0
+        request(2'd1, 1'b0, 1'b1);
+        #12000.0 trim_req = 7'b0111111;
+        #8000.0 trim_req = 7'b1111111;
+        #8000.0 trim_req = 7'b0000000;
+        #8000.0;
     endtask
 
     initial begin

@@ -1,8 +1,7 @@
-// Bectap controller: unlocks the port after a 16-bit key on test_pin, then makes
-// the requested path with break-before-make and raises ready once the path has
-// settled by design time. While locked, the last 16 synchronised test_pin bits
-// are compared with the key every clock, so any idle bits may precede it; once
-// unlocked, test_pin is ignored until reset.
+// Bectap controller. It unlocks the port after a 16-bit key on test_pin, then makes
+// the requested path of bus A with break-before-make and raises ready once the
+// wake-up and settling counts have run out. The trim code is registered only while
+// the port is unlocked, and every change of it restarts bus A's settle count.
 `timescale 1ns / 1ps
 
 module bectap_ctrl #(
@@ -19,11 +18,13 @@ module bectap_ctrl #(
     input  logic [1:0] sel_req,
     input  logic       byp_req,
     input  logic       en_req,
+    input  logic [6:0] trim_req,
     output logic [3:0] sel,
     output logic       byp,
     output logic       buf_en,
     output logic       ready,
-    output logic       unlocked
+    output logic       unlocked,
+    output logic [6:0] trim
 );
 
     localparam int COUNT_WIDTH = $clog2(WAKE_CLOCKS > SETTLE_CLOCKS ?
@@ -35,29 +36,35 @@ module bectap_ctrl #(
         PATH_MADE
     } path_state_t;
 
+    typedef struct packed {
+        logic       test;
+        logic [6:0] trim;
+        logic [1:0] channel;
+        logic       bypass;
+        logic       enable;
+    } requests_t;
+
     // Two-flop synchronisers
-    logic [4:0] sync_first, sync_second;
+    requests_t sync_first, sync_second, wanted;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_first  <= '0;
             sync_second <= '0;
         end else begin
-            sync_first  <= {test_pin, sel_req, byp_req, en_req};
+            sync_first  <= {test_pin, trim_req, sel_req, byp_req, en_req};
             sync_second <= sync_first;
         end
     end
 
-    logic       test_bit, want_bypass, want_enable;
-    logic [1:0] want_channel;
-
-    assign {test_bit, want_channel, want_bypass, want_enable} = sync_second;
+    assign wanted = sync_second;
 
     // Key match
+    // Idle bits may precede the key, and test_pin is ignored from the unlock until reset.
     logic [15:0] key_shift;
     logic [15:0] key_next;
 
-    assign key_next = {key_shift[14:0], test_bit};
+    assign key_next = {key_shift[14:0], wanted.test};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,15 +77,32 @@ module bectap_ctrl #(
         end
     end
 
-    // Path sequencing
+    // Trim code
+    // The bits of one change of code can pass the synchronisers on adjacent
+    // clocks, so the buffer may see a mixed code for a clock. Every step restarts
+    // the settle count, so ready still waits from the last one.
+    logic [6:0] trim_next;
+    logic       trim_changed;
+
+    assign trim_next    = unlocked ? wanted.trim : '0;
+    assign trim_changed = trim_next != trim;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            trim <= '0;
+        else
+            trim <= trim_next;
+    end
+
+    // Bus A path sequencing
     path_state_t            state;
     logic [1:0]             made_channel;
     logic                   made_bypass;
     logic [COUNT_WIDTH-1:0] break_count, settle_count, wake_count;
-    logic                   path_wanted, path_differs;
+    logic                   path_wanted, path_differs, bus_a_ready;
 
-    assign path_wanted  = unlocked && want_enable;
-    assign path_differs = (want_channel != made_channel) || (want_bypass != made_bypass);
+    assign path_wanted  = unlocked && wanted.enable;
+    assign path_differs = (wanted.channel != made_channel) || (wanted.bypass != made_bypass);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -117,39 +141,46 @@ module bectap_ctrl #(
                             byp         <= 1'b0;
                             // The buffer stays on across a channel change, but
                             // must be off before a bypass switch can close.
-                            if (want_bypass)
+                            if (wanted.bypass)
                                 buf_en <= 1'b0;
                         end
                     end
 
                     default: begin
-                        if (want_bypass)
+                        if (wanted.bypass)
                             buf_en <= 1'b0;
                         // A bypass request on the break's last clock finds the
                         // buffer still on, so the break is held one more clock
                         // to turn it off before the bypass switch closes.
                         if (break_count > 1) begin
                             break_count <= break_count - 1'b1;
-                        end else if (!(want_bypass && buf_en)) begin
+                        end else if (!(wanted.bypass && buf_en)) begin
                             state        <= PATH_MADE;
-                            made_channel <= want_channel;
-                            made_bypass  <= want_bypass;
-                            sel          <= 4'b0001 << want_channel;
-                            byp          <= want_bypass;
-                            buf_en       <= !want_bypass;
+                            made_channel <= wanted.channel;
+                            made_bypass  <= wanted.bypass;
+                            sel          <= 4'b0001 << wanted.channel;
+                            byp          <= wanted.bypass;
+                            buf_en       <= !wanted.bypass;
                             settle_count <= COUNT_WIDTH'(SETTLE_CLOCKS);
                             // A wake count in progress is never shortened by a
                             // channel change; ready waits for the later of both.
-                            if (!want_bypass && !buf_en)
+                            if (!wanted.bypass && !buf_en)
                                 wake_count <= COUNT_WIDTH'(WAKE_CLOCKS);
                         end
                     end
                 endcase
             end
+
+            // The trim moves only the buffer, which drives bus A's pad.
+            if (trim_changed)
+                settle_count <= COUNT_WIDTH'(SETTLE_CLOCKS);
         end
     end
 
-    assign ready = (state == PATH_MADE) && !path_differs
-                   && (settle_count == 0) && (wake_count == 0);
+    assign bus_a_ready = (state == PATH_MADE) && !path_differs
+                         && (settle_count == 0) && (wake_count == 0);
+
+    // Ready waits for every bus, and bus A is the only one so far.
+    assign ready = bus_a_ready;
 
 endmodule

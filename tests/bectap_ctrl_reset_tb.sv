@@ -1,4 +1,5 @@
-// Reset test of the controller: no output bit may be unknown once reset is asserted
+// Reset test of the controller: no output bit may be unknown once reset is asserted,
+// and the trim code stays 0 from reset until the key
 `timescale 1ns / 1ps
 
 module bectap_ctrl_reset_tb;
@@ -12,33 +13,43 @@ module bectap_ctrl_reset_tb;
     logic [1:0] sel_req;
     logic       byp_req;
     logic       en_req;
+    logic [6:0] trim_req;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
+    logic [6:0] trim;
 
     bectap_ctrl dut (
-        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
-        .sel, .byp, .buf_en, .ready, .unlocked
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .trim_req,
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim
     );
 
     bit clock_running = 1'b0;
     bit counting = 1'b0;
     int unknowns = 0;
     int samples = 0;
+    int trim_set = 0;
 
     always #50 if (clock_running) clk = ~clk;
 
     task automatic count_unknowns();
-        logic [7:0] outputs;
+        logic [14:0] outputs;
 
-        outputs = {sel, byp, buf_en, ready, unlocked};
+        outputs = {sel, byp, buf_en, ready, unlocked, trim};
         samples++;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 15; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 unknowns++;
                 if (unknowns <= 50)
-                    $display("unknown at %0t: sel %b byp %b buf_en %b ready %b unlocked %b",
-                             $realtime, sel, byp, buf_en, ready, unlocked);
+                    $display("unknown at %0t: sel %b byp %b buf_en %b ready %b unlocked %b trim %b",
+                             $realtime, sel, byp, buf_en, ready, unlocked, trim);
             end
+
+        // A locked port passes no code, whatever its request
+        if (unlocked !== 1'b1 && trim !== 7'd0) begin
+            trim_set++;
+            if (trim_set <= 50)
+                $display("trim %b at %0t with the port locked or in reset", trim, $realtime);
+        end
     endtask
 
     always @(posedge clk)
@@ -56,6 +67,7 @@ module bectap_ctrl_reset_tb;
         sel_req  = 2'bxx;
         byp_req  = 1'bx;
         en_req   = 1'bx;
+        trim_req = 7'bx;
     endtask
 
     task automatic send_key();
@@ -87,8 +99,10 @@ module bectap_ctrl_reset_tb;
         byp_req  = 1'b0;
         en_req   = 1'b0;
         clocks(20);
+        trim_req = 7'b1111111;
+        clocks(20);
 
-        // A read and a bypass once unlocked
+        // A read and a bypass once unlocked, at a full-scale code
         sel_req = 2'd2;
         en_req  = 1'b1;
         send_key();
@@ -109,9 +123,11 @@ module bectap_ctrl_reset_tb;
         sel_req  = 2'd1;
         byp_req  = 1'b0;
         en_req   = 1'b1;
+        trim_req = 7'b0100001;
         clocks(40);
 
         $display("output samples = %0d", samples);
+        $display("reset_trim_set = %0d", trim_set);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

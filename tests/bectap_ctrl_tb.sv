@@ -14,6 +14,7 @@ module bectap_ctrl_tb;
     localparam int SYNC_CLOCKS = 2;
 
     localparam int          SEED            = 7411;
+    localparam int          TRIM_SEED       = 2903;
     localparam int          RANDOM_REQUESTS = 200;
     localparam int          MAX_CLOCKS      = 100_000;
     localparam int          READ_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + WAKE_CLOCKS + SETTLE_CLOCKS + 10;
@@ -30,8 +31,10 @@ module bectap_ctrl_tb;
     logic [1:0] sel_req = 2'd0;
     logic       byp_req = 1'b0;
     logic       en_req = 1'b0;
+    logic [6:0] trim_req = '0;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
+    logic [6:0] trim;
 
     real  node0 = 1.2;
     real  node1 = 0.9;
@@ -43,11 +46,11 @@ module bectap_ctrl_tb;
 
     bectap_ctrl dut (
         .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
-        .sel, .byp, .buf_en, .ready, .unlocked
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim_req, .trim
     );
 
     bectap_model model (
-        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .pad
+        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .trim, .pad
     );
 
     always #50 clk = ~clk;
@@ -96,6 +99,20 @@ module bectap_ctrl_tb;
         return $sformatf("IN%0d", channel);
     endfunction
 
+    // Offset that a code adds at the pad, sign and magnitude
+    function automatic real code_volts(input logic [6:0] code);
+        real size;
+        size = real'(code[5:0]) * model.trim_step;
+        return code[6] ? -size : size;
+    endfunction
+
+    function automatic logic [6:0] signed_code(input int value);
+        logic [6:0] code;
+        code[5:0] = 6'(value < 0 ? -value : value);
+        code[6]   = value < 0;
+        return code;
+    endfunction
+
     function automatic int channel_of(input logic [3:0] bits);
         for (int i = 0; i < 4; i++)
             if (bits[i])
@@ -105,6 +122,7 @@ module bectap_ctrl_tb;
 
     // Reference of the pins as the controller acts on them
     typedef struct packed {
+        logic [6:0] trim;
         logic       test;
         logic [1:0] channel;
         logic       bypass;
@@ -118,13 +136,21 @@ module bectap_ctrl_tb;
     // Rule state from the observed outputs
     logic [3:0]  last_sel;
     logic        last_byp, last_buf_en, last_ready, last_unlocked;
-    int          open_run, since_made, since_wake;
+    logic [6:0]  last_trim;
+    int          open_run, since_made, since_wake, since_trim;
 
     // Read figures
     int pad_checks = 0;
     int forced_rises = 0;
     int unchecked_rises = 0;
     real worst_error_v = 0.0;
+
+    // Trim figures
+    // offset_shift is the offset planted in the model on top of its own.
+    real offset_shift = 0.0;
+    int  trim_changes = 0;
+    int  trim_changes_at_ready = 0;
+    int  searches = 0;
 
     task automatic reference_reset();
         sampled        = '0;
@@ -141,9 +167,11 @@ module bectap_ctrl_tb;
         last_buf_en    = 1'b0;
         last_ready     = 1'b0;
         last_unlocked  = 1'b0;
+        last_trim      = '0;
         open_run       = 0;
         since_made     = 0;
         since_wake     = LONG_AGO;
+        since_trim     = LONG_AGO;
     endtask
 
     initial reference_reset();
@@ -170,7 +198,7 @@ module bectap_ctrl_tb;
             expected = node_volts(channel) * LOAD_OHM
                        / (LOAD_OHM + SOURCE_OHM + model.bypass_path_ohm(node_volts(channel)));
         else
-            expected = node_volts(channel);
+            expected = node_volts(channel) + offset_shift + code_volts(trim);
         error = pad - expected;
         if (error < 0.0)
             error = -error;
@@ -184,12 +212,13 @@ module bectap_ctrl_tb;
 
     // Rules, checked just after every rising edge
     task automatic check_clock();
-        logic expected_unlocked, path_made, path_changed, expected_ready;
+        logic       expected_unlocked, path_made, path_changed, expected_ready;
+        logic [6:0] expected_trim;
 
         // Icarus finds an X in any concatenation with $isunknown, so reduce instead
-        if ((^{sel, byp, buf_en, ready, unlocked}) === 1'bx) begin
-            fail($sformatf("unknown output: sel %b byp %b buf_en %b ready %b unlocked %b",
-                           sel, byp, buf_en, ready, unlocked));
+        if ((^{sel, byp, buf_en, ready, unlocked, trim}) === 1'bx) begin
+            fail($sformatf("unknown output: sel %b byp %b buf_en %b ready %b unlocked %b trim %b",
+                           sel, byp, buf_en, ready, unlocked, trim));
             return;
         end
 
@@ -197,6 +226,20 @@ module bectap_ctrl_tb;
         expected_unlocked = key_edge >= 0 && edge_index >= key_edge + SYNC_CLOCKS;
         if (unlocked !== expected_unlocked)
             fail($sformatf("unlocked %b, expected %b", unlocked, expected_unlocked));
+
+        // Trim code two clocks behind its pins, and only while unlocked
+        expected_trim = last_unlocked ? used.trim : '0;
+        if (trim !== expected_trim)
+            fail($sformatf("trim %b, expected %b%s", trim, expected_trim,
+                           last_unlocked ? "" : " with the port locked"));
+        if (trim != last_trim) begin
+            since_trim = 0;
+            trim_changes++;
+            if (last_ready)
+                trim_changes_at_ready++;
+        end else if (since_trim < LONG_AGO) begin
+            since_trim++;
+        end
 
         // Nothing made while locked or disabled
         if (!last_unlocked && (sel != 0 || byp || buf_en))
@@ -243,7 +286,7 @@ module bectap_ctrl_tb;
             fail($sformatf("sel %b byp %b, %s requested %0d clocks ago", sel, byp,
                            path_name(sampled.channel, sampled.bypass), stable_edges));
 
-        // Ready after the later of the wake and the settle
+        // Ready after the later of the wake, the settle and the last trim change
         if (path_made && path_changed)
             since_made = 0;
         else if (since_made < LONG_AGO)
@@ -253,11 +296,13 @@ module bectap_ctrl_tb;
         else if (since_wake < LONG_AGO)
             since_wake++;
         expected_ready = path_made && sel == channel_bit(seen.channel) && byp == seen.bypass
-                         && since_made >= SETTLE_CLOCKS && since_wake >= WAKE_CLOCKS;
+                         && since_made >= SETTLE_CLOCKS && since_wake >= WAKE_CLOCKS
+                         && since_trim >= SETTLE_CLOCKS;
         if (ready !== expected_ready)
-            fail($sformatf("ready %b, expected %b (sel %b byp %b, %0d clocks after the path, %0d after the wake)",
+            fail($sformatf("ready %b, expected %b (sel %b byp %b, %0d clocks after the path, %0d after the wake, %0d after the trim)",
                            ready, expected_ready, sel, byp, since_made,
-                           since_wake < LONG_AGO ? since_wake : -1));
+                           since_wake < LONG_AGO ? since_wake : -1,
+                           since_trim < LONG_AGO ? since_trim : -1));
 
         if (ready && !last_ready)
             check_pad();
@@ -269,13 +314,14 @@ module bectap_ctrl_tb;
         last_buf_en   = buf_en;
         last_ready    = ready;
         last_unlocked = unlocked;
+        last_trim     = trim;
     endtask
 
     always @(posedge clk) begin
         if (rst_n === 1'b1) begin
             used    = seen;
             seen    = sampled;
-            sampled = {test_pin, sel_req, byp_req, en_req};
+            sampled = {trim_req, test_pin, sel_req, byp_req, en_req};
             if (sampled[3:0] == last_sampled[3:0])
                 stable_edges++;
             else
@@ -292,8 +338,8 @@ module bectap_ctrl_tb;
             check_clock();
         end else if (rst_n === 1'b0) begin
             #0.001;
-            if ({sel, byp, buf_en, ready, unlocked} !== '0)
-                fail($sformatf("outputs %b during reset", {sel, byp, buf_en, ready, unlocked}));
+            if ({sel, byp, buf_en, ready, unlocked, trim} !== '0)
+                fail($sformatf("outputs %b during reset", {sel, byp, buf_en, ready, unlocked, trim}));
         end
     end
 
@@ -475,7 +521,7 @@ module bectap_ctrl_tb;
         node2 = 0.35;
         read(2, 1'b0, "IN2 at 0.35 V");
 
-        node3 = 1.8;
+        node3 = model.vccd;
         read(3, 1'b0, "buffered IN3");
 
         // A channel change a few clocks after an enable
@@ -521,7 +567,7 @@ module bectap_ctrl_tb;
         node0 = 1.25;
         node1 = 1.4;
         node2 = 0.35;
-        node3 = 1.8;
+        node3 = model.vccd;
         for (int channel = 0; channel < 4; channel++)
             read(channel, 1'b1, $sformatf("bypass of IN%0d", channel));
         node0 = 0.2;
@@ -579,11 +625,183 @@ module bectap_ctrl_tb;
         end
     endtask
 
+    // Trim code changes
+    // Waits for a requested code at the port, then counts the clocks to ready.
+    task automatic trim_settle(input logic [6:0] code, input string what);
+        int clock;
+
+        case_name = what;
+        trim_req = code;
+        clock = 0;
+        while (trim !== code && clock < SYNC_CLOCKS + 3) begin
+            clocks(1);
+            clock++;
+        end
+        directed++;
+        if (trim !== code) begin
+            fail($sformatf("%s: trim %b, %0d clocks after a request of %b", what, trim, clock, code));
+            return;
+        end
+        if (ready !== 1'b0)
+            fail($sformatf("%s: ready still high as the code reaches the port", what));
+        clock = 0;
+        while (ready !== 1'b1 && clock < SETTLE_CLOCKS + 10) begin
+            clocks(1);
+            clock++;
+        end
+        if (clock != SETTLE_CLOCKS)
+            fail($sformatf("%s: ready %0d clocks after the code, expected %0d", what, clock, SETTLE_CLOCKS));
+    endtask
+
+    // A tester's search, on a read of the given channel: the sign from the error at
+    // code 0, then each magnitude bit from the MSB down, kept unless the error
+    // changes sign. Each read is taken at the rise of ready after the code.
+    task automatic trim_read(input logic [6:0] code, input int channel, output real error);
+        int clock;
+
+        trim_req = code;
+        clock = 0;
+        while (!(trim === code && ready === 1'b1) && clock < SYNC_CLOCKS + SETTLE_CLOCKS + 10) begin
+            clocks(1);
+            clock++;
+        end
+        if (trim !== code || ready !== 1'b1)
+            fail($sformatf("no ready at trim code %b", code));
+        error = pad - node_volts(channel);
+    endtask
+
+    // The planted offset puts the untrimmed read error at the pad, load drop included,
+    // at the given number of steps, so the search must end on its whole part.
+    task automatic trim_search(input real error_steps, input int channel, input string what);
+        real        base, planted, first, error, step, size, divider;
+        logic [6:0] code;
+        int         expected, found;
+
+        case_name = what;
+        step      = model.trim_step;
+        size      = step < 0.0 ? -step : step;
+        base      = model.buffer_offset;
+        divider   = LOAD_OHM / (LOAD_OHM + model.protect_ohm + model.TESTER_OHM);
+        planted   = (node_volts(channel) + error_steps * size) / divider - node_volts(channel);
+        model.buffer_offset = planted;
+        offset_shift = planted - base;
+        prepare(channel, 1'b0, what);
+        // The first read waits out the channel's own settling tail, which at ready
+        // can still be a few tenths of a millivolt, more than a step.
+        clocks(4 * SETTLE_CLOCKS);
+
+        trim_read(7'd0, channel, first);
+        code = '0;
+        code[6] = (first > 0.0) == (step > 0.0);
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            code[bit_index] = 1'b1;
+            trim_read(code, channel, error);
+            if ((error > 0.0) != (first > 0.0))
+                code[bit_index] = 1'b0;
+        end
+        trim_read(code, channel, error);
+
+        // The search keeps the largest magnitude that does not overshoot.
+        expected = $floor(error_steps < 0.0 ? -error_steps : error_steps);
+        if (expected > 63)
+            expected = 63;
+        found = code[5:0];
+        searches++;
+        directed++;
+        $display("trim search on %s: %.3f mV planted, %.3f mV at code 0, code %s%0d, %.3f mV left",
+                 path_name(channel, 1'b0), planted * 1e3, first * 1e3, code[6] ? "-" : "+", found,
+                 error * 1e3);
+        if (found != expected || (found != 0 && (code[6] ? -1.0 : 1.0) * step * error_steps > 0.0))
+            fail($sformatf("%s: code %b, expected a magnitude of %0d against %.3f mV at code 0",
+                           what, code, expected, first * 1e3));
+        if (expected < 63 && (error < 0.0 ? -error : error) > size + 20e-6)
+            fail($sformatf("%s: %.3f mV left after the search, more than a step", what, error * 1e3));
+
+        model.buffer_offset = base;
+        offset_shift = 0.0;
+        if (code != 7'd0)
+            trim_settle(7'd0, {what, ", code back to 0"});
+    endtask
+
+    task automatic trim_cases();
+        node0 = 1.2;
+        node1 = 0.9;
+        node2 = 0.6;
+
+        // Requested while locked, then unlocked
+        restart();
+        trim_req = signed_code(37);
+        clocks(40);
+        case_name = "trim requested while locked";
+        directed++;
+        if (trim !== '0)
+            fail($sformatf("trim %b with the port locked", trim));
+        unlock();
+        directed++;
+        if (trim !== signed_code(37))
+            fail($sformatf("trim %b after the key, expected %b", trim, signed_code(37)));
+        read(1, 1'b0, "IN1 at code +37");
+
+        // Changes during a buffered read
+        trim_settle(signed_code(-20), "code +37 to -20 during a read of IN1");
+        trim_settle(signed_code(63), "code -20 to +63 during a read of IN1");
+        trim_settle(signed_code(-63), "code +63 to -63 during a read of IN1");
+        trim_settle(7'b1000000, "code -63 to -0 during a read of IN1");
+        trim_settle(7'd0, "code -0 to +0 during a read of IN1");
+
+        // Two changes close together, ready from the second
+        prepare(2, 1'b0, "IN2 before two changes");
+        trim_req = signed_code(12);
+        clocks(SYNC_CLOCKS + 5);
+        trim_settle(signed_code(-7), "code +12 then -7 five clocks apart");
+
+        // Changes in a break, in a wake and in a bypass
+        prepare(0, 1'b0, "IN0 before a change in the break");
+        request(2, 1'b0, 1'b1);
+        clocks(SYNC_CLOCKS + 2);
+        trim_req = signed_code(25);
+        read(2, 1'b0, "code -7 to +25 in the break to IN2");
+        disable_port();
+        request(1, 1'b0, 1'b1);
+        clocks(SYNC_CLOCKS + BREAK_CLOCKS + 40);
+        trim_req = signed_code(-44);
+        read(1, 1'b0, "code +25 to -44 in the wake of IN1");
+        read(0, 1'b1, "bypass of IN0 at code -44");
+        trim_req = signed_code(5);
+        clocks(SYNC_CLOCKS + 3);
+        read(0, 1'b0, "IN0 after a change in its bypass");
+        clocks(SETTLE_CLOCKS);
+
+        // Reset clears the code, the key brings it back
+        restart();
+        case_name = "trim through a reset";
+        directed++;
+        clocks(SETTLE_CLOCKS);
+        if (trim !== '0)
+            fail($sformatf("trim %b after a reset, with code +5 requested", trim));
+        unlock();
+        read(0, 1'b0, "IN0 at code +5 after a reset");
+
+        // The tester's search, read errors in steps of the corner
+        trim_req = '0;
+        trim_search(17.5, 0, "search of +17.5 steps");
+        trim_search(-40.4, 1, "search of -40.4 steps");
+        trim_search(0.6, 2, "search of +0.6 steps");
+        trim_search(-0.3, 0, "search of -0.3 steps");
+        trim_search(62.7, 1, "search of +62.7 steps");
+        trim_search(-70.0, 2, "search of -70 steps, beyond full scale");
+    endtask
+
     // Constrained-random requests
+    // Trim changes are drawn from a stream of their own, so the requests and their
+    // holds are those of the seed alone.
+    int trim_seed = TRIM_SEED;
+
     task automatic random_requests();
-        int    channel, hold, kind, made;
-        logic  bypass, enable;
-        string mode;
+        int         channel, hold, kind, made, trim_clock;
+        logic       bypass, enable;
+        logic [6:0] trim_code;
+        string      mode;
 
         for (int i = 0; i < RANDOM_REQUESTS; i++) begin
             channel = $urandom_range(0, 3);
@@ -603,12 +821,23 @@ module bectap_ctrl_tb;
             if (made != 1) node1 = draw_volts(0.2, 1.4);
             if (made != 2) node2 = draw_volts(0.35, 0.9);
 
+            trim_clock = -1;
+            trim_code  = trim_req;
+            if ($unsigned($random(trim_seed)) % 3 == 0) begin
+                trim_clock = $unsigned($random(trim_seed)) % hold;
+                trim_code  = 7'($random(trim_seed));
+            end
+
             mode = path_name(channel, bypass);
             if (!enable)
                 mode = {"disabled ", mode};
+            if (trim_clock >= 0)
+                mode = $sformatf("%s, trim %b at clock %0d", mode, trim_code, trim_clock);
             case_name = $sformatf("random request %0d (%s for %0d clocks)", i, mode, hold);
             request(channel, bypass, enable);
             for (int clock = 0; clock < hold; clock++) begin
+                if (clock == trim_clock)
+                    trim_req = trim_code;
                 test_pin = $urandom_range(0, 1);
                 clocks(1);
             end
@@ -625,6 +854,7 @@ module bectap_ctrl_tb;
         key_cases();
         read_cases();
         bypass_cases();
+        trim_cases();
         random_requests();
         disable_port();
         clocks(4);
@@ -632,6 +862,8 @@ module bectap_ctrl_tb;
         $display("directed cases %0d, random requests %0d", directed, RANDOM_REQUESTS);
         $display("pad checks %0d, worst pad error %.3f mV, unchecked ready rises %0d forced and %0d on buffered IN3",
                  pad_checks, worst_error_v * 1e3, forced_rises, unchecked_rises);
+        $display("trim changes %0d, %0d of them while ready, %0d searches at a step of %.4f mV",
+                 trim_changes, trim_changes_at_ready, searches, model.trim_step * 1e3);
         $display("failures = %0d", failures);
         $finish;
     end

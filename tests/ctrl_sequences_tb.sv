@@ -11,8 +11,10 @@ module ctrl_sequences_tb;
     logic [1:0] sel_req = 2'd0;
     logic       byp_req = 1'b0;
     logic       en_req = 1'b0;
+    logic [6:0] trim_req = '0;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
+    logic [6:0] trim;
 
     int passed = 0;
     int failed = 0;
@@ -36,6 +38,7 @@ module ctrl_sequences_tb;
         en_req = 1'b0;
         byp_req = 1'b0;
         sel_req = 2'd0;
+        trim_req = '0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -141,6 +144,30 @@ module ctrl_sequences_tb;
         end
         check(count >= 80, $sformatf("ready %0d clocks after an enable with an early channel change, expected 80 or more", count));
         check(sel == 4'b1000, "IN3 selected for a buffered read");
+
+        // Trim: held at 0 while locked, then ready 60 clocks after each new code
+        restart();
+        trim_req = 7'b1010101;
+        wait_clocks(20);
+        check(trim == 7'd0, "trim held at 0 while locked");
+        send_bits(KEY, 16);
+        en_req = 1'b1;
+        wait_clocks(4);
+        check(trim == 7'b1010101, "trim passed once unlocked");
+        @(posedge ready);
+        @(negedge clk);
+        trim_req = 7'b0111111;
+        @(trim);
+        #1;
+        check(trim == 7'b0111111 && !ready, "ready falls as the new code reaches the port");
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == 60, $sformatf("ready %0d clocks after a trim change, expected 60", count));
+        rst_n = 1'b0;
+        #1;
+        check(trim == 7'd0, "reset clears the trim");
+        @(negedge clk);
+        rst_n = 1'b1;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

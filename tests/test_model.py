@@ -13,7 +13,7 @@ ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_compare  # noqa: E402
 import model_params  # noqa: E402
-from wrdata import MeasureError  # noqa: E402
+from wrdata import MeasureError, read_wrdata  # noqa: E402
 
 COMPARE = os.path.join(ROOT, "benches", "model_compare.py")
 PARAMS = os.path.join(ROOT, "benches", "model_params.py")
@@ -124,29 +124,32 @@ def test_switch_law_fit_recovers_its_parameters():
 
 # Wake
 
-def wake_time(start, bias_delay, takeover, rise, slew, out_max):
-    """Time from the enable at which the wake reaches the takeover level."""
-    step = 1e-10
-    when = bias_delay
-    while model_params.takeover_level(start, when, bias_delay, rise, slew, out_max) < takeover:
-        when += step
-    return when
+def wake_record(snap, slew, final=0.2, forced=3.0, enable=1e-6, tau=30e-9, stop=4e-6, dt=2e-9):
+    """Pad forced until the enable, then a fast drop onto a slew line from snap to final."""
+    time, value = [], []
+    now = 0.0
+    while now <= stop:
+        if now < enable:
+            v = forced
+        else:
+            since = now - enable
+            v = max(final, snap - slew * since) + (forced - snap) * math.exp(-since / tau)
+        time.append(now)
+        value.append(v)
+        now += dt
+    return time, value
 
 
-def test_wake_fit_recovers_bias_delay_and_takeover_level():
-    rise, slew, out_max = 3.5e6, 0.58e6, 3.3
-    cases = [(v, wake_time(v, 0.26e-6, 0.78, rise, slew, out_max), 0.0) for v in (0.3, 3.0)]
-    delay, takeover = model_params.wake_takeover(cases, rise, slew, out_max)
-    assert delay == pytest.approx(0.26e-6, rel=0.01)
-    assert takeover == pytest.approx(0.78, rel=0.01)
-    assert model_params.wake_takeover(cases[::-1], rise, slew, out_max) == pytest.approx((delay, takeover))
+@pytest.mark.parametrize("snap, slew", [(0.8, 0.6e6), (1.1, 0.3e6)])
+def test_wake_snap_is_the_slew_line_at_the_enable(snap, slew):
+    time, value = wake_record(snap, slew)
+    assert model_params.wake_snap(time, value, 1e-6, 0.2) == pytest.approx(snap, abs=2e-3)
 
 
-def test_wake_from_near_vdda_lasts_longer_with_a_slower_first_stage():
-    rise, out_max = 3.5e6, 3.3
-    fast = wake_time(3.0, 0.26e-6, 0.78, rise, 0.58e6, out_max)
-    slow = wake_time(3.0, 0.26e-6, 0.78, rise, 0.145e6, out_max)
-    assert slow - 0.26e-6 > 3.5 * (fast - 0.26e-6)
+def test_wake_that_never_comes_down_fails():
+    time, value = wake_record(0.8, 0.6e6, final=0.9)
+    with pytest.raises(MeasureError):
+        model_params.wake_snap(time, value, 1e-6, 0.2)
 
 
 # Injection
@@ -248,6 +251,123 @@ def test_parameters_fail_without_a_block_run(tmp_path):
     assert not (tmp_path / "model.params").exists()
 
 
+# Trim step
+
+TRIM_CODES = list(range(-63, 64, 7))
+
+
+def trim_record(step, base=20e-6, misses=None, codes=TRIM_CODES, vdda=3.3):
+    """Operating points of the buffer at each code, offset = base + step code + miss (V)."""
+    misses = misses or {}
+    inp = 0.7
+    columns = {name: [] for name in ("v-sweep", "v(code)", "v(inp)", "v(padi)", "v(vbp)",
+                                     "v(t6)", "v(t5)", "v(t0)")}
+    for code in codes:
+        magnitude = abs(code)
+        columns["v-sweep"].append(code)
+        columns["v(code)"].append(code)
+        columns["v(inp)"].append(inp)
+        columns["v(padi)"].append(inp + base + step * code + misses.get(code, 0.0))
+        columns["v(vbp)"].append(vdda - 1.1)
+        columns["v(t6)"].append(vdda if code < 0 else 0.0)
+        columns["v(t5)"].append(vdda if magnitude >= 32 else 0.0)
+        columns["v(t0)"].append(vdda if magnitude % 2 else 0.0)
+    return columns
+
+
+@pytest.mark.parametrize("step", [0.197e-3, -0.169e-3])
+def test_trim_step_is_the_slope_in_mv_with_its_sign(step):
+    found, fit = model_params.trim_parameters(trim_record(step), 3.3)
+    assert found["trim_step_mv"] == pytest.approx(1e3 * step, rel=1e-6)
+    assert fit["trim_line_error_steps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_step_does_not_depend_on_the_record_order():
+    columns = trim_record(0.24e-3)
+    reversed_columns = {name: values[::-1] for name, values in columns.items()}
+    found, _ = model_params.trim_parameters(reversed_columns, 3.3)
+    assert found["trim_step_mv"] == pytest.approx(0.24, rel=1e-6)
+
+
+# Each set of misses has no mean and no slope, so the line stays on the true step
+# and the misses are the residuals: x, x and -2x at codes 7, -7 and 0, and y, y, -y
+# and -y at codes 63, -63, 56 and -56.
+def line_misses(step, x, y):
+    return {7: x * step, -7: x * step, 0: -2 * x * step,
+            63: y * step, -63: y * step, 56: -y * step, -56: -y * step}
+
+
+@pytest.mark.parametrize("x, y, worst", [(0.1, 0.15, 0.2), (0.05, 0.3, 0.3)])
+def test_worst_line_error_is_picked_in_steps(x, y, worst):
+    step = 0.2e-3
+    found, fit = model_params.trim_parameters(trim_record(step, misses=line_misses(step, x, y)), 3.3)
+    assert found["trim_step_mv"] == pytest.approx(0.2, rel=1e-6)
+    assert fit["trim_line_error_steps"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_trim_record_from_a_file(tmp_path):
+    path = tmp_path / "trim.dat"
+    write(path, trim_record(-0.2e-3))
+    found, _ = model_params.trim_parameters(read_wrdata(str(path)), 3.3)
+    assert found["trim_step_mv"] == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_missing_trim_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_params.trim_parameters(read_wrdata(str(tmp_path / "trim.dat")), 3.3)
+
+
+def test_garbled_trim_record_fails(tmp_path):
+    path = tmp_path / "trim.dat"
+    write(path, trim_record(0.2e-3))
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model_params.trim_parameters(read_wrdata(str(path)), 3.3)
+
+
+@pytest.mark.parametrize("column", ["v(padi)", "v(t0)", "v(code)"])
+def test_trim_record_without_a_column_fails(column):
+    columns = trim_record(0.2e-3)
+    del columns[column]
+    with pytest.raises(MeasureError, match="missing"):
+        model_params.trim_parameters(columns, 3.3)
+
+
+@pytest.mark.parametrize("line, index", [("v(t6)", 3), ("v(t5)", 0), ("v(t0)", 10)])
+def test_trim_line_that_is_not_its_code_fails(line, index):
+    columns = trim_record(0.2e-3)
+    columns[line][index] = 3.3 - columns[line][index]
+    with pytest.raises(MeasureError, match="sign and magnitude"):
+        model_params.trim_parameters(columns, 3.3)
+
+
+def test_codes_of_one_sign_fail():
+    codes = [0, 7, 14, 21, 28]
+    with pytest.raises(MeasureError, match="two codes of each sign"):
+        model_params.trim_parameters(trim_record(0.2e-3, codes=codes), 3.3)
+
+
+def test_code_off_its_integer_fails():
+    columns = trim_record(0.2e-3)
+    columns["v(code)"][4] += 0.3
+    with pytest.raises(MeasureError, match="no trim code"):
+        model_params.trim_parameters(columns, 3.3)
+
+
+def test_unbiased_buffer_fails():
+    columns = trim_record(0.2e-3)
+    columns["v(vbp)"] = [3.3] * len(columns["v(vbp)"])
+    with pytest.raises(MeasureError, match="not biased"):
+        model_params.trim_parameters(columns, 3.3)
+
+
+def test_trim_that_moves_nothing_fails():
+    with pytest.raises(MeasureError, match="only"):
+        model_params.trim_parameters(trim_record(0.0), 3.3)
+
+
 # Model's parameter file
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
@@ -270,3 +390,16 @@ def test_model_stops_on_a_bad_parameter_file(tmp_path, damage):
                          capture_output=True, text=True)
     assert "FATAL" in run.stdout + run.stderr
     assert "pad_error_mv" not in run.stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_model_runs_on_the_whole_parameter_file(tmp_path):
+    params = os.path.join(HERE, "cases", "model", "tt.params")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "bectap_ctrl.sv"),
+                    os.path.join(ROOT, "model", "bectap_model.sv"),
+                    os.path.join(ROOT, "model", "bectap_model_bench.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary), f"+bectap_params={params}", "+sequence=settle",
+                          f"+record={tmp_path / 'record.dat'}"], capture_output=True, text=True)
+    assert "FATAL" not in run.stdout + run.stderr
+    assert "finish called" in run.stdout

@@ -19,13 +19,19 @@ Vkey test_pin 0 PWL(0 0
 * Controller in Icarus
 * One threshold for both levels, because a bridge that passes through X gives
 * the controller an extra clock edge on every transition.
-aadc [clk rst_n test_pin req_s1 req_s0 req_byp req_en] [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en] ctrl_in
+* Ports go in the module's order, vectors MSB first.
+aadc [clk rst_n test_pin req_s1 req_s0 req_byp req_en
++ req_t6 req_t5 req_t4 req_t3 req_t2 req_t1 req_t0]
++ [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] ctrl_in
 .model ctrl_in adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=10p fall_delay=10p
-actrl [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en]
-+ [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked] ctrl
+actrl [d_clk d_rst_n d_key d_s1 d_s0 d_byp d_en d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked
++ d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bectap_ctrl.vvp"]
-adac [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked]
-+ [u_sel3 u_sel2 u_sel1 u_sel0 u_bypass u_buf_en u_ready u_unlocked] ctrl_out
+adac [d_sel3 d_sel2 d_sel1 d_sel0 d_bypass d_buf_en d_ready d_unlocked
++ d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [u_sel3 u_sel2 u_sel1 u_sel0 u_bypass u_buf_en u_ready u_unlocked
++ u_trim6 u_trim5 u_trim4 u_trim3 u_trim2 u_trim1 u_trim0] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n
 
 * Controller output stages, which collapse with VCCD as the logic's own would
@@ -37,6 +43,13 @@ Bbyp bypass 0 V = v(u_bypass) * v(vccd)
 Bbuf buf_en 0 V = v(u_buf_en) * v(vccd)
 Brdy ready 0 V = v(u_ready) * v(vccd)
 Bunl unlocked 0 V = v(u_unlocked) * v(vccd)
+Btrim0 trim0 0 V = v(u_trim0) * v(vccd)
+Btrim1 trim1 0 V = v(u_trim1) * v(vccd)
+Btrim2 trim2 0 V = v(u_trim2) * v(vccd)
+Btrim3 trim3 0 V = v(u_trim3) * v(vccd)
+Btrim4 trim4 0 V = v(u_trim4) * v(vccd)
+Btrim5 trim5 0 V = v(u_trim5) * v(vccd)
+Btrim6 trim6 0 V = v(u_trim6) * v(vccd)
 
 * Inputs through the source resistance
 RIN0 node0 in0 10k
@@ -47,14 +60,14 @@ RIN3 node3 in3 10k
 * Port
 XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
 
-* Trim code 0, the untrimmed buffer
-VTRIM0 trim0 0 0
-VTRIM1 trim1 0 0
-VTRIM2 trim2 0 0
-VTRIM3 trim3 0 0
-VTRIM4 trim4 0 0
-VTRIM5 trim5 0 0
-VTRIM6 trim6 0 0
+* Trim request at code 0, the untrimmed buffer
+VREQT0 req_t0 0 0
+VREQT1 req_t1 0 0
+VREQT2 req_t2 0 0
+VREQT3 req_t3 0 0
+VREQT4 req_t4 0 0
+VREQT5 req_t5 0 0
+VREQT6 req_t6 0 0
 
 * Tester: 100 ohm to the probe point, then 20 pF and 1 Mohm
 RPAD pad tester 100

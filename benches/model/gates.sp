@@ -20,7 +20,7 @@ VBUFEN bufen 0 {vccd}
 VN0 node0 0 0.2
 VN1 node1 0 0.7
 VN2 node2 0 1.4
-VN3 node3 0 1.8
+VN3 node3 0 {vccd}
 RIN0 node0 in0 10k
 RIN1 node1 in1 10k
 RIN2 node2 in2 10k
