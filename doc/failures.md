@@ -134,3 +134,7 @@ The controller now holds the break one more clock when a bypass request finds `b
 A read of IN0 at 0.2 V, then IN1 at 1.4 V requested, then `en_req` dropped 200 ns later inside the break, then an enable with IN2 at 0.7 V. At ss_cold the transient stopped with "timestep too small" at 14.63 us, with PADI at -0.1 V on the protection diode's inner node. At tt and ff_hot it completed with PADI 25 to 87 mV below VSS. The power-down pulled stage1 from about 1.6 V down by 1.1 to 1.2 V through XMOFFS. Cc carried that step to the output while the pad's 20 pF still held the 0.2 V of the last read, so PADI went below VSS. The pull-down on stage1 was the cause, not the order of the switches, because any switch that moves stage1 moves the output with it.
 
 The second stage is now powered down by a switch in M6's source (XMOFFS, 40/0.5 in four fingers, about 110 ohm at 50 uA). It opens M6 and leaves stage1 where it was, so the output only drifts up through the M7 load, which the bank turns off with VBP. The disable bench runs the case at every corner, and its rows hold the input kick at that edge, the read after the next enable and the lowest PADI, so a stall leaves the rows without a figure and fails them. At tt, ss_cold and ff_hot PADI now stays above 74, 79 and 69 mV, the kick is 20.4, 16.1 and 23.5 mV, and the read after the enable is within 0.38, 0.37 and 0.41 mV (schematic, `signoff sim signoff/bectap.toml disable --corner CORNER --schematic`).
+
+## The model's wake no longer fitted the buffer with its new power-down
+
+With the power-down switch moved into M6's source, the model bench at tt stopped in its parameter script with "no bias delay fits both wakes". The old wake law rested on STAGE1 pulled to VSS while the buffer was off, so that M7 raised the output until the first stage lifted M6's gate. Now STAGE1 floats on Cc while the buffer is off and keeps its level. On the enable M6 pulls the output back to the level it had before the disable, or to at most 2.2 V below a pad forced above that (at tt), and the loop then slews on from there. The model's wake now follows that law with one fitted figure, the headroom below VDDA (buffer_wake_headroom), in place of the bias delay, the wake rise and the takeover level. The buffer run checks the law on the wake from 0.3 V, where it misses by 23.5 mV at tt, and the model rows hold at every corner.
