@@ -161,6 +161,7 @@ while state le last_state
   end
   if state eq 1
     let os_plus_zero = os
+    let os_found = os
     let os_sign = -1 + 2 * (os lt 0)
   end
   if state eq 2
@@ -169,12 +170,7 @@ while state le last_state
   if (state ge 3) & (state le 8)
     if os * os_sign lt 0
       let found = code
-    end
-  end
-  if state eq 8
-    let os_found = os
-    if found eq 0
-      let os_found = os_plus_zero
+      let os_found = os
     end
   end
   if state eq 9

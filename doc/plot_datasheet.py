@@ -136,7 +136,7 @@ def trim(run, out):
                       color=colour, alpha=0.7, label=None if position else name.split("_")[0])
     axes.set_xticks([0, 1, 2], ["-40 C", "27 C", "125 C"])
     axes.set_ylabel("input offset (mV)")
-    axes.set_title("Offset before and after the 27 C trim, schematic, tt", fontsize=9)
+    axes.set_title("Offset of 40 samples before and after the 27 C trim, core extracted, tt", fontsize=9)
     axes.legend(fontsize=8)
     save(fig, os.path.join(out, "datasheet_trim.png"))
 

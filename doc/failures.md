@@ -138,3 +138,7 @@ The second stage is now powered down by a switch in M6's source (XMOFFS, 40/0.5 
 ## The model's wake no longer fitted the buffer with its new power-down
 
 With the power-down switch moved into M6's source, the model bench at tt stopped in its parameter script with "no bias delay fits both wakes". The old wake law rested on STAGE1 pulled to VSS while the buffer was off, so that M7 raised the output until the first stage lifted M6's gate. Now STAGE1 floats on Cc while the buffer is off and keeps its level. On the enable M6 pulls the output back to the level it had before the disable, or to at most 2.2 V below a pad forced above that (at tt), and the loop then slews on from there. The model's wake now follows that law with one fitted figure, the headroom below VDDA (buffer_wake_headroom), in place of the bias delay, the wake rise and the takeover level. The buffer run checks the law on the wake from 0.3 V, where it misses by 23.5 mV at tt, and the model rows hold at every corner.
+
+## The trim search reported the offset of a rejected code
+
+The first whole run gave a trimmed offset at 27 C that differed from the search's residual at the same code by up to 0.2 mV in most samples. The search took its residual from the last bit's trial, which is the offset at the rejected code whenever the LSB overshoots, and compared the two neighbours against that figure. The bench now keeps the offset of each accepted code, starting from code 0, so the residual and the choice among the neighbours use the offset at the found code.
