@@ -44,32 +44,52 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 00d953a. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
+Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 6c610aa. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Read error through the whole port (read, read_typical) | at most 3 mV | 0.584 mV | 0.605 mV | 0.566 mV | transistors |
-| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.46 us | 4.02 us | 3.46 us | transistors |
-| Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 69.7 deg | 75.5 deg | 63.6 deg | transistors |
-| Leakage into any input (leakage) | at most 5 nA | - | - | 2.46 nA | transistors |
+| Read error through the whole port (read, read_typical) | at most 3 mV | 0.631 mV | 0.639 mV | 0.649 mV | transistors |
+| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.35 us | 3.74 us | 3.53 us | transistors |
+| Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.7 deg | 74.1 deg | 61.0 deg | transistors |
+| Leakage into any input (leakage) | at most 5 nA | - | - | 2.65 nA | transistors |
 | Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.28 kohm | 1.48 kohm | 1.28 kohm | transistors |
-| Enabled supply current (idd_enabled) | at most 180 uA | 69.4 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 25.8 nA | transistors |
-| Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 44.7 uVrms | 36.6 uVrms | 57.5 uVrms | transistors, `.noise` |
-| Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.011 mV | 0.021 mV | 0.059 mV | transistors |
-| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.23 ns | 3.43 ns | 3.30 ns | transistors |
-| Paths closed and buffer on during power sequencing (powerseq_paths, powerseq_buffer) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 41.8 mV | 43.7 mV | 36.5 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 508 ns | 529 ns | 453 ns | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 7.92 % | 11.06 % | 8.56 % | model and transistors |
-| Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.430 mV | 0.443 mV | 0.416 mV | model |
+| Enabled supply current (idd_enabled) | at most 180 uA | 70.8 uA | - | - | transistors |
+| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 29.7 nA | transistors |
+| Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.2 uVrms | transistors, `.noise` |
+| Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
+| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.20 ns | 3.38 ns | 3.29 ns | transistors |
+| Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
+| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 22.8 mV | 21.4 mV | 28.4 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 525 ns | 453 ns | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 21.5 mV | 16.9 mV | 24.9 mV | transistors |
+| Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 79 mV | 69 mV | transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 6.67 % | 9.99 % | 8.78 % | model and transistors |
+| Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.4 ns | - | - | routed controller |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.147 ns | - | - | routed controller |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.5 ns | - | - | routed controller |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.146 ns | - | - | routed controller |
 
-The offset is untrimmed. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt: 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C with the core extracted (offset_sigma), and 1.29, 1.28 and 1.27 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV. No trim is built, and a tester that needs better must calibrate the offset out.
+The offset in the table's rows is untrimmed, as the specification gives it. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0: 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C with the core extracted (offset_sigma), and 1.28, 1.27 and 1.26 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV.
+
+The trim's figures come from two runs, both with the core extracted. The search figures come from `signoff sim signoff/bectap.toml trim --corner tt` on commit a2746b3, with 40 fixed-seed samples. The sweep figures (step, full scale, worst step and zero codes) come from the whole run above, because the later fix changed only the search.
+
+| Figure | Row and limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.099 mV | - | - |
+| Trimmed offset at 27 C, sigma of 40 samples | none | 0.059 mV | - | - |
+| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.194 mV | - | - |
+| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.270 mV | - | - |
+| Step, referred to the input | trim_step, 0.15 to 0.25 mV | 0.189 mV | 0.169 mV | 0.223 mV |
+| Full scale, the smaller of the two signs | trim_range, at least 5.5 mV | 11.9 mV | 10.6 mV | 14.0 mV |
+| Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
+| Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
+
+The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. Over the 40 samples the worst step at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+
+The buffer's rows hold at both full-scale codes as well. `make fullscale` ran the stability, settle, noise, supply and kick benches on the schematic at codes -63 and +63, at tt and at ff_hot. Against code 0 the worst phase margin moved by at most 0.5 deg (61.2 deg at ff_hot and -63), the settling time by at most 0.03 us, the noise by at most 2.8 uVrms, the enabled supply current by at most 0.5 uA, and the kick and the break not at all within 0.1 mV and 5 ns.
 
 The noise is an estimate from `.noise` of the enabled buffer, because ngspice's devices make no noise in a transient.
 
@@ -116,11 +136,11 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 
 ## Model
 
-`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake from the charge left on Cc, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. `benches/model_params.sh` makes its parameters at the corner from three block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, and the gate lines of three closing channels), and `benches/model.sh` runs the settle bench's requests on the model and on the transistors. The model settles within 11.1 % of the transistors at every corner (model_settle). It runs 74 us of the port in about 8 s, against about 70 s for ngspice.
+`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake, in which M6 pulls the output back toward the level it held before the disable, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. `benches/model_params.sh` makes its parameters at the corner from four block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, the buffer's offset over trim codes from -63 to +63, and the gate lines of three closing channels), and `benches/model.sh` runs the settle bench's requests on the model and on the transistors. The model settles within 10.0 % of the transistors at every corner (model_settle).
 
 ## Curves
 
-The curves come from the same run of `signoff run signoff/bectap.toml` as the table, and `make datasheet-png` redraws them with `doc/plot_datasheet.py`. The settling curve is the model bench's transistor run (core extracted) beside the model at tt. The phase margin is the stability bench's, with the core extracted. The bypass resistance is the model bench's switch run on the schematics of the mux and the protection, channel and bypass switch in series with the protection resistor. The histogram holds offset_sigma's 40 samples at 27 C, with the core extracted.
+The curves come from the same run of `signoff run signoff/bectap.toml` as the table, and `make datasheet-png` redraws them with `doc/plot_datasheet.py`. The settling curve is the model bench's transistor run (core extracted) beside the model at tt. The phase margin is the stability bench's, with the core extracted. The bypass resistance is the model bench's switch run on the schematics of the mux and the protection, channel and bypass switch in series with the protection resistor. The histogram holds offset_sigma's 40 samples at 27 C, with the core extracted. The trim plot comes from the later trim run named in the trim table. It holds its 40 samples at tt, each at code 0 and at the code found at 27 C, at the three temperatures.
 
 ![Settling after a channel switch](datasheet_settle.png)
 
@@ -130,19 +150,22 @@ The curves come from the same run of `signoff run signoff/bectap.toml` as the ta
 
 ![Offset over the mismatch samples](datasheet_offset.png)
 
+![Offset before and after the trim](datasheet_trim.png)
+
 ![Drawn buffer core](bectap_buffer_core.png)
 
 ## Area
 
-The drawn buffer core measures 6016 um2 (bectap_buffer_core.area_um2, from `signoff run signoff/bectap_buffer_core.toml`). The rest of the port is not drawn, so its area is an estimate. `doc/area_estimate.py` sums every device's own area through the schematics (a MOS with 0.29 um of diffusion on each side) and scales it by 5.54, the ratio of the drawn core's area to its own devices, which covers guard rings, dummies and wiring. MIM capacitors and standard cells are counted at their own area. The controller's area is the die of its routed block from the OpenROAD flow, at 40 % utilisation. Wiring between the blocks is not counted.
+The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `signoff run signoff/bectap_buffer_core.toml`). The rest of the port is not drawn, so its area is an estimate. `doc/area_estimate.py 3218.5` sums every device's own area through the schematics (a MOS with 0.29 um of diffusion on each side) and scales it by 2.96, the ratio of the drawn core's area to its own devices, which covers guard rings, dummies and wiring. MIM capacitors and standard cells are counted at their own area. The controller's area is its cell area from the OpenROAD flow at 51 % utilisation. Wiring between the blocks is not counted. The factor fell from 5.54 with the first drawn core to 2.96 with the second, so the undrawn blocks are estimated as densely as the redrawn core.
 
 | Block | Estimated area (um2) |
 |---|---|
-| bectap_mux | 5530 |
-| bectap_buffer (drawn core included, Cc is 3481) | 10294 |
-| bectap_lshift (MIM on the gate lines 1492) | 4442 |
-| bectap_bias | 831 |
-| bectap_protect | 301 |
-| Control input buffers | 30 |
-| bectap_ctrl (routed die, 314 cells) | 6547 |
-| Whole port, without the pad | about 28000 |
+| bectap_mux | 2952 |
+| bectap_buffer (drawn core and trim included, Cc is 3481) | 10099 |
+| bectap_trim, within the buffer | 2850 |
+| bectap_lshift (MIM on the gate lines 1492) | 3687 |
+| bectap_bias | 443 |
+| bectap_protect | 161 |
+| Control input buffers | 65 |
+| bectap_ctrl (cells at 51 % utilisation) | 7840 |
+| Whole port, without the pad | about 25000 |
