@@ -1,19 +1,20 @@
 # Bectap
 
-Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, built from the g5v0d10v5 devices for VDDA of 3.0 to 3.6 V over -40 to 125 C. A production tester reads the bandgap, the LDO feedback tap and the temperature sensor's VBE on one pad through a unity-gain buffer. In bypass the buffer is powered down with its output high-impedance, and the tester reaches any of the four nodes directly, the LDO rail too. The buffer's offset is untrimmed.
+Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, built from the g5v0d10v5 devices for VDDA of 3.0 to 3.6 V over -40 to 125 C. A production tester reads the bandgap, the LDO feedback tap and the temperature sensor's VBE on one pad through a unity-gain buffer. In bypass the buffer is powered down with its output high-impedance, and the tester reaches any of the four nodes directly, the LDO rail too. A 7-bit sign-magnitude code trims the buffer's offset, and code 0 leaves it untrimmed.
 
 ```
  IN0 bandgap  -+--------------------+ BUS +---------------+ PADI +----------------+
  IN1 LDO tap  -| bectap_mux          |---->| bectap_buffer |----->| bectap_protect |--- PAD
  IN2 VBE      -| 4 T-switches, guard |  +--| 2-stage Miller|--+-->| Rs, 2 diodes   |
  IN3 LDO rail -| bypass, BUS park    |--+  | (drawn core)  |  |   +----------------+
-               +--------------------+   +---------------+  |
-                 ^ slow ON/ONB, open phases  guard <-- PADI -+
+               +--------------------+   | bectap_trim   |  |
+                 ^ slow ON/ONB,         +---------------+  |
+                   open phases            ^ TRIM[6:0]       guard <-- PADI
               +-----------------------+    +-------------+
-              | bectap_lshift x6      |    | bectap_bias |<-- IREF 5 uA
+              | bectap_lshift x13     |    | bectap_bias |<-- IREF 5 uA
               | and VCCD-low hold     |    +-------------+
               +-----------------------+         ^ VBP, enable
-                    ^ sel[3:0], byp, buf_en (1.8 V)
+                    ^ sel[3:0], byp, buf_en, trim[6:0] (1.8 V)
  clk, rst_n, test_pin, requests --> bectap_ctrl (SystemVerilog) --> ready, unlocked
 ```
 
@@ -21,66 +22,102 @@ A channel closes slowly and opens in about 200 ns. Each shifter bit that drives 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 00d953a, which ended in SIGNOFF PASS. In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
+All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 6c610aa, which ended in SIGNOFF PASS. The trim's rows come from a later run of the trim bench alone, after a fix to the bench's search (see Offset trim). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Read error through the whole port (read, read_typical) | at most 3 mV | 0.584 mV | 0.605 mV | 0.566 mV | transistors |
-| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.46 us | 4.02 us | 3.46 us | transistors |
-| Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 69.7 deg | 75.5 deg | 63.6 deg | transistors |
-| Leakage into any input (leakage) | at most 5 nA | - | - | 2.46 nA | transistors |
+| Read error through the whole port (read, read_typical) | at most 3 mV | 0.631 mV | 0.639 mV | 0.649 mV | transistors |
+| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.35 us | 3.74 us | 3.53 us | transistors |
+| Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.7 deg | 74.1 deg | 61.0 deg | transistors |
+| Leakage into any input (leakage) | at most 5 nA | - | - | 2.65 nA | transistors |
 | Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.28 kohm | 1.48 kohm | 1.28 kohm | transistors |
-| Enabled supply current (idd_enabled) | at most 180 uA | 69.4 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 25.8 nA | transistors |
-| Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 44.7 uVrms | 36.6 uVrms | 57.5 uVrms | transistors, `.noise` |
-| Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.011 mV | 0.021 mV | 0.059 mV | transistors |
-| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.23 ns | 3.43 ns | 3.30 ns | transistors |
-| Paths closed and buffer on during power sequencing (powerseq_paths, powerseq_buffer) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 41.8 mV | 43.7 mV | 36.5 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 508 ns | 529 ns | 453 ns | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 7.92 % | 11.06 % | 8.56 % | model and transistors |
-| Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.430 mV | 0.443 mV | 0.416 mV | model |
+| Enabled supply current (idd_enabled) | at most 180 uA | 70.8 uA | - | - | transistors |
+| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 29.7 nA | transistors |
+| Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.2 uVrms | transistors, `.noise` |
+| Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
+| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.20 ns | 3.38 ns | 3.29 ns | transistors |
+| Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
+| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 22.8 mV | 21.4 mV | 28.4 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 525 ns | 453 ns | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 21.5 mV | 16.9 mV | 24.9 mV | transistors |
+| Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 79 mV | 69 mV | transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 6.67 % | 9.99 % | 8.78 % | model and transistors |
+| Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.4 ns | - | - | routed controller |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.147 ns | - | - | routed controller |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.5 ns | - | - | routed controller |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.146 ns | - | - | routed controller |
 
-The untrimmed offset is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt. With the core extracted it is 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C (offset_sigma), and on the schematic 1.29, 1.28 and 1.27 mV (offset_sigma_schematic), against 3 mV and the 1.5 mV stretch goal.
+The untrimmed offset is the specification's row. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0. With the core extracted it is 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C (offset_sigma), and on the schematic 1.28, 1.27 and 1.26 mV (offset_sigma_schematic), against 3 mV and the 1.5 mV stretch goal.
 
-The worst kick is the disable, where the buffer powers down while the channel is still opening and IN2 is pulled 44 mV below its source. Before the switches were phased and slowed, the kick bench read 1395 mV at tt on the schematic. The park and the slow closing edge cost settling time, which went from 2.4 to about 4 us, still well inside the row. The history of that repair is in `doc/failures.md`.
+The rows disable_kick, disable_read and disable_padi are the project's own. Their bench reads IN0 at 0.2 V, requests IN1 at 1.4 V, drops `en_req` 200 ns later inside the break, and then enables a read of IN2 at 0.7 V. The second stage is powered down by a switch in M6's source, so PADI stays above VSS through the disable. The history of that repair is in `doc/failures.md`.
 
-Every block was also run outside CI at six crossings of process, supply, temperature and passives, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`. Those runs were made before the model and the controller's bypass fix, which changed no analog block.
+Every block was also run outside CI at six crossings of process, supply, temperature and passives, the trim and the disable in a break included, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
+
+## Offset trim
+
+A current of 6 nA a unit is sunk from one side of the first stage's mirror, through binary-weighted sinks of 1 to 32 units (`spice/bectap_trim.spice`). TRIM[6] picks the side, STAGE1 for a positive code and the mirror's diode for a negative one, and TRIM[5:0] the number of units. A step is the unit current over the pair's gm, so it follows ID/gm of the pair over temperature as the offset of a current mismatch does. The unit's reference is a stack of sixteen of the bias bank's 5.6/1 um devices at VBP into a diode of 32 units, so the step tracks IREF. Code 0 opens both sign switches and sinks nothing, and the seven extra shifter bits are held at code 0 while VCCD is low. The controller registers the code only while the port is unlocked and restarts its settle count on each change.
+
+The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also sweeps all 127 distinct levels to give the step, the full scale of each sign, the worst of the 126 steps between levels, and both zero codes against the buffer with its sign switches open. Its rows are the project's own.
+
+The trim's figures come from two runs, both with the core extracted. The search figures come from `signoff sim signoff/bectap.toml trim --corner tt` on commit a2746b3, with 40 fixed-seed samples. The sweep figures (step, full scale, worst step and zero codes) come from the whole run above, because the later fix changed only the search.
+
+| Figure | Row and limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.099 mV | - | - |
+| Trimmed offset at 27 C, sigma of 40 samples | none | 0.059 mV | - | - |
+| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.194 mV | - | - |
+| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.270 mV | - | - |
+| Step, referred to the input | trim_step, 0.15 to 0.25 mV | 0.189 mV | 0.169 mV | 0.223 mV |
+| Full scale, the smaller of the two signs | trim_range, at least 5.5 mV | 11.9 mV | 10.6 mV | 14.0 mV |
+| Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
+| Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
+
+The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. Over the 40 samples the worst step at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+
+The buffer's rows must hold at both full-scale codes as well as at code 0. `make fullscale` writes copies of the stability, settle, noise, supply and kick benches with the trim at +63 and at -63 (`benches/fullscale.py`, outputs in `build/fullscale/`) and runs them with `signoff sim` on the schematic. It was run once at tt and once at ff_hot (`make fullscale FULLSCALE_CORNER=ff_hot`), the corner of the least phase margin. Code 0 comes from `signoff sim signoff/bectap.toml BENCH --corner CORNER --schematic` on the same circuits. The disabled current is taken while the port is locked, where the controller holds the code at 0, so it does not change with the requested code.
+
+| Figure, schematic | Limit | tt, -63 | tt, 0 | tt, +63 | ff_hot, -63 | ff_hot, 0 | ff_hot, +63 |
+|---|---|---|---|---|---|---|---|
+| Phase margin, worst of 5 to 30 pF and 0.2 and 1.4 V | at least 55 deg | 67.8 deg | 68.3 deg | 68.0 deg | 61.2 deg | 61.7 deg | 61.4 deg |
+| Settling to 1 mV | at most 10 us | 3.38 us | 3.35 us | 3.34 us | 3.52 us | 3.52 us | 3.49 us |
+| Output noise, 10 Hz to 1 MHz | at most 150 uVrms | 45.4 uVrms | 42.7 uVrms | 44.3 uVrms | 57.6 uVrms | 54.8 uVrms | 56.6 uVrms |
+| Enabled supply current | at most 180 uA | 70.4 uA | 70.8 uA | 70.4 uA | 72.6 uA | 73.0 uA | 72.5 uA |
+| Worst input kick | at most 100 mV | 22.6 mV | 22.6 mV | 22.6 mV | 28.4 mV | 28.4 mV | 28.4 mV |
+| Least break at the switches | at least 0 ns | 503 ns | 503 ns | 508 ns | 453 ns | 453 ns | 453 ns |
 
 ## Model and controller
 
-The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Its parameters come from block runs that the model bench makes at the corner through signoff's header and netlist, and the bench then runs the settle bench's requests on the model and on the transistors. The model's settling time is within 11.1 % of the transistors' at every corner. It also checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable and every channel change, and its worst error is 0.44 mV.
+The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Its parameters come from four block runs that the model bench makes at the corner through signoff's header and netlist, and the bench then runs the settle bench's requests on the model and on the transistors. The trim adds the code times its step to the model's offset, and the step is the slope of the buffer's offset over codes from -63 to +63 in the trim block run (0.189 mV at tt). The model's settling time is within 10.0 % of the transistors' at every corner. It also checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes, and its worst error is 0.51 mV.
 
-The controller's testbench `tests/bectap_ctrl_tb.sv` runs 83 directed cases and 200 constrained-random requests (seed 7411) around the model and checks every rule of the controller, with 133 pad checks at a rise of `ready`. It found the bypass closing on the clock that turned the buffer off, when a bypass request met the last clock of a channel change's break. The controller now holds the break one more clock in that case. The reset test drives X on every input before reset and finds no unknown output after it.
+The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 109 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903) around the model and checks every rule of the controller, with 197 pad checks at a rise of `ready`, the worst at 0.730 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, and no trim code during reset or while locked.
 
-The flow bench takes the controller through the stock OpenROAD flow on sky130hd at 10 MHz. It is routed with no violation, and over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, the worst setup slack is 75.4 ns and the worst hold slack 0.147 ns. Each output is loaded with the port's control pin, measured at tt, and 30 fF of wire. The routed block has 314 cells on a 6547 um2 die.
+The flow bench takes the controller through the stock OpenROAD flow on sky130hd at 10 MHz. It is routed with no violation, and over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, the worst setup slack is 75.5 ns and the worst hold slack 0.146 ns. Each output is loaded with the port's control pin, measured at tt, and 30 fF of wire. The routed design has 3998 um2 of cells at 51 % utilisation (the flow's own report).
 
 ## Planted faults
 
-The faults check of the same run caught all three planted faults, each a patch to a copy of the project.
+The faults check of the same run caught all four planted faults, each a patch to a copy of the project.
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | input_kick, 620 to 658 mV |
-| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 70 to 256 mV |
-| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 584 failed checks |
+| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | input_kick, 593 to 723 mV |
+| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 3.09 to 12.9 mV |
+| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 527 failed checks |
+| `tests/faults/trim_sign_swapped.patch` | The trim's two sign switches on each other's gate line | trim_step, -0.169 to -0.223 mV |
 
-With Cc planted, the model bench extracted a slew rate of 0.15 to 0.24 V/us in place of 0.51 to 0.66 V/us and a unity-gain frequency of 0.18 to 0.19 MHz in place of 0.70 to 0.71 MHz, and the model's settling time grew from 3.2 to 3.7 us to 8.3 to 9.4 us. On that slower circuit the model's settling time differs from the transistors' by 23 to 32 %, so the 20 % agreement holds for the design as it stands and not for a buffer four times slower. The layout fault of the core's configuration is described below.
+The layout fault of the core's configuration is described below.
 
 ## Drawn buffer core
 
-The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror, the tail M5 and the mirror's power-down switch), is the one drawn block. `layout/bectap_buffer_core.tcl` places the kit's Magic device generators and wires them by hand, and `make layout` writes `build/layout/bectap_buffer_core.gds`. The pair's eight 15/5 um segments stand in two rows, ABBA over BAAB, with a shorted dummy at each end of each row. The mirror is one row of four 6.16/16 um segments, ABBA between two dummies, with the switch at its end. Every device has its own guard ring, tied to VDDA in the pair's n-well and to VSS around the NMOS. The cell measures 6016 um2. `make layout-png` redraws `doc/bectap_buffer_core.png` from the GDS.
+The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror, the tail M5, the mirror's power-down switch and two antenna diodes), is the one drawn block. `layout/bectap_buffer_core.tcl` places the kit's Magic device generators and wires them by hand, and `make layout` writes `build/layout/bectap_buffer_core.gds`. The pair's eight 15/5 um segments stand in two rows, ABBA over BAAB, with a dummy at each row end, and the A and B centroids and second moments are equal (x2 54.95 um2, y2 66.50 um2). The mirror's four 6.16/16 um segments are turned and stand D A B B A D under the pair at a 7.78 um pitch, where mirror A and B differ by 121 um2 in x2. Neighbouring guard rings share their sides. The tail M5 is one 5.6/1 um unit of the bias bank between two dummies, and a 0.6 x 0.6 um diode_pw2nd_05v5 sits on ENB and on VBP, which reach long routes at the top level. The cell measures 3218.5 um2. `make layout-png` redraws `doc/bectap_buffer_core.png` from the GDS and prints the metal over every gate and the second moments.
 
 ![Buffer core layout](doc/bectap_buffer_core.png)
 
-`signoff run signoff/bectap_buffer_core.toml` on 2026-12-25 ends in SIGNOFF PASS. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 14 devices and 7 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. Its one row, the offset sigma on the extracted core at tt over 40 fixed-seed samples, reads 1.21 mV at -40 C, 1.19 mV at 27 C and 1.18 mV at 125 C against 3 mV.
+Metal covers 7.52 um2 (10 %) of every pair gate and none of any mirror gate. The gate tracks swap between the rows, so INP and INN each load 37.4 fF, and the tail's riser and tracks run between MIRROR and STAGE1 (6.80 and 6.33 fF). Every via has two cuts. Magic's antenna check with the kit's rules, which `make layout` runs on a flattened copy, finds no violation.
 
-The mirror was lengthened from 8 to 16 um to keep the stretch offset goal with a margin, because a wider mirror at the same current only moved to a higher gm/ID. The extracted wiring on STAGE1 adds some 40 fF at M6's gate, and the longer mirror puts its pole near 3 MHz, so the worst phase margin fell from 69.3 degrees on the first schematic to 63.6 degrees at ff_hot with 30 pF and the input at 1.4 V.
+`signoff run signoff/bectap_buffer_core.toml` on 2026-12-25 ends in SIGNOFF PASS. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0213 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
 
 ## Getting started
 
@@ -98,13 +135,15 @@ The second runs every test and then `signoff run` on each configuration in `sign
 make check
 ```
 
-CI runs `.ci/run`, which installs what is missing and then calls `make check`. The whole sign-off of `signoff/bectap.toml` took 11 minutes on 8 cores on 2026-12-25, the faults check included. The crossing runs take about 40 minutes and stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+CI runs `.ci/run`, which installs what is missing and then calls `make check`. The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (51 minutes on 2026-12-25, four runs at a time with two signoff workers each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+
+The Makefile takes the kit from `$PDK_ROOT`, and from `/opt/pdk` when it is not set. It stops with a message that names PDK_ROOT when no sky130A kit is found there.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a block, the top level `bectap`, and the sizing sheets of the buffer, its core and the bias bank |
+| `spice/` | One subcircuit a block, the top level `bectap`, and the sizing sheets of the buffer, its core, its trim and the bias bank |
 | `layout/` | The Magic script that draws the buffer core |
 | `rtl/` | The controller |
 | `model/` | The port's real-number model and the model bench's sequences |
