@@ -36,6 +36,7 @@ XBUF bus padi padi vbp en enb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 v
 RLOAD padi 0 1meg
 
 .csparam vmax = {vdd}
+.csparam sampled = {MC_MM_SWITCH}
 
 .control
 save v(vdda) v(padi) v(bus) v(vbp) i(VDDA)
@@ -48,6 +49,12 @@ let failed = 0
 * of the 126 nonzero codes from -63 to +63.
 let state = 0
 let last_state = 137
+
+* A mismatch sample is used only for the search and the trimmed offset, so it
+* stops before the sweep, which takes nine tenths of a run.
+if sampled ne 0
+  let last_state = 11
+end
 let found = 0
 let trial = 0
 let os_untrimmed = 0
@@ -226,20 +233,6 @@ if failed > 0
   echo "worst_step_lsb = nan"
   echo "zero_error_mv = nan"
 else
-  * figures of the sweep
-  let step_mv = (sweep[126] - sweep[0]) / 126
-  let range_plus = sweep[126] - sweep[63]
-  let range_minus = sweep[63] - sweep[0]
-  let range_mv = (range_plus + range_minus - abs(range_plus - range_minus)) / 2
-  let steps = (sweep[1,126] - sweep[0,125]) / step_mv
-  let worst_step_lsb = 1
-  let index = 0
-  while index lt 126
-    if abs(steps[index] - 1) gt abs(worst_step_lsb - 1)
-      let worst_step_lsb = steps[index]
-    end
-    let index = index + 1
-  end
   let zero_plus = abs(os_plus_zero - os_untrimmed)
   let zero_minus = abs(os_minus_zero - os_untrimmed)
   let zero_error_mv = (zero_plus + zero_minus + abs(zero_plus - zero_minus)) / 2
@@ -250,12 +243,29 @@ else
   echo "code = $&found"
   echo "residual_mv = $&residual_mv"
   echo "trimmed_mv = $&os_trimmed"
-  echo "step_mv = $&step_mv"
-  echo "range_plus_mv = $&range_plus"
-  echo "range_minus_mv = $&range_minus"
-  echo "range_mv = $&range_mv"
-  echo "worst_step_lsb = $&worst_step_lsb"
   echo "zero_error_mv = $&zero_error_mv"
+
+  * figures of the sweep
+  if sampled eq 0
+    let step_mv = (sweep[126] - sweep[0]) / 126
+    let range_plus = sweep[126] - sweep[63]
+    let range_minus = sweep[63] - sweep[0]
+    let range_mv = (range_plus + range_minus - abs(range_plus - range_minus)) / 2
+    let steps = (sweep[1,126] - sweep[0,125]) / step_mv
+    let worst_step_lsb = 1
+    let index = 0
+    while index lt 126
+      if abs(steps[index] - 1) gt abs(worst_step_lsb - 1)
+        let worst_step_lsb = steps[index]
+      end
+      let index = index + 1
+    end
+    echo "step_mv = $&step_mv"
+    echo "range_plus_mv = $&range_plus"
+    echo "range_minus_mv = $&range_minus"
+    echo "range_mv = $&range_mv"
+    echo "worst_step_lsb = $&worst_step_lsb"
+  end
 end
 .endc
 .end

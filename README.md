@@ -60,7 +60,7 @@ Every block was also run outside CI at six crossings of process, supply, tempera
 
 A current of 6 nA a unit is sunk from one side of the first stage's mirror, through binary-weighted sinks of 1 to 32 units (`spice/bectap_trim.spice`). TRIM[6] picks the side, STAGE1 for a positive code and the mirror's diode for a negative one, and TRIM[5:0] the number of units. A step is the unit current over the pair's gm, so it follows ID/gm of the pair over temperature as the offset of a current mismatch does. The unit's reference is a stack of sixteen of the bias bank's 5.6/1 um devices at VBP into a diode of 32 units, so the step tracks IREF. Code 0 opens both sign switches and sinks nothing, and the seven extra shifter bits are held at code 0 while VCCD is low. The controller registers the code only while the port is unlocked and restarts its settle count on each change.
 
-The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also sweeps all 127 distinct levels to give the step, the full scale of each sign, the worst of the 126 steps between levels, and both zero codes against the buffer with its sign switches open. Its rows are the project's own.
+The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also measures both zero codes against the buffer with its sign switches open. Without mismatch it then sweeps all 127 distinct levels to give the step, the full scale of each sign and the worst of the 126 steps between levels. A mismatch sample stops before that sweep, which would take nine tenths of its run. Its rows are the project's own.
 
 The trim's figures come from two runs, both with the core extracted. The search figures come from `signoff sim signoff/bectap.toml trim --corner tt` on commit a2746b3, with 40 fixed-seed samples. The sweep figures (step, full scale, worst step and zero codes) come from the whole run above, because the later fix changed only the search.
 
@@ -75,7 +75,7 @@ The trim's figures come from two runs, both with the core extracted. The search 
 | Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
 | Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
 
-The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. Over the 40 samples the worst step at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
 
 The buffer's rows must hold at both full-scale codes as well as at code 0. `make fullscale` writes copies of the stability, settle, noise, supply and kick benches with the trim at +63 and at -63 (`benches/fullscale.py`, outputs in `build/fullscale/`) and runs them with `signoff sim` on the schematic. It was run once at tt and once at ff_hot (`make fullscale FULLSCALE_CORNER=ff_hot`), the corner of the least phase margin. Code 0 comes from `signoff sim signoff/bectap.toml BENCH --corner CORNER --schematic` on the same circuits. The disabled current is taken while the port is locked, where the controller holds the code at 0, so it does not change with the requested code.
 

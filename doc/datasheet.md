@@ -87,7 +87,7 @@ The trim's figures come from two runs, both with the core extracted. The search 
 | Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
 | Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
 
-The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. Over the 40 samples the worst step at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
 
 The buffer's rows hold at both full-scale codes as well. `make fullscale` ran the stability, settle, noise, supply and kick benches on the schematic at codes -63 and +63, at tt and at ff_hot. Against code 0 the worst phase margin moved by at most 0.5 deg (61.2 deg at ff_hot and -63), the settling time by at most 0.03 us, the noise by at most 2.8 uVrms, the enabled supply current by at most 0.5 uA, and the kick and the break not at all within 0.1 mV and 5 ns.
 
