@@ -135,7 +135,7 @@ The second runs every test and then `signoff run` on each configuration in `sign
 make check
 ```
 
-CI runs `.ci/run`, which installs what is missing and then calls `make check`. The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (51 minutes on 2026-12-25, four runs at a time with two signoff workers each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+CI runs `.ci/run`, which installs what is missing and then calls `make check`. On 2026-12-25 it took 35 minutes (2082 s) on 8 cores from a clean clone of b00d239, of which 1185 s went to the rows of `signoff/bectap.toml` and 764 s to its faults check. That is more than the 20 minutes that CI should take. The work is about 186 CPU minutes, so the order of the runs alone cannot bring it under 20 minutes. The largest single runs are the power-sequencing bench (about 530 s a corner), the controller's testbench (about 500 s on one core, run again for its planted fault) and the model bench (about 400 s a corner). The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (51 minutes on 2026-12-25, four runs at a time with two signoff workers each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
 
 The Makefile takes the kit from `$PDK_ROOT`, and from `/opt/pdk` when it is not set. It stops with a message that names PDK_ROOT when no sky130A kit is found there.
 
