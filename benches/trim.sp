@@ -56,7 +56,6 @@ if sampled ne 0
   let last_state = 11
 end
 let found = 0
-let trial = 0
 let os_untrimmed = 0
 let os_plus_zero = 0
 let os_minus_zero = 0
@@ -76,13 +75,8 @@ while state le last_state
     let code = 0
     let split = 1
   end
-  if state eq 1
+  if (state eq 1) | (state eq 2)
     let code = 0
-    let negzero = 0
-  end
-  if state eq 2
-    let code = 0
-    let negzero = 1
   end
   if (state ge 3) & (state le 8)
     let weight = 2 ^ (8 - state)
@@ -206,8 +200,6 @@ while state le last_state
 end
 
 * the sweep's level at code 0 is the positive zero, taken at the run's temperature
-let state = 1
-let code = 0
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0

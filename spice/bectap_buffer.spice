@@ -12,8 +12,8 @@
 XCORE INP INN stage1 mirror VBP ENB VDDA VSS bectap_buffer_core
 
 * second stage
-* 50 uA at the mirror's gm/ID of 8, so its VGS matches the mirror's and the systematic
-* offset vanishes. L = 1 keeps its gate near 0.1 pF. Folded in two.
+* 50 uA at gm/ID 8, near the mirror's 7.2, so its VGS stays close to the mirror's and
+* the systematic offset stays near 30 uV. L = 1 keeps its gate near 0.1 pF. Folded in two.
 XM6 OUT stage1 sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=16.08 L=1 ad=4.663 as=4.663 pd=17.24 ps=33.32
 * second-stage load
 * Ten copies of the bank's VBP diode, because one wide device lands in another W bin
