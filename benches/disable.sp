@@ -2,7 +2,8 @@
 
 .param t_boot=1u
 .include ../spice/bectap.spice
-.include lib/harness.spice
+.include lib/port.spice
+.include ../build/controls/disable.spice
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -15,7 +16,8 @@ VN2 node2 0 0.7
 VN3 node3 0 {vccd}
 
 * Requests: a read of IN0, IN1 at 14 us, a disable 200 ns later inside the break,
-* then an enable on IN2 at 20 us
+* then an enable on IN2 at 20 us. The controller answers them in
+* build/controls/disable.spice, at its own timing.
 Ven req_en 0 PWL(0 {vccd} 14.2u {vccd} 14.202u 0 20u 0 20.002u {vccd})
 Vbyp req_byp 0 0
 Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 20u {vccd} 20.002u 0)
@@ -27,8 +29,8 @@ save v(in0) v(in1) v(in2) v(in3) v(node0) v(node1) v(node2) v(node3)
 + v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b)
 + v(xdut.xmux.xt0.mid) v(xdut.xmux.xt1.mid) v(xdut.xmux.xt2.mid) v(xdut.xmux.xt3.mid)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(buf_en) v(bypass) v(ready) v(tester) v(xdut.padi)
-+ v(xdut.xbuf.stage1)
-tran 2n 34u 0 5n
++ v(xdut.xbuf.stage1) v(xdut.bus)
+tran 2n 34u 0 20n
 
 * pad at the rise of ready after the second enable, and the lowest PADI
 let t_read = -1
@@ -50,6 +52,6 @@ wrdata kick.dat v(in0) v(in1) v(in2) v(in3) v(node0) v(node1) v(node2) v(node3)
 + v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3)
 + v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b)
 + v(xdut.xmux.xt0.mid) v(xdut.xmux.xt1.mid) v(xdut.xmux.xt2.mid) v(xdut.xmux.xt3.mid)
-+ v(sel0) v(sel1) v(sel2) v(sel3) v(buf_en) v(bypass) v(xdut.padi) v(xdut.xbuf.stage1)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(buf_en) v(bypass) v(xdut.padi) v(xdut.xbuf.stage1) v(xdut.bus)
 .endc
 .end

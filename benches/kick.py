@@ -49,6 +49,17 @@ def control_edges(columns):
     return found
 
 
+def bypassed_channels(group):
+    """Channels that a group of edges joins to or takes from the pad through the bypass.
+
+    The tester's 20 pF is then joined to that input on purpose, so its disturbance is
+    no kick. Every other input still counts, the one that a read selects next too.
+    """
+    if not any(name == "bypass" for _, name, _ in group):
+        return set()
+    return {int(name[3:]) for _, name, _ in group if name.startswith("sel")}
+
+
 def peak_kick(columns):
     """Worst |input - source| in the windows after the controller edges.
 
@@ -71,7 +82,10 @@ def peak_kick(columns):
         if number + 1 < len(groups):
             end = min(end, groups[number + 1][0][0])
         label = " and ".join(f"{name} {direction}" for _, name, direction in group)
+        skipped = bypassed_channels(group)
         for channel in range(CHANNELS):
+            if channel in skipped:
+                continue
             pin = column(columns, f"in{channel}")
             source = column(columns, f"node{channel}")
             for index, when in enumerate(time):
@@ -136,6 +150,21 @@ def least_break(columns):
     return least
 
 
+def lowest_bus(columns):
+    """Lowest of BUS and PADI from the first controller edge on, with its node and time."""
+    time = columns["time"]
+    start = control_edges(columns)[0][0]
+    lowest = None
+    for name in ("xdut.bus", "xdut.padi"):
+        signal = column(columns, name)
+        for index, when in enumerate(time):
+            if when >= start and (lowest is None or signal[index] < lowest[0]):
+                lowest = (signal[index], name, when)
+    if lowest is None:
+        raise MeasureError("no sample after the first controller edge")
+    return lowest
+
+
 def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: kick.py FILE, or SIGNOFF_DIR set with kick.dat in it")
@@ -148,8 +177,11 @@ def main(arguments):
     gap, leaving, entering, entry = least_break(columns)
     print(f"kick: least break from channel {leaving} to channel {entering},"
           f" entering at {entry * 1e6:.4f} us")
+    volts, node, low_time = lowest_bus(columns)
+    print(f"kick: lowest {node[5:].upper()} {volts * 1e3:+.1f} mV at {low_time * 1e6:.4f} us")
     print(f"peak_mv = {abs(deviation) * 1e3:.2f}")
     print(f"break_ns = {gap * 1e9:.2f}")
+    print(f"bus_min_v = {volts:.4f}")
 
 
 if __name__ == "__main__":

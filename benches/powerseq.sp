@@ -55,7 +55,9 @@ save v(margin_on0) v(margin_on1) v(margin_on2) v(margin_on3) v(margin_byp) v(mar
 + v(margin_on0b) v(margin_on1b) v(margin_on2b) v(margin_on3b) v(margin_bypb)
 + v(margin_t0) v(margin_t1) v(margin_t2) v(margin_t3) v(margin_t4) v(margin_t5) v(margin_t6)
 + v(ready) v(vdda) v(vccd)
-tran 10n 1.108m
+* Without a step limit ngspice would take the 10 ns TSTEP as one over all 1.1 ms.
+* The sources' edges are breakpoints, so 1 us is enough between them.
+tran 10n 1.108m 0 1u
 
 * Windows: slow ramp, fast ramp, VCCD ramp with reset held, VCCD lost in a read and in a bypass
 compose window_from values 0.3m 1.053m 1.065m 1.090m 1.103m

@@ -2,7 +2,8 @@
 
 .param t_boot=4u
 .include ../spice/bectap.spice
-.include lib/harness.spice
+.include lib/port.spice
+.include ../build/controls/supply.spice
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -14,7 +15,8 @@ VN1 node1 0 0.9
 VN2 node2 0 0.6
 VN3 node3 0 {vccd}
 
-* Requests: a read of IN0 once unlocked
+* Requests: a read of IN0 once unlocked. The controller answers them in
+* build/controls/supply.spice, at its own timing.
 Ven req_en 0 {vccd}
 Vbyp req_byp 0 0
 Vs0 req_s0 0 0
@@ -22,7 +24,7 @@ Vs1 req_s1 0 0
 
 .control
 save i(VDDA) v(ready)
-tran 5n 18u
+tran 5n 18u 0 50n
 
 * Disabled: reset held and IREF off until t_boot
 meas tran idd_off avg i(VDDA) from=2u to=3.5u

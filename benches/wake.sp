@@ -2,7 +2,8 @@
 
 .param t_boot=1u
 .include ../spice/bectap.spice
-.include lib/harness.spice
+.include lib/port.spice
+.include ../build/controls/wake.spice
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -21,14 +22,15 @@ SFORCE force tester relay 0 tester_relay
 VRELAY relay 0 PWL(0 1 10u 1 10.002u 0)
 
 * Requests: bypass of IN2, then a read of IN0 as the relay opens
+* The controller answers them in build/controls/wake.spice, at its own timing.
 Ven req_en 0 {vccd}
 Vbyp req_byp 0 PWL(0 {vccd} 10u {vccd} 10.002u 0)
 Vs0 req_s0 0 0
 Vs1 req_s1 0 PWL(0 {vccd} 10u {vccd} 10.002u 0)
 
 .control
-save v(tester) v(ready) v(bypass)
-tran 5n 24u
+save v(tester) v(ready) v(bypass) v(xdut.bus) v(xdut.padi)
+tran 5n 24u 0 50n
 let t_bypass = -1
 let t_ready = -1
 meas tran t_bypass when v(bypass)=0.8 rise=1
@@ -43,5 +45,11 @@ else
   echo "pad_forced_v = $&pad_forced"
   echo "error_mv = $&error_mv"
 end
+
+* lowest BUS and PADI from the bypass on
+meas tran bus_low min v(xdut.bus) from=3u to=24u
+meas tran padi_low min v(xdut.padi) from=3u to=24u
+let bus_min_v = min(bus_low, padi_low)
+echo "bus_min_v = $&bus_min_v"
 .endc
 .end

@@ -1,7 +1,9 @@
 // Bectap controller. It unlocks the port after a 16-bit key on test_pin, then makes
 // the requested path of bus A with break-before-make and raises ready once the
-// wake-up and settling counts have run out. The trim code is registered only while
-// the port is unlocked, and every change of it restarts bus A's settle count.
+// wake-up and settling counts have run out. A buffer that was off wakes on the
+// parked BUS at the end of the break, a few clocks before the channel closes. The
+// trim code is registered only while the port is unlocked, and every change of it
+// restarts bus A's settle count.
 `timescale 1ns / 1ps
 
 module bectap_ctrl #(
@@ -9,6 +11,10 @@ module bectap_ctrl #(
     // The series gates open slowly, in up to 0.4 us at ss, 125 C and 3.0 V, and the
     // break must outlast that with the next channel's gate still below threshold.
     parameter int          BREAK_CLOCKS  = 6,
+    // A buffer that wakes after a bypass pulls PADI down within a nanosecond, and
+    // the pair's gate carries that step to BUS. BUS is therefore still parked when
+    // the buffer wakes, and the channel closes this many clocks later.
+    parameter int          PARK_WAKE_CLOCKS = 2,
     parameter int          WAKE_CLOCKS   = 80,
     parameter int          SETTLE_CLOCKS = 60
 ) (
@@ -154,18 +160,20 @@ module bectap_ctrl #(
                         // to turn it off before the bypass switch closes.
                         if (break_count > 1) begin
                             break_count <= break_count - 1'b1;
+                        end else if (!wanted.bypass && !buf_en) begin
+                            // Wake on the parked bus. A wake count in progress is
+                            // never shortened by a channel change, because ready
+                            // waits for the later of both counts.
+                            buf_en      <= 1'b1;
+                            break_count <= COUNT_WIDTH'(PARK_WAKE_CLOCKS);
+                            wake_count  <= COUNT_WIDTH'(WAKE_CLOCKS);
                         end else if (!(wanted.bypass && buf_en)) begin
                             state        <= PATH_MADE;
                             made_channel <= wanted.channel;
                             made_bypass  <= wanted.bypass;
                             sel          <= 4'b0001 << wanted.channel;
                             byp          <= wanted.bypass;
-                            buf_en       <= !wanted.bypass;
                             settle_count <= COUNT_WIDTH'(SETTLE_CLOCKS);
-                            // A wake count in progress is never shortened by a
-                            // channel change; ready waits for the later of both.
-                            if (!wanted.bypass && !buf_en)
-                                wake_count <= COUNT_WIDTH'(WAKE_CLOCKS);
                         end
                     end
                 endcase

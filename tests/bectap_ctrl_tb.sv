@@ -6,6 +6,7 @@ module bectap_ctrl_tb;
     // Controller figures of the specification
     localparam logic [15:0] KEY           = 16'hA5C3;
     localparam int          BREAK_CLOCKS  = 6;
+    localparam int          PARK_WAKE_CLOCKS = 2;
     localparam int          WAKE_CLOCKS   = 80;
     localparam int          SETTLE_CLOCKS = 60;
 
@@ -18,7 +19,7 @@ module bectap_ctrl_tb;
     localparam int          RANDOM_REQUESTS = 200;
     localparam int          MAX_CLOCKS      = 100_000;
     localparam int          READ_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + WAKE_CLOCKS + SETTLE_CLOCKS + 10;
-    localparam int          MADE_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + 2;
+    localparam int          MADE_CLOCKS     = SYNC_CLOCKS + BREAK_CLOCKS + PARK_WAKE_CLOCKS + 2;
     localparam int          LONG_AGO        = 1_000_000;
 
     localparam real TOLERANCE_V = 3e-3;
@@ -137,7 +138,7 @@ module bectap_ctrl_tb;
     logic [3:0]  last_sel;
     logic        last_byp, last_buf_en, last_ready, last_unlocked;
     logic [6:0]  last_trim;
-    int          open_run, since_made, since_wake, since_trim;
+    int          open_run, open_awake, since_made, since_wake, since_trim;
 
     // Read figures
     int pad_checks = 0;
@@ -169,6 +170,7 @@ module bectap_ctrl_tb;
         last_unlocked  = 1'b0;
         last_trim      = '0;
         open_run       = 0;
+        open_awake     = 0;
         since_made     = 0;
         since_wake     = LONG_AGO;
         since_trim     = LONG_AGO;
@@ -275,9 +277,16 @@ module bectap_ctrl_tb;
         else
             open_run = 0;
 
-        // Buffer on for a buffered read
+        // Buffer on for a buffered read, and awake on the parked bus before it
         if (path_made && !byp && !buf_en)
             fail($sformatf("buffered path sel %b made with the buffer off", sel));
+        if (path_made && !byp && path_changed && open_awake < PARK_WAKE_CLOCKS)
+            fail($sformatf("buffered path sel %b made %0d clocks after the buffer woke on the parked bus",
+                           sel, open_awake));
+        if (path_made || byp || !buf_en)
+            open_awake = 0;
+        else
+            open_awake++;
 
         // Requested path made in time
         if (last_unlocked && sampled.enable && stable_edges >= MADE_CLOCKS

@@ -98,13 +98,20 @@ module ctrl_sequences_tb;
         wait_clocks(4);
         check(!unlocked, "key with one wrong bit stays locked");
 
-        // Enable: ready 80 clocks after buf_en
+        // Enable: the buffer wakes on the parked bus two clocks before the channel
+        // closes, and ready rises 80 clocks after buf_en
         restart();
         send_bits(KEY, 16);
         en_req = 1'b1;
         @(posedge buf_en);
         @(negedge clk);
+        check(sel == 0 && !byp, "buffer wakes with every path open");
+        wait_clocks(1);
+        check(sel == 0, "channel still open one clock after the wake");
+        wait_clocks(1);
+        check(sel == 4'b0001, "channel closed two clocks after the wake");
         clocks_to_ready(count);
+        count += 2;
         check(count == 80, $sformatf("ready %0d clocks after an enable, expected 80", count));
         check(sel == 4'b0001 && !byp, "IN0 read made");
 

@@ -24,11 +24,13 @@ def ramp(time, start, length, low, high):
     return low + (high - low) * (time - start) / length
 
 
-def record(closings, kicks=(), stop=20e-6, edge=1e-6):
+def record(closings, kicks=(), stop=20e-6, edge=1e-6, bypass=(), dips=()):
     """Four channels at 0.5 V whose gates ramp over edge at the given times.
 
     closings lists (channel, close time, open time). kicks lists (channel, time,
     volts, duration): a rectangular deviation of the input pin from its source.
+    bypass lists (close time, open time) of the bypass select. dips lists (node,
+    time, volts, duration) on BUS and PADI, which otherwise sit at 0.1 and 0.5 V.
     """
     steps = int(round(stop / STEP))
     columns = {"time": []}
@@ -38,6 +40,8 @@ def record(closings, kicks=(), stop=20e-6, edge=1e-6):
             columns[f"v({name})"] = []
     columns["v(buf_en)"] = []
     columns["v(bypass)"] = []
+    columns["v(xdut.bus)"] = []
+    columns["v(xdut.padi)"] = []
     for index in range(steps + 1):
         now = index * STEP
         columns["time"].append(now)
@@ -59,7 +63,13 @@ def record(closings, kicks=(), stop=20e-6, edge=1e-6):
             columns[f"v(xdut.xmux.xt{channel}.mid)"].append(0.5)
             columns[f"v(sel{channel})"].append(select)
         columns["v(buf_en)"].append(1.8 if now >= 1e-6 else 0.0)
-        columns["v(bypass)"].append(0.0)
+        columns["v(bypass)"].append(1.8 if any(close <= now < opened for close, opened in bypass) else 0.0)
+        for node, rest in (("bus", 0.1), ("padi", 0.5)):
+            level = rest
+            for which, when, volts, duration in dips:
+                if which == node and when <= now < when + duration:
+                    level += volts
+            columns[f"v(xdut.{node})"].append(level)
     return columns
 
 
@@ -111,6 +121,45 @@ def test_peak_is_worst_in_either_order(first):
     assert channel == (0 if first > second else 1)
 
 
+def test_bypassed_input_is_skipped_and_the_others_count():
+    # Channel 2 is joined to the pad by the bypass at 6 us, so its 0.4 V is no
+    # kick, while channel 0 in the same window still counts.
+    columns = record([(0, 1e-6, 5e-6), (2, 6e-6, 30e-6)], bypass=[(6e-6, 30e-6)],
+                     kicks=[(2, 6.2e-6, 0.4, 40e-9), (0, 6.3e-6, -0.07, 40e-9)])
+    deviation, channel, label, _, _ = kick.peak_kick(columns)
+    assert channel == 0
+    assert deviation == pytest.approx(-0.07, abs=1e-6)
+    assert "bypass rise" in label
+
+
+def test_bypassed_input_counts_at_an_edge_without_the_bypass():
+    columns = record([(0, 1e-6, 5e-6), (2, 6e-6, 30e-6)], bypass=[(6e-6, 30e-6)],
+                     kicks=[(2, 1.2e-6, 0.09, 40e-9)])
+    deviation, channel, _, _, _ = kick.peak_kick(columns)
+    assert channel == 2
+    assert deviation == pytest.approx(0.09, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["bus", "padi"])
+def test_lowest_bus_in_either_order(order):
+    bus_dip, padi_dip = (-0.3, -0.2) if order == "bus" else (-0.2, -0.9)
+    columns = record([(0, 1e-6, 5e-6), (1, 6e-6, 30e-6)],
+                     dips=[("bus", 2e-6, bus_dip, 40e-9), ("padi", 7e-6, padi_dip, 40e-9)])
+    volts, node, when = kick.lowest_bus(columns)
+    if order == "bus":
+        assert (volts, node) == (pytest.approx(-0.2), "xdut.bus")
+        assert when == pytest.approx(2e-6, abs=STEP)
+    else:
+        assert (volts, node) == (pytest.approx(-0.4), "xdut.padi")
+        assert when == pytest.approx(7e-6, abs=STEP)
+
+
+def test_lowest_bus_before_the_first_edge_is_ignored():
+    columns = record([(0, 1e-6, 5e-6), (1, 6e-6, 30e-6)], dips=[("bus", 0.4e-6, -0.5, 40e-9)])
+    volts, _, _ = kick.lowest_bus(columns)
+    assert volts == pytest.approx(0.1)
+
+
 def test_deviation_outside_every_window_is_ignored():
     columns = record([(0, 1e-6, 5e-6), (1, 6e-6, 30e-6)], kicks=[(2, 15e-6, 0.5, 40e-9)])
     deviation, _, _, _, _ = kick.peak_kick(columns)
@@ -129,6 +178,7 @@ def test_script_prints_both_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["peak_mv"]) == pytest.approx(80, abs=0.01)
     assert float(figures["break_ns"]) > 0
+    assert float(figures["bus_min_v"]) == pytest.approx(0.1, abs=1e-4)
 
 
 def test_missing_file_fails(tmp_path):

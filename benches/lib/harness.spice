@@ -1,10 +1,9 @@
-* bectap whole-port harness: controller, reference, inputs and tester load
+* bectap whole-port harness: the controller in Icarus around the port bench
 * The deck defines vdda and vccd, the request nodes req_s1, req_s0, req_byp and
 * req_en, the node voltages node0 to node3, and the parameter t_boot, at which
 * reset is released and the key starts.
 
-* Reference, off while the port is locked
-IREF vdda iref PWL(0 0 {t_boot} 0 {t_boot+10n} 5u)
+.include port.spice
 
 * Clock, reset and key (A5C3, MSB first, one bit a clock)
 Vclk clk 0 PULSE(0 {vccd} {t_boot-250n} 2n 2n 48n 100n)
@@ -51,15 +50,6 @@ Btrim4 trim4 0 V = v(u_trim4) * v(vccd)
 Btrim5 trim5 0 V = v(u_trim5) * v(vccd)
 Btrim6 trim6 0 V = v(u_trim6) * v(vccd)
 
-* Inputs through the source resistance
-RIN0 node0 in0 10k
-RIN1 node1 in1 10k
-RIN2 node2 in2 10k
-RIN3 node3 in3 10k
-
-* Port
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
-
 * Trim request at code 0, the untrimmed buffer
 VREQT0 req_t0 0 0
 VREQT1 req_t1 0 0
@@ -68,8 +58,3 @@ VREQT3 req_t3 0 0
 VREQT4 req_t4 0 0
 VREQT5 req_t5 0 0
 VREQT6 req_t6 0 0
-
-* Tester: 100 ohm to the probe point, then 20 pF and 1 Mohm
-RPAD pad tester 100
-CPAD tester 0 20p
-RLOAD tester 0 1meg
