@@ -17,12 +17,12 @@ VN3 node3 0 1.4
 * Requests: IN0, IN1 up, IN0 down, IN2 (not measured), IN3 up, IN2 down
 Ven req_en 0 {vccd}
 Vbyp req_byp 0 0
-Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 26u {vccd} 26.002u 0 50u 0 50.002u {vccd} 62u {vccd} 62.002u 0)
-Vs1 req_s1 0 PWL(0 0 38u 0 38.002u {vccd})
+Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 22u {vccd} 22.002u 0 38u 0 38.002u {vccd} 46u {vccd} 46.002u 0)
+Vs1 req_s1 0 PWL(0 0 30u 0 30.002u {vccd})
 
 .control
 save v(tester) v(req_s0) v(req_s1)
-tran 5n 74u
+tran 5n 54u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -8,7 +8,8 @@ test that shows it. Cases 9 to 12 come from a second reading of the plan,
 cases 13 to 19 from the waveforms of the first landing and a reading of
 the changes that followed it. Cases 20 to 23 come from runs of the landed
 design and a reading of the trim's plan, and cases 24 to 28 from a reading
-and an extraction of the first drawn core.
+and an extraction of the first drawn core. Cases 29 and 30 come from runs
+of the landed trim and a reading of the CI time.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +300,31 @@ and an extraction of the first drawn core.
        in the netlist as well as the layout.
      - Magic's antenna check with the kit's rules in ``make layout``, no
        violation
+   * - 29
+     - A bypass of IN3 at 1.5 V with the pad forced to 1.8 V, the bypass
+       request toggled every 400 ns five times, then a buffered read of IN0
+       at 0.2 V. The select released BUS from its park while channel 0 did
+       not yet conduct, and the wake pulled PADI from 1.72 to 0.95 V within a
+       nanosecond, so BUS fell to -0.54 V at tt and -0.63 V at ss_cold and
+       IN0 was kicked by 56 mV.
+     - serious
+     - The controller wakes the buffer on the parked BUS two clocks before
+       the channel closes. In the case itself BUS now stays above -83 mV at
+       tt and -32 mV at ss_cold and ff_hot. After a longer history in the
+       kick bench it still reaches -0.22 V at tt, because M6's gate was
+       carried up through Cc while the pad was forced. Not yet mended, see
+       the failure notes.
+     - Kick bench case, rows bus_min, bus_min_disable, bus_min_wake and
+       input_kick at every corner; bus_min is pending
+   * - 30
+     - CI's CPU time. ``tran 10n 1.108m`` with no step limit took 110,811
+       points in the power-sequencing bench, the harness's 10 MHz clock set
+       the points of every controller bench, and the shifter bench simulated
+       the whole port over 60 us at a 1 ns step. The run took 209
+       CPU-minutes, against 60 that two cores finish in 30 minutes.
+     - serious
+     - Step limits where the figures need them, the edge benches' pins
+       driven from sources timed by the controller in Icarus, the shifter
+       bench on the shifter and its loads, the model solved exactly between
+       events, and the faults aimed at short benches.
+     - ``.ci/run`` prints its CPU time; the README's CPU table
