@@ -1,4 +1,4 @@
-* bectap lshift: latch flip delay of the six level shifters and the gate edges at the switches
+* bectap lshift: latch delay of the level shifters with their drivers and loads, and the gate edges at the switches
 
 .include ../spice/bectap.spice
 
@@ -17,47 +17,108 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
-* Controls: each bit high for 8 us in turn, 2 ns edges
+* Controls: each switch bit high for 6 us and low for 1.5 us in turn, 2 ns edges
 * The slow gate lines need up to 4 us at ss, 125 C and 3.0 V to finish a closing
 * edge into a PMOS gate that inverts at the top of the range.
-* Channel 0 is made again with the buffer's enable, as the controller does, because
-* disabling the buffer with every path open and BUS parked pulls PADI 0.1 V below
-* VSS through Cc, where ngspice stalls on the protection diode's inner node.
-VSEL0 sel0 0 PWL(0 0 0.5u 0 0.502u {vccd} 8.5u {vccd} 8.502u 0 50.5u 0 50.502u {vccd} 58.5u {vccd} 58.502u 0)
-VSEL1 sel1 0 PWL(0 0 10.5u 0 10.502u {vccd} 18.5u {vccd} 18.502u 0)
-VSEL2 sel2 0 PWL(0 0 20.5u 0 20.502u {vccd} 28.5u {vccd} 28.502u 0)
-VSEL3 sel3 0 PWL(0 0 30.5u 0 30.502u {vccd} 38.5u {vccd} 38.502u 0)
-VBYP bypass 0 PWL(0 0 40.5u 0 40.502u {vccd} 48.5u {vccd} 48.502u 0)
-VBUF buf_en 0 PWL(0 0 50.5u 0 50.502u {vccd} 58.5u {vccd} 58.502u 0)
+* The bypass goes first, while PADI still rests at VSS, because a buffered read
+* leaves the pad charged for tens of microseconds.
+* The buffer runs only with channel 0 made, as the controller enables it, because a
+* disable with every path open and BUS parked pulls PADI 0.1 V below VSS through
+* Cc, where ngspice stalls on the protection diode's inner node.
+* The trim code steps from 0 to -63 and back with the enable, which flips all seven
+* trim bits both ways. Their latch edges share the enable's fine steps, which saves
+* about 8 % of the run.
+VBYP bypass 0 PWL(0 0 0.5u 0 0.502u {vccd} 6.5u {vccd} 6.502u 0)
+VSEL0 sel0 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
+VBUF buf_en 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
+VTRIM trim 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
+VSEL1 sel1 0 PWL(0 0 15.5u 0 15.502u {vccd} 21.5u {vccd} 21.502u 0)
+VSEL2 sel2 0 PWL(0 0 23u 0 23.002u {vccd} 29u {vccd} 29.002u 0)
+VSEL3 sel3 0 PWL(0 0 30.5u 0 30.502u {vccd} 36.5u {vccd} 36.502u 0)
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 bypass buf_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+* Input buffers, as at the top level
+XIBUF0 sel0 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
+XIBUF1 sel1 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
+XIBUF2 sel2 0 0 vccd vccd d2 sky130_fd_sc_hd__buf_2
+XIBUF3 sel3 0 0 vccd vccd d3 sky130_fd_sc_hd__buf_2
+XIBUF4 bypass 0 0 vccd vccd d4 sky130_fd_sc_hd__buf_2
+XIBUF5 buf_en 0 0 vccd vccd d5 sky130_fd_sc_hd__buf_2
+XIBUFT0 trim 0 0 vccd vccd dt0 sky130_fd_sc_hd__buf_2
+XIBUFT1 trim 0 0 vccd vccd dt1 sky130_fd_sc_hd__buf_2
+XIBUFT2 trim 0 0 vccd vccd dt2 sky130_fd_sc_hd__buf_2
+XIBUFT3 trim 0 0 vccd vccd dt3 sky130_fd_sc_hd__buf_2
+XIBUFT4 trim 0 0 vccd vccd dt4 sky130_fd_sc_hd__buf_2
+XIBUFT5 trim 0 0 vccd vccd dt5 sky130_fd_sc_hd__buf_2
+XIBUFT6 trim 0 0 vccd vccd dt6 sky130_fd_sc_hd__buf_2
 
-* Trim code 0, the untrimmed buffer
-VTRIM0 trim0 0 0
-VTRIM1 trim1 0 0
-VTRIM2 trim2 0 0
-VTRIM3 trim3 0 0
-VTRIM4 trim4 0 0
-VTRIM5 trim5 0 0
-VTRIM6 trim6 0 0
+* Shifters
+XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb bufonb
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vccd vdda 0 bectap_lshift
+
+* Loads: the switches, and the bank and buffer on the enable and trim lines
+* The buffer follows BUS into PADI, and the protection and the tester hold PADI as
+* at the top level, because the bypass switch's channel charge depends on it.
+XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
+XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
+XBUF bus padi padi vbp bufon bufonb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
++ vdda 0 bectap_buffer
+XPROT pad padi vdda 0 bectap_protect
 
 * Tester
 RPAD pad tester 100
 CPAD tester 0 20p
 RLOAD tester 0 1meg
 
+* Wire loads of the top level
+CWBUS bus 0 25f
+CWPADI padi 0 15f
+CWVBP vbp 0 10f
+CWON0 on0 0 15f
+CWON0B on0b 0 15f
+CWON1 on1 0 15f
+CWON1B on1b 0 15f
+CWON2 on2 0 15f
+CWON2B on2b 0 15f
+CWON3 on3 0 15f
+CWON3B on3b 0 15f
+CWBYP bypon 0 15f
+CWBYPB byponb 0 15f
+CWEN bufon 0 15f
+CWENB bufonb 0 15f
+CWT0 t0 0 10f
+CWTB0 tb0 0 10f
+CWT1 t1 0 10f
+CWTB1 tb1 0 10f
+CWT2 t2 0 10f
+CWTB2 tb2 0 10f
+CWT3 t3 0 10f
+CWTB3 tb3 0 10f
+CWT4 t4 0 10f
+CWTB4 tb4 0 10f
+CWT5 t5 0 10f
+CWTB5 tb5 0 10f
+CWT6 t6 0 10f
+CWTB6 tb6 0 10f
+
 .control
 save v(vdda) v(vccd)
-+ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
-+ v(xdut.xshift.xbit0.x) v(xdut.xshift.xbit1.x) v(xdut.xshift.xbit2.x)
-+ v(xdut.xshift.xbit3.x) v(xdut.xshift.xbit4.x) v(xdut.xshift.xbit5.x)
-+ v(xdut.xshift.xbit0.y) v(xdut.xshift.xbit1.y) v(xdut.xshift.xbit2.y)
-+ v(xdut.xshift.xbit3.y) v(xdut.xshift.xbit4.y) v(xdut.xshift.xbit5.y)
-+ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon)
-+ v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b) v(xdut.byponb)
-* A 1 ns step limit, because the default one let ngspice stall on a PWL corner at
-* ff, 125 C and 3.0 V.
-tran 0.05n 60u 0 1n
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6)
++ v(xshift.xbit0.x) v(xshift.xbit1.x) v(xshift.xbit2.x)
++ v(xshift.xbit3.x) v(xshift.xbit4.x) v(xshift.xbit5.x)
++ v(xshift.xbit0.y) v(xshift.xbit1.y) v(xshift.xbit2.y)
++ v(xshift.xbit3.y) v(xshift.xbit4.y) v(xshift.xbit5.y)
++ v(xshift.xbitt0.x) v(xshift.xbitt1.x) v(xshift.xbitt2.x) v(xshift.xbitt3.x)
++ v(xshift.xbitt4.x) v(xshift.xbitt5.x) v(xshift.xbitt6.x)
++ v(xshift.xbitt0.y) v(xshift.xbitt1.y) v(xshift.xbitt2.y) v(xshift.xbitt3.y)
++ v(xshift.xbitt4.y) v(xshift.xbitt5.y) v(xshift.xbitt6.y)
++ v(on0) v(on1) v(on2) v(on3) v(bypon)
++ v(on0b) v(on1b) v(on2b) v(on3b) v(byponb)
+* The PWL corners are breakpoints and resolve the latch edges. A 100 ns cap reads
+* the slow gate edges within about 1 ns of a 1 ns cap, at an eighth of the time.
+tran 1n 38u 0 100n
 
 * Input edges at half of VCCD, latch nodes at half of VDDA
 let vccd_half = 0.5 * v(vccd)[0]
@@ -74,7 +135,8 @@ set edge_worst = 0
 set edge_worst_at = none
 set failed = 0
 
-foreach bit 0 1 2 3 4 5
+* Latch delays of the switch bits, buf_en and the trim bits
+foreach bit 0 1 2 3 4 5 t0 t1 t2 t3 t4 t5 t6
   set x = xshift.xbit{$bit}.x
   set y = xshift.xbit{$bit}.y
 
@@ -84,12 +146,12 @@ foreach bit 0 1 2 3 4 5
   let x_rise = -1
   let y_rise = -1
   let y_fall = -1
-  meas tran in_rise when v(xdut.d$bit)=$vccd_half rise=1
-  meas tran in_fall when v(xdut.d$bit)=$vccd_half fall=1
-  meas tran x_fall when v(xdut.$x)=$vdda_half fall=1
-  meas tran x_rise when v(xdut.$x)=$vdda_half rise=1
-  meas tran y_rise when v(xdut.$y)=$vdda_half rise=1
-  meas tran y_fall when v(xdut.$y)=$vdda_half fall=1
+  meas tran in_rise when v(d$bit)=$vccd_half rise=1
+  meas tran in_fall when v(d$bit)=$vccd_half fall=1
+  meas tran x_fall when v($x)=$vdda_half fall=1
+  meas tran x_rise when v($x)=$vdda_half rise=1
+  meas tran y_rise when v($y)=$vdda_half rise=1
+  meas tran y_fall when v($y)=$vdda_half fall=1
 
   * every edge must be found, and each latch node must follow its own input
   let found = (in_rise gt 0) * (in_fall gt 0) * (x_fall gt in_rise) * (x_rise gt in_fall)
@@ -118,48 +180,48 @@ foreach bit 0 1 2 3 4 5
       set worst_at = $bit
     end
   end
+end
 
-  * gate lines of the switch bits, 10 to 90 % of VDDA either way
-  if $bit lt 5
-    if $bit eq 4
-      set q = bypon
-      set qb = byponb
-    else
-      set q = on$bit
-      set qb = on{$bit}b
+* Gate lines of the switch bits, 10 to 90 % of VDDA either way
+foreach bit 0 1 2 3 4
+  if $bit eq 4
+    set q = bypon
+    set qb = byponb
+  else
+    set q = on$bit
+    set qb = on{$bit}b
+  end
+  let on_up = -1
+  let on_down = -1
+  let onb_down = -1
+  let onb_up = -1
+  meas tran on_up trig v($q) val=$vdda_low rise=1 targ v($q) val=$vdda_high rise=1
+  meas tran on_down trig v($q) val=$vdda_high fall=1 targ v($q) val=$vdda_low fall=1
+  meas tran onb_down trig v($qb) val=$vdda_high fall=1 targ v($qb) val=$vdda_low fall=1
+  meas tran onb_up trig v($qb) val=$vdda_low rise=1 targ v($qb) val=$vdda_high rise=1
+  let edges = (on_up gt 0) * (on_down gt 0) * (onb_down gt 0) * (onb_up gt 0)
+  if edges eq 0
+    echo "lshift: the gate lines of bit $bit did not swing both ways"
+    set failed = 1
+  else
+    let on_up_ns = on_up * 1e9
+    let on_down_ns = on_down * 1e9
+    let onb_down_ns = onb_down * 1e9
+    let onb_up_ns = onb_up * 1e9
+    echo "lshift: bit $bit gate edges, ON up $&on_up_ns ns down $&on_down_ns ns, ONB down $&onb_down_ns ns up $&onb_up_ns ns"
+    let line_worst = vecmax(on_up_ns) + 0
+    if on_down_ns gt line_worst
+      let line_worst = on_down_ns
     end
-    let on_up = -1
-    let on_down = -1
-    let onb_down = -1
-    let onb_up = -1
-    meas tran on_up trig v(xdut.$q) val=$vdda_low rise=1 targ v(xdut.$q) val=$vdda_high rise=1
-    meas tran on_down trig v(xdut.$q) val=$vdda_high fall=1 targ v(xdut.$q) val=$vdda_low fall=1
-    meas tran onb_down trig v(xdut.$qb) val=$vdda_high fall=1 targ v(xdut.$qb) val=$vdda_low fall=1
-    meas tran onb_up trig v(xdut.$qb) val=$vdda_low rise=1 targ v(xdut.$qb) val=$vdda_high rise=1
-    let edges = (on_up gt 0) * (on_down gt 0) * (onb_down gt 0) * (onb_up gt 0)
-    if edges eq 0
-      echo "lshift: the gate lines of bit $bit did not swing both ways"
-      set failed = 1
-    else
-      let on_up_ns = on_up * 1e9
-      let on_down_ns = on_down * 1e9
-      let onb_down_ns = onb_down * 1e9
-      let onb_up_ns = onb_up * 1e9
-      echo "lshift: bit $bit gate edges, ON up $&on_up_ns ns down $&on_down_ns ns, ONB down $&onb_down_ns ns up $&onb_up_ns ns"
-      let line_worst = vecmax(on_up_ns) + 0
-      if on_down_ns gt line_worst
-        let line_worst = on_down_ns
-      end
-      if onb_down_ns gt line_worst
-        let line_worst = onb_down_ns
-      end
-      if onb_up_ns gt line_worst
-        let line_worst = onb_up_ns
-      end
-      if line_worst gt $edge_worst
-        set edge_worst = "$&line_worst"
-        set edge_worst_at = $bit
-      end
+    if onb_down_ns gt line_worst
+      let line_worst = onb_down_ns
+    end
+    if onb_up_ns gt line_worst
+      let line_worst = onb_up_ns
+    end
+    if line_worst gt $edge_worst
+      set edge_worst = "$&line_worst"
+      set edge_worst_at = $bit
     end
   end
 end
