@@ -62,7 +62,7 @@ XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb 
 XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
 + open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
 XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
-XBUF bus padi padi vbp bufon bufonb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
+XBUF bus padi padi vbp bufon bufonb bypon t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 + vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
 

@@ -14,7 +14,7 @@ RIN node bus 10k
 
 * Buffer and bank, wired as in the top level, the trim at code 0
 XBIAS iref vbp en enb vdda 0 bectap_bias
-XBUF bus padi padi vbp en enb 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0
+XBUF bus padi padi vbp en enb 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0
 + bectap_buffer
 
 * Tester's 1 Mohm, the only DC load on PADI

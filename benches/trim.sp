@@ -30,7 +30,7 @@ VTB6 tb6 0 {vdd}
 
 * Buffer and bank, wired as in the top level
 XBIAS iref vbp en enb vdda 0 bectap_bias
-XBUF bus padi padi vbp en enb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0 bectap_buffer
+XBUF bus padi padi vbp en enb 0 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0 bectap_buffer
 
 * Tester's 1 Mohm, the only DC load on PADI
 RLOAD padi 0 1meg

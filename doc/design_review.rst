@@ -309,13 +309,11 @@ of the landed trim and a reading of the CI time.
        IN0 was kicked by 56 mV.
      - serious
      - The controller wakes the buffer on the parked BUS two clocks before
-       the channel closes. In the case itself BUS now stays above -83 mV at
-       tt and -32 mV at ss_cold and ff_hot. After a longer history in the
-       kick bench it still reaches -0.22 V at tt, because M6's gate was
-       carried up through Cc while the pad was forced. Not yet mended, see
-       the failure notes.
+       the channel closes, and M6's gate is held at VSS while the bypass
+       conducts, so that a forced pad cannot carry it up through Cc and
+       turn M6 on hard at the wake.
      - Kick bench case, rows bus_min, bus_min_disable, bus_min_wake and
-       input_kick at every corner; bus_min is pending
+       input_kick at every corner
    * - 30
      - CI's CPU time. ``tran 10n 1.108m`` with no step limit took 110,811
        points in the power-sequencing bench, the harness's 10 MHz clock set

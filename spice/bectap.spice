@@ -36,7 +36,7 @@ XSHIFT D0 D1 D2 D3 D4 D5 ON0 ON1 ON2 ON3 BYPON BUFON ON0B ON1B ON2B ON3B BYPONB 
 XMUX IN0 IN1 IN2 IN3 BUS PADI ON0 ON0B ON1 ON1B ON2 ON2B ON3 ON3B BYPON BYPONB
 + OPEN0 OPEN1 OPEN2 OPEN3 OPENP OPENB0 OPENB1 OPENB2 OPENB3 OPENBP BUFON BUFONB VDDA VSS bectap_mux
 XBIAS IREF VBP BUFON BUFONB VDDA VSS bectap_bias
-XBUF BUS PADI PADI VBP BUFON BUFONB T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6
+XBUF BUS PADI PADI VBP BUFON BUFONB BYPON T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6
 + VDDA VSS bectap_buffer
 XPROT PAD PADI VDDA VSS bectap_protect
 

@@ -5,7 +5,7 @@
 * An even fold nf puts the drain on the inner strips, so pd = W + 0.58 nf and
 * ps = W + 2 W/nf + 0.58 nf.
 
-.subckt bectap_buffer INP INN OUT VBP EN ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt bectap_buffer INP INN OUT VBP EN ENB BYP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TRIMB6 VDDA VSS
 
 * first stage: input pair, mirror and tail
@@ -45,6 +45,13 @@ XCC zero OUT sky130_fd_pr__cap_mim_m3_1 W=59 L=59
 * takes 4 % of M6's gm.
 * The bank holds VBP at VDDA while EN is low, so M5 and M7 need no pull-up here.
 XMOFFS sink EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
+
+* M6's gate held at VSS while the bypass conducts
+* STAGE1 floats on Cc while the buffer is off, so a pad forced above the last read
+* would carry it up, and M6 would turn on hard at the next wake. The bypass path to
+* the node takes the step that this pull-down puts through Cc, where a pull-down at
+* every disable would push a floating pad below VSS.
+XNHOLD stage1 BYP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * offset trim, a current sunk from one side of the mirror
 XTRIM stage1 mirror VBP ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6

@@ -171,7 +171,7 @@ def test_missing_probe_gives_no_margin(tmp_path):
 # bench must read the offset back with its sign.
 def follower_cells(offset_v, r_top="350k", r_bottom="650k"):
     return f"""* offset case cells
-.subckt bectap_buffer INP INN OUT VBP EN ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt bectap_buffer INP INN OUT VBP EN ENB BYP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TRIMB6 VDDA VSS
 EOUT OUT SHIFT INP VSS 1
 VSHIFT SHIFT VSS {offset_v}

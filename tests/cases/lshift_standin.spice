@@ -184,7 +184,7 @@ RIREF IREF VSS 100k
 RVBP VBP VSS 1g
 .ends bectap_bias
 
-.subckt bectap_buffer INP INN OUT VBP EN ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt bectap_buffer INP INN OUT VBP EN ENB BYP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TRIMB6 VDDA VSS
 ROUT OUT VSS 1g
 .ends bectap_buffer

@@ -147,9 +147,10 @@ The first whole run gave a trimmed offset at 27 C that differed from the search'
 
 A bypass of IN3 at 1.5 V with the pad forced to 1.8 V, the bypass request toggled every 400 ns five times, then a buffered read of IN0 at 0.2 V. The controller raised `buf_en` and `sel[0]` on the same clock. The select dropped OPEN0 at once, so the park let go of BUS, while the slow ON0 kept channel 0 from conducting for a few hundred nanoseconds. In that time the wake pulled PADI down by about 0.8 V within a nanosecond, and the input pair's gate carried it into the floating BUS: -0.54 V at tt and -0.63 V at ss_cold, with IN0 kicked by 56 mV. The wake bench's own case reached only -38 mV, so no row saw it.
 
-We tried three mends, each at tt in the kick bench with this case added, and none meets the bus_min row of -0.1 V yet.
-1. The controller now wakes the buffer on the parked bus, PARK_WAKE_CLOCKS (two clocks) before the channel closes, and starts the 80-clock wake count at `buf_en`. In the case above, run alone after the key, BUS stays above -83 mV at tt and -32 mV at ss_cold and ff_hot (`signoff sim` of a scratch deck through the controller harness, schematic). In the kick bench the same case follows a read of IN2 and a disable, and BUS still falls to -0.22 V. The cause is M6's gate. STAGE1 floats on Cc while the buffer is off, so forcing the pad from 0.35 to 1.72 V carries STAGE1 up by about as much. At the wake M6 turns on hard, the output drops by 0.65 V in 2 ns, and STAGE1's fall reaches BUS through the pair's gate-drain capacitance faster than the park (about 17 ns) can hold it. This mend stays, because it removes the floating bus from the wake.
-2. The park stack at 8 um in place of 2 um, for a quarter of its resistance. BUS then falls to -0.12 V at the channel's close instead, because OPEN0's fast edge injects the wider park device's channel charge as it lets go. Reverted.
-3. The power-down switch in M6's source closed slowly, through a long pull-up on its gate. With one 0.42/20 um pull-up the gate ramps in about 150 ns, but M6 still turns on within 20 ns once the switch passes its threshold, and BUS falls to -0.16 V. With four in series the wake moves past the channel's close, where BUS is no longer parked: -0.30 V, and the input kick rises to 141 mV. Reverted.
+The mend has two parts, found in four tries at tt in the kick bench with this case added.
+1. The controller wakes the buffer on the parked bus, PARK_WAKE_CLOCKS (two clocks) before the channel closes, and starts the 80-clock wake count at `buf_en`. In the case above, run alone after the key, BUS then stays above -83 mV at tt and -32 mV at ss_cold and ff_hot. In the kick bench the same case follows a read of IN2 and a disable, and BUS still fell to -0.22 V. The cause was M6's gate. STAGE1 floats on Cc while the buffer is off, so forcing the pad from 0.35 to 1.72 V carried STAGE1 up by about as much. At the wake M6 turned on hard, the output dropped by 0.65 V in 2 ns, and STAGE1's fall reached BUS through the pair's gate-drain capacitance faster than the park (about 17 ns) could hold it.
+2. The park stack at 8 um in place of 2 um, for a quarter of its resistance. BUS then fell to -0.12 V at the channel's close instead, because OPEN0's fast edge injects the wider park device's channel charge as it lets go. Reverted.
+3. The power-down switch in M6's source closed slowly, through a long pull-up on its gate. With one 0.42/20 um pull-up the gate ramps in about 150 ns, but M6 still turns on within 20 ns once the switch passes its threshold, and BUS fell to -0.16 V. With four in series the wake moved past the channel's close, where BUS is no longer parked: -0.30 V, and an input kick of 141 mV. Reverted.
+4. M6's gate is held at VSS while the bypass conducts (XNHOLD, gated by the bypass's own slow ON line). The step that it puts through Cc goes down the bypass path to the node, which the kick bench's rule leaves out for the bypassed input, and a forced pad can no longer carry STAGE1 up. At the wake M6 starts off, the output rises until the first stage lifts M6's gate, and the loop then slews down to the parked bus. BUS now stays above -30, -25 and -33 mV through the whole kick bench at tt, ss_cold and ff_hot, with the worst input kick at 32, 28 and 33 mV (schematic, `signoff sim` of the kick bench). A pull-down at every disable was the cause of the stall in a disable inside a break (above), so this one acts only while the bypass conducts, never while the pad floats.
 
-The row stands in `signoff/pending`. The mend that the cause points to is to keep M6's gate from following a forced pad, for example a pull-down on STAGE1 that acts only while the bypass conducts, where the path to the node absorbs the step through Cc. A pull-down at every disable was the cause of the stall in a disable inside a break (above), so it must not act when the pad floats.
+Parts 1 and 4 stay, and the rows bus_min, bus_min_disable and bus_min_wake hold the lowest BUS and PADI of the kick, disable and wake benches at -0.1 V.
