@@ -18,7 +18,7 @@ Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, bu
  clk, rst_n, test_pin, requests --> bectap_ctrl (SystemVerilog) --> ready, unlocked
 ```
 
-A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow).
+A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. A buffer that was off (after a disable or a bypass) wakes on the parked bus two clocks before its channel closes, because the wake moves PADI quickly and the pair's gate would carry that step into a floating BUS. While the bypass conducts, M6's gate is held at VSS, so that a pad forced above the last read cannot carry it up through Cc and turn M6 on hard at the next wake. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow).
 
 ## Results
 

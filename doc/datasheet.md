@@ -6,7 +6,7 @@ Bectap lets a production tester read the internal analog nodes of a microcontrol
 
 The port is locked after reset. The tester unlocks it by shifting the 16-bit key A5C3 (MSB first, one bit a clock) into test_pin. The controller compares the last 16 bits at every clock, so any idle bits may come before the key. A wrong bit only restarts the comparison, and once unlocked, test_pin is ignored until the next reset.
 
-With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp_req selects bypass. Every change goes through a break: the controller opens every path, holds them open for 6 clocks while BUS is parked at VSS, and then closes the new one. Entering bypass turns the buffer off before the bypass switch closes. `ready` rises once the path has settled by design time.
+With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp_req selects bypass. Every change goes through a break: the controller opens every path, holds them open for 6 clocks while BUS is parked at VSS, and then closes the new one. Entering bypass turns the buffer off before the bypass switch closes. Leaving bypass, or enabling the port, wakes the buffer on the parked bus two clocks before the channel closes. `ready` rises once the path has settled by design time.
 
 | Mode | Buffer | Selected channel | Other channels | Bypass switch | Pad |
 |---|---|---|---|---|---|
@@ -16,7 +16,7 @@ With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp
 
 | Event | `ready` rises after |
 |---|---|
-| Enable, or leaving bypass | 80 clocks (8 us at 10 MHz) after the new path is made |
+| Enable, or leaving bypass | 80 clocks (8 us at 10 MHz) after the buffer wakes, two clocks before the new path is made |
 | Channel change in a buffered read | 60 clocks (6 us) after the new path is made |
 | Both on one clock | the later of the two |
 
