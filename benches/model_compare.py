@@ -1,19 +1,65 @@
 #!/usr/bin/env python3
-"""Settling of the model against the transistors after the same channel switches."""
+"""Settling of the model against the transistors after the same requests."""
 
 import sys
 
 import settle
 from wrdata import MeasureError, read_wrdata
 
-REQUESTS = ["v(req_s0)", "v(req_s1)"]
+REQUESTS = ["v(req_s0)", "v(req_s1)", "v(req_byp)"]
+BYPASS = "v(req_byp)"
+
+# Edges of several requests that the deck moves together count as one.
+SAME_EDGE_S = 10e-9
+
+
+def request_edges(columns):
+    """Times of every request edge, and whether each leaves a bypass requested."""
+    for name in ["time", "v(tester)", *REQUESTS]:
+        if name not in columns:
+            raise MeasureError(f"column {name} missing")
+    time = columns["time"]
+    found = []
+    for name in REQUESTS:
+        column = columns[name]
+        if max(column) - min(column) > 0.1:
+            found.extend(settle.edges(time, column, 0.5 * (max(column) + min(column))))
+    found.sort()
+    starts = []
+    for when in found:
+        if not starts or when - starts[-1] > SAME_EDGE_S:
+            starts.append(when)
+    if not starts:
+        raise MeasureError("no request edge found")
+
+    bypass = columns[BYPASS]
+    threshold = 0.5 * (max(bypass) + min(bypass)) if max(bypass) - min(bypass) > 0.1 else None
+    edges = []
+    for start in starts:
+        after = next((value for t, value in zip(time, bypass) if t > start + SAME_EDGE_S), bypass[-1])
+        edges.append((start, threshold is not None and after > threshold))
+    return edges
+
+
+def buffered_steps(columns):
+    """(start, settling time, step size) after every request that ends in a buffered read.
+
+    A step lasts until the next request edge. Entering a bypass is the tester's own
+    step, so it is left out.
+    """
+    edges = request_edges(columns)
+    time = columns["time"]
+    ends = [start for start, _ in edges[1:]] + [time[-1]]
+    steps = [(start, *settle.settle_time(time, columns["v(tester)"], start, end))
+             for (start, bypass), end in zip(edges, ends) if not bypass]
+    if not steps:
+        raise MeasureError("no buffered read among the requests")
+    return steps
 
 
 def measured_steps(path):
-    """(start, settling time, step size) of every 0.5 V step in a record."""
-    steps = settle.settle_steps(read_wrdata(path), "v(tester)", REQUESTS)
     try:
-        return settle.sized_steps(steps)
+        return buffered_steps(read_wrdata(path))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 

@@ -9,6 +9,7 @@ from wrdata import MeasureError, read_wrdata, value_at
 
 SOURCE_OHM = 10e3
 INJECTION_BANDS = 8
+REST_POINTS = 12
 
 
 # Waveform helpers
@@ -227,9 +228,9 @@ def buffer_parameters(columns, vdda):
     if abs(final - initial) < 5e-3:
         raise MeasureError(f"the small step moved the output by {1e3 * (final - initial):.2f} mV only")
     duration = 2.0e-6
-    samples = [(t - start, (v - initial) / (final - initial))
-               for t, v in window(time, padi, start, start + duration)]
-    loop_error, unity_hz, pole2_hz = fit_loop(samples[::4], duration)
+    grid = [start + duration * k / 200 for k in range(200)]
+    samples = [(t - start, (value_at(time, padi, t) - initial) / (final - initial)) for t in grid]
+    loop_error, unity_hz, pole2_hz = fit_loop(samples, duration)
 
     # Output range
     # The floor must have been reached to within 10 mV a microsecond, which a slow
@@ -238,23 +239,31 @@ def buffer_parameters(columns, vdda):
     if abs(out_min - value_at(time, padi, 58.9e-6)) > 10e-3:
         raise MeasureError(f"the output is still moving at its floor, {out_min:.4f} V at 59.9 us")
 
-    # Wake from a pad forced near VDDA and from one forced near VSS
-    # While the buffer is off, M6's source is open and STAGE1 floats on Cc, so it
-    # moves with the forced pad. At the enable M6 pulls the output back to the level
-    # that it left, until STAGE1 hits its ceiling near VDDA, and the first stage slews
-    # on from there. The headroom is how far above that level the forced pad may lie.
+    # STAGE1 while reading, and how it follows a pad forced while the buffer is off
+    stage = column(columns, "v(xbuf.stage1)")
+    stage_on = value_at(time, stage, 17.9e-6)
     before_high = value_at(time, padi, 21.95e-6)
     forced_high = value_at(time, padi, 26.95e-6)
+    share = float_share(time, padi, stage, 21.95e-6, 26.95e-6)
+
+    # The wake against that law, as a fit figure
+    # The wake pulls the output back to where the forced pad left STAGE1, and the
+    # first stage slews on from there.
     snap = wake_snap(time, padi, 27.005e-6, value_at(time, inp, 34.9e-6))
     if not before_high - 0.05 < snap < forced_high:
         raise MeasureError(f"the wake from {forced_high:.3f} V starts its slew at {snap:.3f} V, "
                            f"outside the levels before the disable and at the enable")
-    headroom = forced_high - snap
+    high_miss = before_high + (1 - share) * (forced_high - before_high) - snap
 
-    # The wake from near VSS returns to the floor that it left, and checks the law.
-    forced_low = value_at(time, padi, 64.95e-6)
-    lowest = min(v for _, v in window(time, padi, 65.005e-6, 65.5e-6))
-    low_miss = max(out_min, forced_low - headroom) - lowest
+    # The bypass's gate holds STAGE1 at VSS, so the next wake lifts the output at
+    # the rate at which M7 charges the pad, while the first stage slews it back.
+    held_from = value_at(time, stage, 60.05e-6)
+    if held_from < 0.5:
+        raise MeasureError(f"STAGE1 sits at {held_from:.3f} V before the hold")
+    _, hold_tau = lag_edge(time, stage, 60.1e-6, 0.0, held_from, rising=False)
+    if abs(value_at(time, stage, 64.95e-6)) > 0.05:
+        raise MeasureError(f"the hold leaves STAGE1 at {value_at(time, stage, 64.95e-6):.3f} V")
+    pull_up = steepest(time, padi, 65.0e-6, 65.6e-6, rising=True)
 
     return {
         "buffer_offset": offset,
@@ -263,8 +272,48 @@ def buffer_parameters(columns, vdda):
         "buffer_unity_hz": unity_hz,
         "buffer_pole2_hz": pole2_hz,
         "buffer_out_min": out_min,
-        "buffer_wake_headroom": headroom,
-    }, {"loop_fit_error_pct": 100 * loop_error, "wake_low_miss_mv": 1e3 * low_miss}
+        "buffer_stage_on": stage_on,
+        "buffer_float_share": share,
+        "buffer_hold_tau": hold_tau,
+        "buffer_pull_up": pull_up,
+    }, {"loop_fit_error_pct": 100 * loop_error, "wake_high_miss_mv": 1e3 * high_miss}
+
+
+def float_share(time, padi, stage, before, forced):
+    """STAGE1's move over PADI's while the buffer is off and the pad is forced.
+
+    M6's source is open, so STAGE1 floats on Cc and follows the pad by Cc's share
+    of its capacitance.
+    """
+    lift = value_at(time, padi, forced) - value_at(time, padi, before)
+    if lift < 1.0:
+        raise MeasureError(f"the forced pad moved PADI by {lift:.3f} V only")
+    share = (value_at(time, stage, forced) - value_at(time, stage, before)) / lift
+    if not 0.5 < share < 1.2:
+        raise MeasureError(f"STAGE1 followed the forced pad by {share:.3f} of its move")
+    return share
+
+
+def rest_parameters(columns, vdda):
+    """STAGE1 of a buffer long off, at each of the pad's points from VSS to VDDA.
+
+    The record is a sweep of the pad over REST_POINTS equal steps with BUS parked.
+    """
+    points = column(columns, "v(point)")
+    padi = column(columns, "v(padi)")
+    stage = column(columns, "v(xbuf.stage1)")
+    if len(points) != REST_POINTS:
+        raise MeasureError(f"the rest sweep has {len(points)} points, expected {REST_POINTS}")
+    found = {}
+    for index, (point, volts, level) in enumerate(zip(points, padi, stage)):
+        expected = vdda * index / (REST_POINTS - 1)
+        if abs(point - index) > 1e-6 or abs(volts - expected) > 1e-3:
+            raise MeasureError(f"point {index} of the rest sweep has the pad at {volts:.4f} V, "
+                               f"expected {expected:.4f} V")
+        if not -0.5 < level < vdda + 0.5:
+            raise MeasureError(f"STAGE1 rests at {level:.3f} V with the pad at {volts:.3f} V")
+        found[f"buffer_rest_{index}"] = level
+    return found, {}
 
 
 def gate_parameters(columns, vdda, vccd):
@@ -276,7 +325,7 @@ def gate_parameters(columns, vdda, vccd):
     open_phase = column(columns, "v(xdut.open1)")
     bus = column(columns, "v(xdut.bus)")
 
-    close = crossing(time, sel, 0.5 * vccd, 6.0e-6, rising=True)
+    close = crossing(time, sel, 0.5 * vccd, 1.0e-6, rising=True)
     release = crossing(time, sel, 0.5 * vccd, close, rising=False)
 
     on_close_delay, on_close_tau = lag_edge(time, on, close, 0.0, vdda, rising=True)
@@ -303,7 +352,7 @@ def gate_parameters(columns, vdda, vccd):
     # Injection of each channel as it closes, at three input levels
     injection = {}
     explained = []
-    for level, channel, after in [("low", 0, 18.0e-6), ("mid", 1, 6.0e-6), ("high", 2, 12.0e-6)]:
+    for level, channel, after in [("low", 0, 10.0e-6), ("mid", 1, 1.0e-6), ("high", 2, 5.5e-6)]:
         edge = crossing(time, column(columns, f"v(sel{channel})"), 0.5 * vccd, after, rising=True)
         found, share = injection_bands(time, column(columns, f"v(in{channel})"),
                                        column(columns, f"v(xdut.on{channel}b)"), edge,
@@ -420,7 +469,7 @@ def main(arguments):
     parameters = {"vdda": vdda, "vccd": vccd}
     quality = {}
     for measure, name in [(switch_parameters, "switch.dat"), (buffer_parameters, "buffer.dat"),
-                          (trim_parameters, "trim.dat")]:
+                          (rest_parameters, "rest.dat"), (trim_parameters, "trim.dat")]:
         found, fit = measure(read_wrdata(os.path.join(folder, name)), vdda)
         parameters.update(found)
         quality.update(fit)

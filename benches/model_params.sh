@@ -9,7 +9,7 @@ folder=$(cd "$(dirname "$out")" && pwd)
 
 sh "$root/benches/lib/port_deck.sh" "$folder/port.spice"
 
-for deck in switch buffer trim gates; do
+for deck in switch buffer rest trim gates; do
   cp "$root/benches/model/$deck.sp" "$folder/$deck.sp"
   if ! (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1); then
     echo "model_params: ngspice failed on $deck.sp, see $folder/$deck.log" >&2

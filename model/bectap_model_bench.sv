@@ -1,15 +1,13 @@
-// Model bench: the controller and the port's model through the same requests as
-// the transistor benches. +sequence=settle repeats the settle bench's channel
-// switches and records the tester's voltage. +sequence=ready makes the wake
-// cases, every channel change and trim changes of full scale, and checks the pad
-// whenever ready rises.
+// Model bench: the controller and the port's model through the requests of the
+// transistor runs. +sequence=settle makes the steps of benches/model/steps.sp and
+// records the tester's voltage. +sequence=ready makes the wake cases, every channel
+// change and trim changes of full scale, and checks the pad whenever ready rises.
 `timescale 1ns / 1ps
 
 module bectap_model_bench;
 
     // Harness timing, as in benches/lib/harness.spice with t_boot = 1 us
     localparam real BOOT_NS     = 1000.0;
-    localparam real RECORD_NS   = 5.0;
     localparam real READ_LIMIT  = 3.0e-3;
     localparam logic [15:0] KEY = 16'hA5C3;
 
@@ -55,22 +53,35 @@ module bectap_model_bench;
     end
 
     // Record of the tester's voltage and the requests
-    integer record = 0;
-    string  record_path;
+    // A line at every change of the pad, which the model makes once an interval, and
+    // a line on each side of a request edge, so that the edge keeps its time.
+    integer     record = 0;
+    string      record_path;
+    logic [2:0] recorded = '0;
 
-    initial begin
+    task automatic write_record();
+        $fdisplay(record, "%.9e %.9e %0d %0d %0d", $realtime * 1.0e-9, pad, recorded[0], recorded[1], recorded[2]);
+    endtask
+
+    initial
         if ($value$plusargs("record=%s", record_path)) begin
             record = $fopen(record_path, "w");
             if (record == 0)
                 $fatal(1, "bectap_model_bench: cannot write %s", record_path);
-            $fdisplay(record, "time v(tester) v(req_s0) v(req_s1)");
-            forever begin
-                $fdisplay(record, "%.9e %.9e %0d %0d", $realtime * 1.0e-9, pad,
-                          sel_req[0], sel_req[1]);
-                #(RECORD_NS);
-            end
+            $fdisplay(record, "time v(tester) v(req_s0) v(req_s1) v(req_byp)");
+            write_record();
         end
-    end
+
+    always @(pad)
+        if (record != 0)
+            write_record();
+
+    always @(sel_req, byp_req)
+        if (record != 0) begin
+            write_record();
+            recorded = {byp_req, sel_req};
+            write_record();
+        end
 
     // Checks at every rise of ready
     real worst_error = 0.0;
@@ -119,24 +130,30 @@ module bectap_model_bench;
         #(ns - $realtime);
     endtask
 
-    // Edges at the settle bench's times, each 1 ns into its 2 ns ramp
+    // Edges at the times of benches/model/steps.sp, each 1 ns into its 2 ns ramp
+    // The deck forces the pad and holds its first requests from time 0, so they are
+    // set once the model has its supplies, still at time 0.
     task automatic settle_sequence();
-        node0 = 0.2;
-        node1 = 0.7;
-        node2 = 0.9;
-        node3 = 1.4;
+        wait (port.vdda > 0.0);
+        node0    = 1.35;
+        node1    = 0.85;
+        node2    = 0.35;
+        node3    = port.vccd;
+        force_v  = port.vdda - 0.3;
+        force_on = 1'b1;
+        request(2'd0, 1'b1, 1'b1);
+        at_time(5601.0);
+        force_on = 1'b0;
+        request(2'd2, 1'b0, 1'b1);
+        at_time(12101.0);
+        request(2'd1, 1'b0, 1'b1);
+        at_time(16601.0);
         request(2'd0, 1'b0, 1'b1);
-        at_time(14001.0);
-        sel_req[0] = 1'b1;
-        at_time(26001.0);
-        sel_req[0] = 1'b0;
-        at_time(38001.0);
-        sel_req[1] = 1'b1;
-        at_time(50001.0);
-        sel_req[0] = 1'b1;
-        at_time(62001.0);
-        sel_req[0] = 1'b0;
-        at_time(74000.0);
+        at_time(21101.0);
+        request(2'd1, 1'b0, 1'b1);
+        at_time(25601.0);
+        request(2'd2, 1'b0, 1'b1);
+        at_time(30100.0);
     endtask
 
     task automatic ready_sequence();
@@ -193,12 +210,12 @@ module bectap_model_bench;
         string sequence_name;
         if (!$value$plusargs("sequence=%s", sequence_name))
             $fatal(1, "bectap_model_bench: no +sequence=settle or +sequence=ready given");
-        #(BOOT_NS);
-        if (sequence_name == "settle")
+        if (sequence_name == "settle") begin
             settle_sequence();
-        else if (sequence_name == "ready")
+        end else if (sequence_name == "ready") begin
+            #(BOOT_NS);
             ready_sequence();
-        else
+        end else
             $fatal(1, "bectap_model_bench: unknown sequence %s", sequence_name);
 
         if (!unlocked)

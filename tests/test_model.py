@@ -152,6 +152,71 @@ def test_wake_that_never_comes_down_fails():
         model_params.wake_snap(time, value, 1e-6, 0.2)
 
 
+def floating_stage(share, forced=3.0, before=0.7, on=1.03, dt=10e-9):
+    """PADI forced from a read at `before` to `forced` at 1 us, STAGE1 following by `share`."""
+    time = [k * dt for k in range(401)]
+    padi = [before if t < 1e-6 else forced for t in time]
+    stage = [on + share * (p - before) for p in padi]
+    return time, padi, stage
+
+
+@pytest.mark.parametrize("share", [0.9, 0.6])
+def test_float_share_is_stage1_over_the_pad(share):
+    time, padi, stage = floating_stage(share)
+    assert model_params.float_share(time, padi, stage, 0.5e-6, 3.5e-6) == pytest.approx(share, rel=1e-6)
+
+
+def test_stage1_that_moves_against_the_pad_fails():
+    time, padi, stage = floating_stage(-0.9)
+    with pytest.raises(MeasureError, match="followed"):
+        model_params.float_share(time, padi, stage, 0.5e-6, 3.5e-6)
+
+
+def test_pad_that_was_not_forced_fails():
+    time, padi, stage = floating_stage(0.9, forced=0.8)
+    with pytest.raises(MeasureError, match="moved PADI"):
+        model_params.float_share(time, padi, stage, 0.5e-6, 3.5e-6)
+
+
+def rest_record(levels, vdda=3.3):
+    count = len(levels)
+    return {"v-sweep": list(range(count)), "v(point)": list(range(count)),
+            "v(padi)": [vdda * k / (count - 1) for k in range(count)], "v(xbuf.stage1)": list(levels)}
+
+
+def test_rest_table_keeps_each_point_in_order():
+    levels = [1.15 + 0.25 * k for k in range(4)] + [1.9] * 8
+    found, _ = model_params.rest_parameters(rest_record(levels), 3.3)
+    assert [found[f"buffer_rest_{k}"] for k in range(12)] == pytest.approx(levels)
+
+
+def test_rest_sweep_with_a_point_missing_fails():
+    with pytest.raises(MeasureError, match="points"):
+        model_params.rest_parameters(rest_record([1.2] * 11), 3.3)
+
+
+def test_rest_sweep_at_another_supply_fails():
+    with pytest.raises(MeasureError, match="expected"):
+        model_params.rest_parameters(rest_record([1.2] * 12, vdda=3.0), 3.3)
+
+
+def test_rest_sweep_without_stage1_fails():
+    columns = rest_record([1.2] * 12)
+    del columns["v(xbuf.stage1)"]
+    with pytest.raises(MeasureError, match="missing"):
+        model_params.rest_parameters(columns, 3.3)
+
+
+def test_garbled_rest_sweep_fails(tmp_path):
+    path = tmp_path / "rest.dat"
+    write(path, rest_record([1.2] * 12))
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace("e+", "x+", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model_params.rest_parameters(read_wrdata(str(path)), 3.3)
+
+
 # Injection
 
 def test_injection_bands_recover_a_known_charge_slope():
@@ -200,23 +265,35 @@ def test_steps_are_paired_by_time_and_sign():
         model_compare.pair_steps(transistor, [(14e-6, 3.0e-6, -0.5), (26e-6, 3.1e-6, -0.5)])
 
 
-def write_tester_record(path, stop=40e-6, dt=10e-9, tau=0.4e-6):
-    time, tester, request = [], [], []
-    value, level, now = 0.2, 0.2, 0.0
+def settle_record(stop=40e-6, dt=10e-9, tau=0.4e-6, bypass_until=4e-6):
+    """A bypass forced to 3 V, then reads of 0.2 V and, from 14 to 26 us, 0.7 V.
+
+    Each read settles as a first-order lag, so the settling time to 1 mV is
+    tau ln(step / 1 mV) from the request.
+    """
+    time, tester, select, bypass = [], [], [], []
+    value, now = 3.0, 0.0
     while now <= stop:
-        request_level = 1.8 if 14e-6 <= now < 26e-6 else 0.0
-        level = 0.7 if request_level else 0.2
+        in_bypass = now < bypass_until
+        select_level = 1.8 if 14e-6 <= now < 26e-6 else 0.0
+        level = 3.0 if in_bypass else (0.7 if select_level else 0.2)
         time.append(now)
         tester.append(value)
-        request.append(request_level)
+        select.append(select_level)
+        bypass.append(1.8 if in_bypass else 0.0)
         value += (level - value) * (1 - math.exp(-dt / tau))
         now += dt
-    write(path, {"time": time, "v(tester)": tester, "v(req_s0)": request, "v(req_s1)": [0.0] * len(time)})
+    return {"time": time, "v(tester)": tester, "v(req_s0)": select, "v(req_s1)": [0.0] * len(time),
+            "v(req_byp)": bypass}
+
+
+def write_settle_record(path, **options):
+    write(path, settle_record(**options))
 
 
 def test_equal_records_compare_to_zero(tmp_path):
     path = tmp_path / "record.dat"
-    write_tester_record(path)
+    write_settle_record(path)
     run = subprocess.run([sys.executable, COMPARE, str(path), str(path)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "settle_error_pct = 0.000" in run.stdout
@@ -224,7 +301,7 @@ def test_equal_records_compare_to_zero(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     path = tmp_path / "record.dat"
-    write_tester_record(path)
+    write_settle_record(path)
     run = subprocess.run([sys.executable, COMPARE, str(path), str(tmp_path / "none.dat")],
                          capture_output=True, text=True)
     assert run.returncode != 0
@@ -233,7 +310,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "record.dat"
-    write_tester_record(path)
+    write_settle_record(path)
     garbled = tmp_path / "garbled.dat"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e-", "x-", 1)
@@ -241,6 +318,43 @@ def test_garbled_record_fails(tmp_path):
     run = subprocess.run([sys.executable, COMPARE, str(path), str(garbled)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "not a number" in run.stderr
+
+
+def test_buffered_steps_leave_the_bypass_out_and_settle_as_a_lag():
+    steps = model_compare.buffered_steps(settle_record())
+    assert [round(start * 1e6, 2) for start, _, _ in steps] == [4.0, 14.0, 26.0]
+    assert steps[0][2] == pytest.approx(-2.8, abs=0.01)
+    assert steps[1][2] == pytest.approx(0.5, abs=0.01)
+    assert steps[2][2] == pytest.approx(-0.5, abs=0.01)
+    assert steps[0][1] == pytest.approx(0.4e-6 * math.log(2.8 / 1e-3), abs=20e-9)
+    assert steps[1][1] == pytest.approx(0.4e-6 * math.log(0.5 / 1e-3), abs=20e-9)
+
+
+def test_a_slower_record_settles_later_by_its_time_constant():
+    fast = model_compare.buffered_steps(settle_record(tau=0.4e-6))
+    slow = model_compare.buffered_steps(settle_record(tau=0.8e-6))
+    pairs = model_compare.pair_steps(fast, slow)
+    assert model_compare.settle_error_pct(pairs) == pytest.approx(100.0, rel=0.02)
+
+
+def test_requests_that_move_together_are_one_edge():
+    columns = settle_record()
+    columns["v(req_s1)"] = list(columns["v(req_s0)"])
+    assert len(model_compare.buffered_steps(columns)) == 3
+
+
+def test_record_without_the_bypass_request_fails():
+    columns = settle_record()
+    del columns["v(req_byp)"]
+    with pytest.raises(MeasureError, match="missing"):
+        model_compare.buffered_steps(columns)
+
+
+def test_record_of_a_bypass_alone_fails():
+    columns = settle_record(stop=10e-6)
+    columns["v(req_byp)"] = [1.8 if t >= 5e-6 else 0.0 for t in columns["time"]]
+    with pytest.raises(MeasureError, match="no buffered read"):
+        model_compare.buffered_steps(columns)
 
 
 def test_parameters_fail_without_a_block_run(tmp_path):

@@ -18,9 +18,13 @@ VSIG sig 0 PWL(0 0.7 2u 0.7 2.01u 0.2 10u 0.2 10.01u 0.7 18u 0.7 18.01u 0.71
 + 22u 0.71 22.01u 0.2 45u 0.2 45.01u 0 60u 0 60.01u 0.2)
 RSIG sig inp 1k
 
+* Bypass gate, which holds STAGE1 at VSS, on from 60.1 to 64.5 us as the controller
+* would make and open a bypass inside the second disable
+VBYP byp 0 PWL(0 0 60.1u 0 60.11u {vdd} 64.5u {vdd} 64.51u 0)
+
 * Buffer and its bank, as in the top level
 XBIAS iref vbp en enb vdda 0 bectap_bias
-XBUF inp padi padi vbp en enb 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 bectap_buffer
+XBUF inp padi padi vbp en enb byp 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
 CWPADI padi 0 15f
 CWVBP vbp 0 10f
@@ -35,11 +39,13 @@ SFORCE force tester relay 0 tester_relay
 VRELAY relay 0 PWL(0 0 22u 0 22.01u 1 27u 1 27.01u 0 60u 0 60.01u 1 65u 1 65.01u 0)
 
 .control
-save v(inp) v(padi) v(tester)
-tran 2n 75u
+save v(inp) v(padi) v(tester) v(xbuf.stage1)
+* The fastest figures are the slew, read over 20 ns, and the small step's rise of
+* about 0.3 us, which the loop fit reads on a 10 ns grid.
+tran 2n 75u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata buffer.dat v(inp) v(padi) v(tester)
+wrdata buffer.dat v(inp) v(padi) v(tester) v(xbuf.stage1)
 .endc
 .end

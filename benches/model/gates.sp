@@ -7,11 +7,12 @@ VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
 IREF vdda iref 5u
 
-* Controls: IN0 made from the start, then IN1 at 6.6 us, IN2 at 12.6 us and IN0 at 18.6 us
-* Each is opened 600 ns before the next one is made, as the controller's break would.
-VSEL0 sel0 0 PWL(0 {vccd} 6u {vccd} 6.002u 0 18.6u 0 18.602u {vccd})
-VSEL1 sel1 0 PWL(0 0 6.6u 0 6.602u {vccd} 12u {vccd} 12.002u 0)
-VSEL2 sel2 0 PWL(0 0 12.6u 0 12.602u {vccd} 18u {vccd} 18.002u 0)
+* Controls: IN0 made from the start, then IN1 at 1.1 us, IN2 at 5.6 us and IN0 at 10.1 us
+* Each is opened 600 ns before the next one is made, as the controller's break would,
+* and each stays made for the 3.5 us that the injection fit reads.
+VSEL0 sel0 0 PWL(0 {vccd} 0.5u {vccd} 0.502u 0 10.1u 0 10.102u {vccd})
+VSEL1 sel1 0 PWL(0 0 1.1u 0 1.102u {vccd} 5u {vccd} 5.002u 0)
+VSEL2 sel2 0 PWL(0 0 5.6u 0 5.602u {vccd} 9.5u {vccd} 9.502u 0)
 VSEL3 sel3 0 0
 VBYP byp 0 0
 VBUFEN bufen 0 {vccd}
@@ -45,7 +46,9 @@ RLOAD tester 0 1meg
 .control
 save v(sel0) v(sel1) v(sel2) v(in0) v(in1) v(in2) v(xdut.on1) v(xdut.on0b) v(xdut.on1b) v(xdut.on2b)
 + v(xdut.open1) v(xdut.bus)
-tran 1n 22.2u
+* The injection fit reads the inputs on a 10 ns grid, and the BUS charge is the
+* integral of a dip some 100 ns long, so 10 ns is enough between points.
+tran 1n 13.7u 0 10n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

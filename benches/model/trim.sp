@@ -33,7 +33,7 @@ BTB6 tb6 0 V = {vdd} - v(t6)
 
 * Buffer and bank, wired as in the top level
 XBIAS iref vbp en enb vdda 0 bectap_bias
-XBUF inp padi padi vbp en enb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0
+XBUF inp padi padi vbp en enb 0 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0
 + bectap_buffer
 CWPADI padi 0 15f
 CWVBP vbp 0 10f

@@ -90,7 +90,11 @@ The buffer's rows must hold at both full-scale codes as well as at code 0. `make
 
 ## Model and controller
 
-The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Its parameters come from four block runs that the model bench makes at the corner through signoff's header and netlist, and the bench then runs the settle bench's requests on the model and on the transistors. The trim adds the code times its step to the model's offset, and the step is the slope of the buffer's offset over codes from -63 to +63 in the trim block run (0.189 mV at tt). The model's settling time is within 10.0 % of the transistors' at every corner. It also checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes, and its worst error is 0.51 mV.
+The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Each of its first-order sections (gate lines, BUS, the tester's node and the buffer's two poles) is advanced by its exponential over intervals that restart at 1 ns at every input edge and grow while nothing moves, so the controller's testbench runs in about 25 s where backward Euler at 1 ns took about 320 s. Its parameters come from five block runs that the benches make at the corner through signoff's header and netlist. The trim adds the code times its step to the model's offset, and the step is the slope of the buffer's offset over codes from -63 to +63 in the trim block run (0.189 mV at tt).
+
+The model's wake follows STAGE1, which floats on Cc while the buffer is off. It follows a forced pad by Cc's share of its capacitance, the bypass's gate holds it at VSS, and a buffer that has been off since power-up leaves it where the off devices' leakage holds it. The wake pulls the output back to that level, no faster upward than M7 charges the pad, and the first stage slews on from there. Each of these comes from a block run: the share, the hold and the pull-up from the buffer run, and the rest level from a sweep of the pad with the buffer off (`benches/model/rest.sp`).
+
+The model bench (`benches/model.sh`) compares the model's settling with the transistors' on the steps of `benches/model/steps.sp`, run through the controller harness: a wake from a bypass of IN0 with the pad forced to VDDA - 0.3 V into a read of IN2 at 0.35 V, and 0.5 V steps from IN2 up through IN1 to IN0 at 1.35 V and back. The bench model_ready (`benches/model_ready.sh`) runs the block runs and the model alone, and checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes. The planted Cc fault reruns that bench, without the transistor run.
 
 The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 109 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903) around the model and checks every rule of the controller, with 197 pad checks at a rise of `ready`, the worst at 0.730 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, and no trim code during reset or while locked.
 

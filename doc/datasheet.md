@@ -136,7 +136,7 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 
 ## Model
 
-`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake, in which M6 pulls the output back toward the level it held before the disable, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. `benches/model_params.sh` makes its parameters at the corner from four block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, the buffer's offset over trim codes from -63 to +63, and the gate lines of three closing channels), and `benches/model.sh` runs the settle bench's requests on the model and on the transistors. The model settles within 10.0 % of the transistors at every corner (model_settle).
+`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake, in which M6 pulls the output back to where STAGE1 was left floating on Cc, held at VSS by the bypass's gate or resting at its leakage level, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. Each section is advanced by its exponential between events. `benches/model_params.sh` makes its parameters at the corner from five block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, STAGE1 at rest against the pad, the buffer's offset over trim codes from -63 to +63, and the gate lines of three closing channels). `benches/model.sh` runs a wake from a forced bypass and four 0.5 V steps on the model and on the transistors (model_settle), and `benches/model_ready.sh` checks the model's pad at every rise of `ready` (model_ready).
 
 ## Curves
 
