@@ -21,7 +21,9 @@ RIN3 node3 in3 10k
 * The slow gate lines need up to 4 us at ss, 125 C and 3.0 V to finish a closing
 * edge into a PMOS gate that inverts at the top of the range.
 * The bypass goes first, while PADI still rests at VSS, because a buffered read
-* leaves the pad charged for tens of microseconds.
+* leaves the pad charged for tens of microseconds. Channel 3 is made with it, as the
+* controller always makes a channel with the bypass, because the hold on M6's gate
+* would otherwise push Cc's charge into a pad that nothing else holds.
 * The buffer runs only with channel 0 made, as the controller enables it, because a
 * disable with every path open and BUS parked pulls PADI 0.1 V below VSS through
 * Cc, where ngspice stalls on the protection diode's inner node.
@@ -34,7 +36,7 @@ VBUF buf_en 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
 VTRIM trim 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
 VSEL1 sel1 0 PWL(0 0 15.5u 0 15.502u {vccd} 21.5u {vccd} 21.502u 0)
 VSEL2 sel2 0 PWL(0 0 23u 0 23.002u {vccd} 29u {vccd} 29.002u 0)
-VSEL3 sel3 0 PWL(0 0 30.5u 0 30.502u {vccd} 36.5u {vccd} 36.502u 0)
+VSEL3 sel3 0 PWL(0 0 0.5u 0 0.502u {vccd} 6.5u {vccd} 6.502u 0 30.5u 0 30.502u {vccd} 36.5u {vccd} 36.502u 0)
 
 * Input buffers, as at the top level
 XIBUF0 sel0 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2

@@ -49,9 +49,10 @@ XMOFFS sink EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=11.6 as=1
 * M6's gate held at VSS while the bypass conducts
 * STAGE1 floats on Cc while the buffer is off, so a pad forced above the last read
 * would carry it up, and M6 would turn on hard at the next wake. The bypass path to
-* the node takes the step that this pull-down puts through Cc, where a pull-down at
-* every disable would push a floating pad below VSS.
-XNHOLD stage1 BYP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the node takes the charge that this pull-down moves through Cc, where a pull-down
+* at every disable would push a floating pad below VSS. Long and weak, so that the
+* charge reaches the node as a few uA over about a microsecond.
+XNHOLD stage1 BYP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * offset trim, a current sunk from one side of the mirror
 XTRIM stage1 mirror VBP ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
