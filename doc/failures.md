@@ -154,3 +154,5 @@ The mend has two parts, found in four tries at tt in the kick bench with this ca
 4. M6's gate is held at VSS while the bypass conducts (XNHOLD, gated by the bypass's own slow ON line). The step that it puts through Cc goes down the bypass path to the node, which the kick bench's rule leaves out for the bypassed input, and a forced pad can no longer carry STAGE1 up. At the wake M6 starts off, the output rises until the first stage lifts M6's gate, and the loop then slews down to the parked bus. BUS now stays above -30, -25 and -33 mV through the whole kick bench at tt, ss_cold and ff_hot, with the worst input kick at 32, 28 and 33 mV (schematic, `signoff sim` of the kick bench). A pull-down at every disable was the cause of the stall in a disable inside a break (above), so this one acts only while the bypass conducts, never while the pad floats.
 
 Parts 1 and 4 stay, and the rows bus_min, bus_min_disable and bus_min_wake hold the lowest BUS and PADI of the kick, disable and wake benches at -0.1 V.
+
+The first hold was a 1/1 um device. The shifter bench then stopped with "timestep too small" at ss_cold, ss_cold_3v6, ff_cold_3v6 and ss_cold_rclow, because it pulsed the bypass with no channel made. The hold moved STAGE1 from 1.38 to 0.1 V, and Cc put that charge into the tester's 20 pF, which nothing else held, so PADI fell to -0.32 V onto the protection diode. The controller never closes the bypass without a channel, so the bench now makes channel 3 with it, and the hold is a 0.42/20 um device, so that the charge reaches the node as a few uA over about a microsecond instead of a spike into the LDO's tap or rail. The kick bench's figures did not move with the weaker hold.
