@@ -261,9 +261,9 @@ def buffer_parameters(columns, vdda):
     if held_from < 0.5:
         raise MeasureError(f"STAGE1 sits at {held_from:.3f} V before the hold")
     _, hold_tau = lag_edge(time, stage, 60.1e-6, 0.0, held_from, rising=False)
-    if abs(value_at(time, stage, 69.95e-6)) > 0.05:
-        raise MeasureError(f"the hold leaves STAGE1 at {value_at(time, stage, 69.95e-6):.3f} V")
-    pull_up = steepest(time, padi, 70.0e-6, 70.6e-6, rising=True)
+    if abs(value_at(time, stage, 94.95e-6)) > 0.05:
+        raise MeasureError(f"the hold leaves STAGE1 at {value_at(time, stage, 94.95e-6):.3f} V")
+    pull_up = steepest(time, padi, 95.0e-6, 95.6e-6, rising=True)
 
     return {
         "buffer_offset": offset,
