@@ -34,18 +34,18 @@ def save(fig, path):
 
 def settling(run, out):
     folder = os.path.join(run, "spec", "model", "tt")
-    transistor = read_wrdata(os.path.join(folder, "settle.dat"))
+    transistor = read_wrdata(os.path.join(folder, "steps.dat"))
     model = read_wrdata(os.path.join(folder, "model_settle.dat"))
     fig, axes = figure()
     for columns, label, style in [(transistor, "transistors, core extracted", "-"), (model, "model", "--")]:
-        points = [(t, v) for t, v in zip(columns["time"], columns["v(tester)"]) if 13.5e-6 <= t <= 19e-6]
+        points = [(t, v) for t, v in zip(columns["time"], columns["v(tester)"]) if 11.6e-6 <= t <= 17e-6]
         if not points:
-            raise MeasureError("no settling record between 13.5 and 19 us")
+            raise MeasureError("no settling record between 11.6 and 17 us")
         axes.plot([1e6 * t for t, _ in points], [v for _, v in points], style, label=label)
-    axes.axvline(14.0, color="grey", lw=0.8)
-    axes.set_xlabel("time (us), IN0 to IN1 requested at 14 us")
+    axes.axvline(12.1, color="grey", lw=0.8)
+    axes.set_xlabel("time (us), IN2 to IN1 requested at 12.1 us")
     axes.set_ylabel("tester voltage (V)")
-    axes.set_title("Channel switch, 0.2 to 0.7 V, tt")
+    axes.set_title("Channel switch, 0.35 to 0.85 V, tt")
     axes.legend(fontsize=8)
     save(fig, os.path.join(out, "datasheet_settle.png"))
 

@@ -22,7 +22,7 @@ A channel closes slowly and opens in about 200 ns. Each shifter bit that drives 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 6c610aa, which ended in SIGNOFF PASS. The trim's rows come from a later run of the trim bench alone, after a fix to the bench's search (see Offset trim). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
+All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 2a45efc. Every row passed in that run. Its faults check missed only the planted Cc fault, whose block run could not yet follow the weak hold on M6's gate, and the model bench's buffer run was then lengthened (see Planted faults). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -35,24 +35,31 @@ All figures below come from one run of `signoff run signoff/bectap.toml` on 2026
 | Disabled supply current (idd_disabled) | at most 200 nA | - | - | 29.7 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.2 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
-| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.20 ns | 3.38 ns | 3.29 ns | transistors |
+| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |
 | Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 22.8 mV | 21.4 mV | 28.4 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 525 ns | 453 ns | transistors |
-| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 21.5 mV | 16.9 mV | 24.9 mV | transistors |
+| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 32.0 mV | 28.0 mV | 32.6 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 506 ns | 527 ns | 453 ns | transistors |
+| Lowest BUS and PADI through the kick bench (bus_min) | at least -0.1 V | -30 mV | -25 mV | -33 mV | transistors |
+| Lowest BUS and PADI through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -21 mV | -30 mV | transistors |
+| Lowest BUS and PADI through the wake bench (bus_min_wake) | at least -0.1 V | -27 mV | -23 mV | -32 mV | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.6 mV | 17.6 mV | 27.2 mV | transistors |
 | Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
-| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 79 mV | 69 mV | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 6.67 % | 9.99 % | 8.78 % | model and transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 74 mV | 69 mV | transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 8.47 % | 9.15 % | 10.9 % | model and transistors |
 | Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.5 ns | - | - | routed controller |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.146 ns | - | - | routed controller |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.9 ns | - | - | routed controller |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.156 ns | - | - | routed controller |
 
 The untrimmed offset is the specification's row. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0. With the core extracted it is 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C (offset_sigma), and on the schematic 1.28, 1.27 and 1.26 mV (offset_sigma_schematic), against 3 mV and the 1.5 mV stretch goal.
 
 The rows disable_kick, disable_read and disable_padi are the project's own. Their bench reads IN0 at 0.2 V, requests IN1 at 1.4 V, drops `en_req` 200 ns later inside the break, and then enables a read of IN2 at 0.7 V. The second stage is powered down by a switch in M6's source, so PADI stays above VSS through the disable. The history of that repair is in `doc/failures.md`.
+
+The rows bus_min, bus_min_disable and bus_min_wake are the project's own too. They hold the lowest of BUS and PADI through every edge of the kick, disable and wake benches, because a bus below VSS forward-biases the bus-side NMOS junctions and lets the bypass NMOS conduct while the buffer is on. The kick bench includes the case that found it: a bypass of IN3 at 1.5 V with the pad forced to 1.8 V, the bypass request toggled every 400 ns five times, then a read of IN0 at 0.2 V. Its input kick counts every input but the one that a bypass edge joins to the pad, so the read's input after a bypass of another channel is counted.
+
+The kick, disable, wake and supply benches drive the port's control pins from PWL sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. The read, settle and power-sequencing benches and the model's transistor run keep the controller in ngspice through `benches/lib/harness.spice`.
 
 Every block was also run outside CI at six crossings of process, supply, temperature and passives, the trim and the disable in a break included, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
 
@@ -62,20 +69,20 @@ A current of 6 nA a unit is sunk from one side of the first stage's mirror, thro
 
 The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also measures both zero codes against the buffer with its sign switches open. Without mismatch it then sweeps all 127 distinct levels to give the step, the full scale of each sign and the worst of the 126 steps between levels. A mismatch sample stops before that sweep, which would take nine tenths of its run. Its rows are the project's own.
 
-The trim's figures come from two runs, both with the core extracted. The search figures come from `signoff sim signoff/bectap.toml trim --corner tt` on commit a2746b3, with 40 fixed-seed samples. The sweep figures (step, full scale, worst step and zero codes) come from the whole run above, because the later fix changed only the search.
+The trim's figures come from the whole run on 2a45efc, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
 
 | Figure | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.099 mV | - | - |
-| Trimmed offset at 27 C, sigma of 40 samples | none | 0.059 mV | - | - |
-| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.194 mV | - | - |
-| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.270 mV | - | - |
+| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.0995 mV | - | - |
+| Trimmed offset at 27 C, sigma of 40 samples | none | 0.057 mV | - | - |
+| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.186 mV | - | - |
+| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.279 mV | - | - |
 | Step, referred to the input | trim_step, 0.15 to 0.25 mV | 0.189 mV | 0.169 mV | 0.223 mV |
 | Full scale, the smaller of the two signs | trim_range, at least 5.5 mV | 11.9 mV | 10.6 mV | 14.0 mV |
 | Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
 | Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
 
-The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+The 40 samples have an untrimmed sigma of 1.28 mV and use codes from -12 to +22, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.28 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
 
 The buffer's rows must hold at both full-scale codes as well as at code 0. `make fullscale` writes copies of the stability, settle, noise, supply and kick benches with the trim at +63 and at -63 (`benches/fullscale.py`, outputs in `build/fullscale/`) and runs them with `signoff sim` on the schematic. It was run once at tt and once at ff_hot (`make fullscale FULLSCALE_CORNER=ff_hot`), the corner of the least phase margin. Code 0 comes from `signoff sim signoff/bectap.toml BENCH --corner CORNER --schematic` on the same circuits. The disabled current is taken while the port is locked, where the controller holds the code at 0, so it does not change with the requested code.
 
@@ -121,7 +128,7 @@ The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror,
 
 Metal covers 7.52 um2 (10 %) of every pair gate and none of any mirror gate. The gate tracks swap between the rows, so INP and INN each load 37.4 fF, and the tail's riser and tracks run between MIRROR and STAGE1 (6.80 and 6.33 fF). Every via has two cuts. Magic's antenna check with the kit's rules, which `make layout` runs on a flattened copy, finds no violation.
 
-`signoff run signoff/bectap_buffer_core.toml` on 2026-12-25 ends in SIGNOFF PASS. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0213 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
+`signoff run signoff/bectap_buffer_core.toml` ends in SIGNOFF PASS in the same CI run on 2a45efc. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0212 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
 
 ## Getting started
 

@@ -44,7 +44,7 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-25, on the circuits of commit 6c610aa. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
+Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 2a45efc. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -57,37 +57,40 @@ Every figure below comes from one run of `signoff run signoff/bectap.toml` on 20
 | Disabled supply current (idd_disabled) | at most 200 nA | - | - | 29.7 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.2 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
-| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.20 ns | 3.38 ns | 3.29 ns | transistors |
+| Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |
 | Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 22.8 mV | 21.4 mV | 28.4 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 525 ns | 453 ns | transistors |
-| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 21.5 mV | 16.9 mV | 24.9 mV | transistors |
+| Worst input kick at a switch edge of a buffered read (input_kick) | at most 100 mV | 32.0 mV | 28.0 mV | 32.6 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 506 ns | 527 ns | 453 ns | transistors |
+| Lowest BUS and PADI through the kick bench (bus_min) | at least -0.1 V | -30 mV | -25 mV | -33 mV | transistors |
+| Lowest BUS and PADI through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -21 mV | -30 mV | transistors |
+| Lowest BUS and PADI through the wake bench (bus_min_wake) | at least -0.1 V | -27 mV | -23 mV | -32 mV | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.6 mV | 17.6 mV | 27.2 mV | transistors |
 | Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
-| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 79 mV | 69 mV | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 6.67 % | 9.99 % | 8.78 % | model and transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 74 mV | 69 mV | transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 8.47 % | 9.15 % | 10.9 % | model and transistors |
 | Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.5 ns | - | - | routed controller |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.146 ns | - | - | routed controller |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 75.9 ns | - | - | routed controller |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.156 ns | - | - | routed controller |
 
 The offset in the table's rows is untrimmed, as the specification gives it. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0: 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C with the core extracted (offset_sigma), and 1.28, 1.27 and 1.26 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV.
 
-The trim's figures come from two runs, both with the core extracted. The search figures come from `signoff sim signoff/bectap.toml trim --corner tt` on commit a2746b3, with 40 fixed-seed samples. The sweep figures (step, full scale, worst step and zero codes) come from the whole run above, because the later fix changed only the search.
+The trim's figures come from the whole run on 2a45efc, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
 
 | Figure | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.099 mV | - | - |
-| Trimmed offset at 27 C, sigma of 40 samples | none | 0.059 mV | - | - |
-| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.194 mV | - | - |
-| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.270 mV | - | - |
+| Offset left after the search at 27 C, worst of 40 samples | trim_residual, at most 0.25 mV | 0.0995 mV | - | - |
+| Trimmed offset at 27 C, sigma of 40 samples | none | 0.057 mV | - | - |
+| Trimmed offset with the 27 C code at -40 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.186 mV | - | - |
+| Trimmed offset with the 27 C code at 125 C, sigma of 40 samples | trim_drift, at most 0.5 mV | 0.279 mV | - | - |
 | Step, referred to the input | trim_step, 0.15 to 0.25 mV | 0.189 mV | 0.169 mV | 0.223 mV |
 | Full scale, the smaller of the two signs | trim_range, at least 5.5 mV | 11.9 mV | 10.6 mV | 14.0 mV |
 | Worst of the 126 steps between the 127 levels | trim_monotonic, 0.5 to 1.5 steps | 0.992 | 0.992 | 0.988 |
 | Both zero codes against the sign switches open | trim_zero, at most 0.1 mV | 0.0007 mV | 0.0007 mV | 0.0007 mV |
 
-The 40 samples have an untrimmed sigma of 1.29 mV and use codes from -12 to +21, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.27 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
+The 40 samples have an untrimmed sigma of 1.28 mV and use codes from -12 to +22, so the full scale covers about eight sigma at ss_cold. The step rises from ss_cold to ff_hot with ID/gm of the pair, which is also why the trimmed offset drifts, by 0.19 to 0.28 mV sigma at the ends of the temperature range. The monotonicity row is nominal. In the trim run on a2746b3, which still swept every sample, the worst step over the 40 samples at 27 C lies between 0.16 and 2.12 steps, and at -40 C one sample has a step of -0.07 at its MSB change, because each unit sink has a spread near 4 %. The search checks both neighbours of its code, which keeps every residual within 0.1 mV.
 
 The buffer's rows hold at both full-scale codes as well. `make fullscale` ran the stability, settle, noise, supply and kick benches on the schematic at codes -63 and +63, at tt and at ff_hot. Against code 0 the worst phase margin moved by at most 0.5 deg (61.2 deg at ff_hot and -63), the settling time by at most 0.03 us, the noise by at most 2.8 uVrms, the enabled supply current by at most 0.5 uA, and the kick and the break not at all within 0.1 mV and 5 ns.
 
@@ -140,7 +143,7 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 
 ## Curves
 
-The curves come from the same run of `signoff run signoff/bectap.toml` as the table, and `make datasheet-png` redraws them with `doc/plot_datasheet.py`. The settling curve is the model bench's transistor run (core extracted) beside the model at tt. The phase margin is the stability bench's, with the core extracted. The bypass resistance is the model bench's switch run on the schematics of the mux and the protection, channel and bypass switch in series with the protection resistor. The histogram holds offset_sigma's 40 samples at 27 C, with the core extracted. The trim plot comes from the later trim run named in the trim table. It holds its 40 samples at tt, each at code 0 and at the code found at 27 C, at the three temperatures.
+The curves come from the same run of `signoff run signoff/bectap.toml` as the table, and `make datasheet-png` redraws them with `doc/plot_datasheet.py`. The settling curve is the model bench's transistor run (core extracted) beside the model at tt. The phase margin is the stability bench's, with the core extracted. The bypass resistance is the model bench's switch run on the schematics of the mux and the protection, channel and bypass switch in series with the protection resistor. The histogram holds offset_sigma's 40 samples at 27 C, with the core extracted. The trim plot holds the trim bench's 40 samples at tt, each at code 0 and at the code found at 27 C, at the three temperatures.
 
 ![Settling after a channel switch](datasheet_settle.png)
 
