@@ -22,7 +22,7 @@ A channel closes slowly and opens in about 200 ns. Each shifter bit that drives 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 2a45efc. Every row passed in that run. Its faults check missed only the planted Cc fault, whose block run could not yet follow the weak hold on M6's gate, and the model bench's buffer run was then lengthened (see Planted faults). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
+All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit a5fd5ec, which ended in SIGNOFF PASS. In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ A current of 6 nA a unit is sunk from one side of the first stage's mirror, thro
 
 The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also measures both zero codes against the buffer with its sign switches open. Without mismatch it then sweeps all 127 distinct levels to give the step, the full scale of each sign and the worst of the 126 steps between levels. A mismatch sample stops before that sweep, which would take nine tenths of its run. Its rows are the project's own.
 
-The trim's figures come from the whole run on 2a45efc, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
+The trim's figures come from the whole run on a5fd5ec, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
 
 | Figure | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -103,19 +103,19 @@ The model's wake follows STAGE1, which floats on Cc while the buffer is off. It 
 
 The model bench (`benches/model.sh`) compares the model's settling with the transistors' on the steps of `benches/model/steps.sp`, run through the controller harness: a wake from a bypass of IN0 with the pad forced to VDDA - 0.3 V into a read of IN2 at 0.35 V, and 0.5 V steps from IN2 up through IN1 to IN0 at 1.35 V and back. The bench model_ready (`benches/model_ready.sh`) runs the block runs and the model alone, and checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes. The planted Cc fault reruns that bench, without the transistor run.
 
-The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 109 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903) around the model and checks every rule of the controller, with 197 pad checks at a rise of `ready`, the worst at 0.730 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, and no trim code during reset or while locked.
+The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 109 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903) around the model and checks every rule of the controller, among them that a buffer that was off wakes on the parked bus two clocks before its channel closes, with 200 pad checks at a rise of `ready`, the worst at 0.731 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, and no trim code during reset or while locked.
 
 The flow bench takes the controller through the stock OpenROAD flow on sky130hd at 10 MHz. It is routed with no violation, and over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, the worst setup slack is 75.5 ns and the worst hold slack 0.146 ns. Each output is loaded with the port's control pin, measured at tt, and 30 fF of wire. The routed design has 3998 um2 of cells at 51 % utilisation (the flow's own report).
 
 ## Planted faults
 
-The faults check of the same run caught all four planted faults, each a patch to a copy of the project.
+The faults check of the same run caught all four planted faults, each a patch to a copy of the project. Each reruns the shortest bench whose row it moves, at every corner. The Cc fault reruns the model_ready bench, which makes the block runs and runs the model alone, without a transistor run.
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | input_kick, 593 to 723 mV |
-| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 3.09 to 12.9 mV |
-| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 527 failed checks |
+| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | input_kick, 694 to 870 mV |
+| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 3.17 to 544 mV |
+| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 550 failed checks |
 | `tests/faults/trim_sign_swapped.patch` | The trim's two sign switches on each other's gate line | trim_step, -0.169 to -0.223 mV |
 
 The layout fault of the core's configuration is described below.
@@ -128,7 +128,7 @@ The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror,
 
 Metal covers 7.52 um2 (10 %) of every pair gate and none of any mirror gate. The gate tracks swap between the rows, so INP and INN each load 37.4 fF, and the tail's riser and tracks run between MIRROR and STAGE1 (6.80 and 6.33 fF). Every via has two cuts. Magic's antenna check with the kit's rules, which `make layout` runs on a flattened copy, finds no violation.
 
-`signoff run signoff/bectap_buffer_core.toml` ends in SIGNOFF PASS in the same CI run on 2a45efc. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0212 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
+`signoff run signoff/bectap_buffer_core.toml` ends in SIGNOFF PASS in the same CI run on a5fd5ec. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0212 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
 
 ## Getting started
 
@@ -146,7 +146,38 @@ The second runs every test and then `signoff run` on each configuration in `sign
 make check
 ```
 
-CI runs `.ci/run`, which installs what is missing and then calls `make check`. On 2026-12-25 it took 35 minutes (2082 s) on 8 cores from a clean clone of b00d239, of which 1185 s went to the rows of `signoff/bectap.toml` and 764 s to its faults check. That is more than the 20 minutes that CI should take. The work is about 186 CPU minutes, so the order of the runs alone cannot bring it under 20 minutes. The largest single runs are the power-sequencing bench (about 530 s a corner), the controller's testbench (about 500 s on one core, run again for its planted fault) and the model bench (about 400 s a corner). The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (51 minutes on 2026-12-25, four runs at a time with two signoff workers each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+CI runs `.ci/run`, which installs what is missing and then calls `make check`, and prints its wall time and its CPU time (user and system, with every child that it waited for) on its last lines. The whole of CI must stay within 60 CPU-minutes, so that a machine with two cores finishes it in about half an hour. On 2026-12-26 a clean clone of a5fd5ec with an empty HOME took 477 s on 8 cores and 2754 CPU-seconds (45.9 CPU-minutes). The table gives each bench's and each fault's run time in that run, summed over its corners and samples, from the run folders' file times (`make bench-times`). Every run but the flow's is one ngspice or Icarus thread, so its time is its CPU time to within the machine's load. The flow's OpenROAD took 175 CPU-seconds for 150 s of wall time in a run of its own. The rest of the CPU time went to the build, the tests and signoff's own netlisting and extraction.
+
+| Bench or fault | Runs | Seconds |
+|---|---|---|
+| settle | 3 and their scripts | 293 |
+| model | 3 | 254 |
+| trim | 123 | 245 |
+| powerseq | 3 | 199 |
+| read | 3 | 167 |
+| bypass | 3 | 157 |
+| kick | 3 and their scripts | 156 |
+| fault shunt_on_series_gate (kick) | 3 and their scripts | 136 |
+| flow | 1 | 133 |
+| lshift | 6 | 109 |
+| stability | 24 | 83 |
+| leakage | 1 | 77 |
+| fault cc_side_doubled (model_ready) | 3 | 77 |
+| model_ready | 3 | 76 |
+| offset | 120 | 61 |
+| offset_schematic | 120 | 60 |
+| fault trim_sign_swapped (trim) | 3 | 49 |
+| logic | 1 | 49 |
+| fault ready_from_settle (logic) | 1 and its build | 47 |
+| disable | 3 and their scripts | 44 |
+| wake | 3 | 32 |
+| supply | 2 | 11 |
+| noise | 3 and their scripts | 11 |
+| core configuration: offset | 121 | 74 |
+| core configuration: fault pair_pattern_typo | 1 | 1 |
+| all | | 2601 |
+
+The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (19 minutes on 2026-12-26, six runs at a time with one signoff worker each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
 
 The Makefile takes the kit from `$PDK_ROOT`, and from `/opt/pdk` when it is not set. It stops with a message that names PDK_ROOT when no sky130A kit is found there.
 

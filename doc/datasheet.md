@@ -44,7 +44,7 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 2a45efc. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
+Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit a5fd5ec. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from one run of `signoff run signoff/bectap.toml` on 20
 
 The offset in the table's rows is untrimmed, as the specification gives it. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0: 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C with the core extracted (offset_sigma), and 1.28, 1.27 and 1.26 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV.
 
-The trim's figures come from the whole run on 2a45efc, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
+The trim's figures come from the whole run on a5fd5ec, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
 
 | Figure | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
