@@ -11,9 +11,9 @@ module bectap_ctrl #(
     // The series gates open slowly, in up to 0.4 us at ss, 125 C and 3.0 V, and the
     // break must outlast that with the next channel's gate still below threshold.
     parameter int          BREAK_CLOCKS  = 6,
-    // A buffer that wakes after a bypass pulls PADI down within a nanosecond, and
-    // the pair's gate carries that step to BUS. BUS is therefore still parked when
-    // the buffer wakes, and the channel closes this many clocks later.
+    // A waking buffer moves PADI within nanoseconds, and the pair's gate carries
+    // that step to BUS. BUS is therefore still parked when the buffer wakes, and
+    // the channel closes this many clocks later.
     parameter int          PARK_WAKE_CLOCKS = 2,
     parameter int          WAKE_CLOCKS   = 80,
     parameter int          SETTLE_CLOCKS = 60
