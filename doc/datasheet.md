@@ -98,7 +98,7 @@ The noise is an estimate from `.noise` of the enabled buffer, because ngspice's 
 
 ## Characterisation
 
-The figures in this section are the ones a multiplexer and buffer datasheet usually gives beyond our specification rows. No row bounds them, and CI does not run them. `make datasheet-figures` runs each bench of `benches/datasheet.toml` at tt, ss_cold and ff_hot as `signoff sim benches/datasheet.toml BENCH --corner CORNER --schematic` and keeps the logs in `build/datasheet/`. The Run column below gives the bench, and each figure comes from that bench at the corner of its column. Every figure comes from the schematic. All the blocks, the buffer core included, are simulated from their schematics with the top level's estimated wire loads. The benches set up the port as the other benches do: each node behind 10 kohm, IN3 at the corner's VCCD, IREF at 5 uA, trim code 0, and the tester's 100 ohm, 20 pF and 1 Mohm on the pad. A buffered read is of IN0 and a bypass is of IN3.
+The figures in this section are the ones a multiplexer and buffer datasheet usually gives beyond our specification rows. No row bounds them, and CI does not run them. `make datasheet-figures` runs each bench of `benches/datasheet.toml` at tt, ss_cold and ff_hot as `signoff sim benches/datasheet.toml BENCH --corner CORNER --schematic` and keeps the logs in `build/datasheet/`. The figures below come from its run on 2026-12-26, on the circuits of a5fd5ec. The Run column below gives the bench, and each figure comes from that bench at the corner of its column. Every figure comes from the schematic. All the blocks, the buffer core included, are simulated from their schematics with the top level's estimated wire loads. The benches set up the port as the other benches do: each node behind 10 kohm, IN3 at the corner's VCCD, IREF at 5 uA, trim code 0, and the tester's 100 ohm, 20 pF and 1 Mohm on the pad. A buffered read is of IN0 and a bypass is of IN3.
 
 | Figure | Condition | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -113,12 +113,12 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 | Slew rate at the pad, falling | IN0 stepped from 1.4 to 0.2 V, 80 to 20 % | ds_slew | 0.71 V/us | 0.62 V/us | 0.82 V/us |
 | Input range of a buffered read | half the bandwidth at 0.8 V kept, read within 3 mV | ds_range | 0.150 to 2.150 V | 0.125 to 1.725 V | 0.200 to 2.625 V |
 | Largest read error over 0.2 to 1.4 V | at the tester, at 1.4 V at every corner | ds_range | 0.73 mV | 0.74 mV | 0.74 mV |
-| Off-isolation at 100 kHz | port disabled, worst of IN0 to IN3 | ds_isolation | -186 dB | -191 dB | -181 dB |
-| Off-isolation at 1 MHz | as above | ds_isolation | -146 dB | -151 dB | -147 dB |
+| Off-isolation at 100 kHz | port disabled, worst of IN0 to IN3 | ds_isolation | -187 dB | -192 dB | -181 dB |
+| Off-isolation at 1 MHz | as above | ds_isolation | -147 dB | -152 dB | -147 dB |
 | Crosstalk at 100 kHz | buffered read of IN0, worst of IN1 to IN3 | ds_isolation | -133 dB | -132 dB | -134 dB |
 | Crosstalk at 1 MHz | as above | ds_isolation | -94.7 dB | -94.5 dB | -94.5 dB |
 | Crosstalk in bypass at 100 kHz | bypass of IN3, worst of IN0 to IN2 | ds_isolation | -133 dB | -132 dB | -134 dB |
-| Crosstalk in bypass at 1 MHz | as above | ds_isolation | -98.2 dB | -97.4 dB | -98.9 dB |
+| Crosstalk in bypass at 1 MHz | as above | ds_isolation | -98.4 dB | -97.6 dB | -99.1 dB |
 | Bypass resistance, least to most | node 0.3 V to VDDA - 0.3 V, all channels | ds_flatness | 677 to 1280 ohm | 709 to 1479 ohm | 663 to 1277 ohm |
 | Bypass resistance flatness (most less least) | node 0.3 V to VDDA - 0.3 V, worst channel | ds_flatness | 603 ohm | 769 ohm | 614 ohm |
 | Bypass resistance flatness | node 0 to 1.8 V, worst channel | ds_flatness | 431 ohm | 515 ohm | 478 ohm |
