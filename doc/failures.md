@@ -156,3 +156,7 @@ The mend has two parts, found in four tries at tt in the kick bench with this ca
 Parts 1 and 4 stay, and the rows bus_min, bus_min_disable and bus_min_wake hold the lowest BUS and PADI of the kick, disable and wake benches at -0.1 V.
 
 The first hold was a 1/1 um device. The shifter bench then stopped with "timestep too small" at ss_cold, ss_cold_3v6, ff_cold_3v6 and ss_cold_rclow, because it pulsed the bypass with no channel made. The hold moved STAGE1 from 1.38 to 0.1 V, and Cc put that charge into the tester's 20 pF, which nothing else held, so PADI fell to -0.32 V onto the protection diode. The controller never closes the bypass without a channel, so the bench now makes channel 3 with it, and the hold is a 0.42/20 um device, so that the charge reaches the node as a few uA over about a microsecond instead of a spike into the LDO's tap or rail. The kick bench's figures did not move with the weaker hold.
+
+## The model's buffer run was too short for the weak hold
+
+The first whole run with the 0.42/20 um hold on M6's gate met every row, but the planted Cc fault was not caught. Its model_ready runs stopped in the parameter script with "no falling crossing" of STAGE1, because the buffer run held the bypass for 4.4 us and the weak hold needs several time constants of Cc, four times longer with the fault's Cc. A fault that stops its bench is no catch. The buffer run now holds the bypass for 34 us (`benches/model/buffer.sp`), which the fault's buffer also completes, and model_ready then misses by 49.5, 3.17 and 544 mV at tt, ss_cold and ff_hot with the fault, against 0.485, 0.483 and 0.507 mV without it.
