@@ -30,6 +30,10 @@ save v(in0) v(in1) v(in2) v(in3) v(node0) v(node1) v(node2) v(node3)
 + v(xdut.xmux.xt0.mid) v(xdut.xmux.xt1.mid) v(xdut.xmux.xt2.mid) v(xdut.xmux.xt3.mid)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(buf_en) v(bypass) v(ready) v(tester) v(xdut.padi)
 + v(xdut.xbuf.stage1) v(xdut.bus)
++ v(xdut.son0) v(xdut.son1) v(xdut.son2) v(xdut.son3)
++ v(xdut.son0b) v(xdut.son1b) v(xdut.son2b) v(xdut.son3b)
++ v(xdut.xmux.xs0.mid) v(xdut.xmux.xs1.mid) v(xdut.xmux.xs2.mid) v(xdut.xmux.xs3.mid)
++ v(selb0) v(selb1) v(selb2) v(selb3) v(pathb) v(xdut.busb) v(xdut.padsi)
 tran 2n 34u 0 20n
 
 * pad at the rise of ready after the second enable, and the lowest PADI
@@ -53,5 +57,9 @@ wrdata kick.dat v(in0) v(in1) v(in2) v(in3) v(node0) v(node1) v(node2) v(node3)
 + v(xdut.on0b) v(xdut.on1b) v(xdut.on2b) v(xdut.on3b)
 + v(xdut.xmux.xt0.mid) v(xdut.xmux.xt1.mid) v(xdut.xmux.xt2.mid) v(xdut.xmux.xt3.mid)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(buf_en) v(bypass) v(xdut.padi) v(xdut.xbuf.stage1) v(xdut.bus)
++ v(xdut.son0) v(xdut.son1) v(xdut.son2) v(xdut.son3)
++ v(xdut.son0b) v(xdut.son1b) v(xdut.son2b) v(xdut.son3b)
++ v(xdut.xmux.xs0.mid) v(xdut.xmux.xs1.mid) v(xdut.xmux.xs2.mid) v(xdut.xmux.xs3.mid)
++ v(selb0) v(selb1) v(selb2) v(selb3) v(pathb) v(xdut.busb) v(xdut.padsi)
 .endc
 .end

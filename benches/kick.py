@@ -16,8 +16,20 @@ CONDUCTION_V = 0.4
 # after it, whichever comes first. The bench moves its sources only outside.
 WINDOW_S = 4e-6
 
+# A bus B channel closes as a follower in up to about 30 us, so an edge that closes
+# one owns the record this long. Only the next bus B edge ends it early, because
+# bus A may change channel while bus B's input is still charging PADS.
+WINDOW_B_S = 30e-6
+
 CHANNELS = 4
-CONTROLS = ["sel0", "sel1", "sel2", "sel3", "buf_en", "bypass"]
+SELECTS = ["sel0", "sel1", "sel2", "sel3"]
+BUS_B_SELECTS = ["selb0", "selb1", "selb2", "selb3"]
+BUS_B_CONTROLS = BUS_B_SELECTS + ["pathb"]
+CONTROLS = SELECTS + ["buf_en", "bypass"] + BUS_B_CONTROLS
+
+# T-switch instance in XMUX and gate line of each bus, by channel
+SWITCHES = {"A": ("xt", "on"), "B": ("xs", "son")}
+BUS_NODES = ["xdut.bus", "xdut.padi", "xdut.busb", "xdut.padsi"]
 
 
 def column(columns, name):
@@ -53,11 +65,20 @@ def bypassed_channels(group):
     """Channels that a group of edges joins to or takes from the pad through the bypass.
 
     The tester's 20 pF is then joined to that input on purpose, so its disturbance is
-    no kick. Every other input still counts, the one that a read selects next too.
+    no kick. Every other input still counts, the one that a read selects next too,
+    and so does every input that bus B joins to PADS.
     """
     if not any(name == "bypass" for _, name, _ in group):
         return set()
-    return {int(name[3:]) for _, name, _ in group if name.startswith("sel")}
+    return {int(name[3:]) for _, name, _ in group if name in SELECTS}
+
+
+def closes_bus_b(group):
+    return any(name in BUS_B_SELECTS and direction == "rise" for _, name, direction in group)
+
+
+def touches_bus_b(group):
+    return any(name in BUS_B_CONTROLS for _, name, _ in group)
 
 
 def peak_kick(columns):
@@ -75,12 +96,20 @@ def peak_kick(columns):
             groups[-1].append(edge)
         else:
             groups.append([edge])
+
+    # A sample inside two windows stays with the earlier edge, which for a bus B
+    # channel still closing is its own select.
     worst = None
     for number, group in enumerate(groups):
         start = group[0][0]
-        end = start + WINDOW_S
-        if number + 1 < len(groups):
-            end = min(end, groups[number + 1][0][0])
+        later = groups[number + 1:]
+        if closes_bus_b(group):
+            end = start + WINDOW_B_S
+            later = [other for other in later if touches_bus_b(other)]
+        else:
+            end = start + WINDOW_S
+        if later:
+            end = min(end, later[0][0][0])
         label = " and ".join(f"{name} {direction}" for _, name, direction in group)
         skipped = bypassed_channels(group)
         for channel in range(CHANNELS):
@@ -99,13 +128,14 @@ def peak_kick(columns):
     return worst
 
 
-def conduction_intervals(columns, channel):
+def conduction_intervals(columns, channel, bus="A"):
     """Intervals in which either input-side series device of a channel conducts."""
+    instance, line = SWITCHES[bus]
     time = columns["time"]
     pin = column(columns, f"in{channel}")
-    middle = column(columns, f"xdut.xmux.xt{channel}.mid")
-    gate = column(columns, f"xdut.on{channel}")
-    gate_bar = column(columns, f"xdut.on{channel}b")
+    middle = column(columns, f"xdut.xmux.{instance}{channel}.mid")
+    gate = column(columns, f"xdut.{line}{channel}")
+    gate_bar = column(columns, f"xdut.{line}{channel}b")
     intervals = []
     start = None
     for index, when in enumerate(time):
@@ -122,13 +152,14 @@ def conduction_intervals(columns, channel):
     return intervals
 
 
-def least_break(columns):
-    """Least time from one channel leaving conduction to another entering it.
+def least_break(columns, bus="A"):
+    """Least time from one channel of a bus leaving conduction to another entering it.
 
     Negative when two channels conduct at once. Returns (break in s, channel that
-    left, channel that entered, entry time).
+    left, channel that entered, entry time), or None when the bus never changes
+    channel.
     """
-    intervals = [conduction_intervals(columns, channel) for channel in range(CHANNELS)]
+    intervals = [conduction_intervals(columns, channel, bus) for channel in range(CHANNELS)]
     least = None
     for entering in range(CHANNELS):
         for entry, _ in intervals[entering]:
@@ -145,17 +176,30 @@ def least_break(columns):
             gap = entry - end
             if least is None or gap < least[0]:
                 least = (gap, leaving, entering, entry)
-    if least is None:
-        raise MeasureError("no channel change found")
     return least
 
 
+def least_breaks(columns):
+    """Least break of bus A and of bus B, bus B's None where it keeps its channel.
+
+    Every record changes bus A's channel, while a bench of bus A alone, such as the
+    disable bench, never moves bus B. Only bus A's absence is an error.
+    """
+    bus_a = least_break(columns, "A")
+    if bus_a is None:
+        raise MeasureError("no channel change found on bus A")
+    return bus_a, least_break(columns, "B")
+
+
 def lowest_bus(columns):
-    """Lowest of BUS and PADI from the first controller edge on, with its node and time."""
+    """Lowest of BUS, PADI, BUSB and PADSI from the first controller edge on.
+
+    Returns (volts, node, time).
+    """
     time = columns["time"]
     start = control_edges(columns)[0][0]
     lowest = None
-    for name in ("xdut.bus", "xdut.padi"):
+    for name in BUS_NODES:
         signal = column(columns, name)
         for index, when in enumerate(time):
             if when >= start and (lowest is None or signal[index] < lowest[0]):
@@ -174,9 +218,17 @@ def main(arguments):
     deviation, channel, label, start, when = peak_kick(columns)
     print(f"kick: worst on in{channel}, {deviation * 1e3:+.1f} mV at {when * 1e6:.4f} us,"
           f" after {label} at {start * 1e6:.4f} us")
-    gap, leaving, entering, entry = least_break(columns)
-    print(f"kick: least break from channel {leaving} to channel {entering},"
-          f" entering at {entry * 1e6:.4f} us")
+
+    breaks = least_breaks(columns)
+    for bus, found in zip(SWITCHES, breaks):
+        if found is None:
+            print(f"kick: bus {bus} never changes channel")
+            continue
+        gap, leaving, entering, entry = found
+        print(f"kick: bus {bus} least break {gap * 1e9:.2f} ns from channel {leaving} to"
+              f" channel {entering}, entering at {entry * 1e6:.4f} us")
+    gap = min(found[0] for found in breaks if found is not None)
+
     volts, node, low_time = lowest_bus(columns)
     print(f"kick: lowest {node[5:].upper()} {volts * 1e3:+.1f} mV at {low_time * 1e6:.4f} us")
     print(f"peak_mv = {abs(deviation) * 1e3:.2f}")

@@ -64,13 +64,17 @@ count() {
 
 bench_failures=$(count failures bectap_ctrl_tb)
 trim_set=$(count reset_trim_set bectap_ctrl_reset_tb)
+busb_closed=$(count reset_busb_closed bectap_ctrl_reset_tb)
 unknowns=$(count reset_unknowns bectap_ctrl_reset_tb)
 
-# A code passed while locked is a failed check of the reset test, counted with the bench's.
+# A code passed or a bus B switch closed while locked is a failed check of the reset
+# test, counted with the bench's.
 log="$SIGNOFF_DIR/bectap_ctrl_tb.log"
 grep '^FAIL ' "$log" | head -n 20 | sed 's/^/logic: /'
-grep -E '^(random seed|directed cases|pad checks|trim) ' "$log" | sed 's/^/logic: /'
-grep '^trim .* locked or in reset$' "$SIGNOFF_DIR/bectap_ctrl_reset_tb.log" | head -n 5 | sed 's/^/logic: reset test: /'
-echo "logic: bench failures $bench_failures, trim codes passed while locked $trim_set" >&2
-echo "failures = $((bench_failures + trim_set))"
+grep -E '^(random seed|directed cases|pad checks|trim|bus B:) ' "$log" | sed 's/^/logic: /'
+grep -E '^(trim|selb) .* locked or in reset$' "$SIGNOFF_DIR/bectap_ctrl_reset_tb.log" | head -n 5 |
+  sed 's/^/logic: reset test: /'
+echo "logic: bench failures $bench_failures, trim codes passed while locked $trim_set," \
+  "bus B switches closed while locked $busb_closed" >&2
+echo "failures = $((bench_failures + trim_set + busb_closed))"
 echo "reset_unknowns = $unknowns"

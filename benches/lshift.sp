@@ -37,6 +37,11 @@ VTRIM trim 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
 VSEL1 sel1 0 PWL(0 0 15.5u 0 15.502u {vccd} 21.5u {vccd} 21.502u 0)
 VSEL2 sel2 0 PWL(0 0 23u 0 23.002u {vccd} 29u {vccd} 29.002u 0)
 VSEL3 sel3 0 PWL(0 0 0.5u 0 0.502u {vccd} 6.5u {vccd} 6.502u 0 30.5u 0 30.502u {vccd} 36.5u {vccd} 36.502u 0)
+* One bit of each of bus B's kinds: its channel 0 and its path, which take the
+* bypass's and channel 0's windows. Their latches are bus A's, and the slow
+* channel's gate line only starts to close in its window.
+VSELB0 selb0 0 PWL(0 0 0.5u 0 0.502u {vccd} 6.5u {vccd} 6.502u 0)
+VPATHB pathb 0 PWL(0 0 8u 0 8.002u {vccd} 14u {vccd} 14.002u 0)
 
 * Input buffers, as at the top level
 XIBUF0 sel0 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
@@ -52,30 +57,45 @@ XIBUFT3 trim 0 0 vccd vccd dt3 sky130_fd_sc_hd__buf_2
 XIBUFT4 trim 0 0 vccd vccd dt4 sky130_fd_sc_hd__buf_2
 XIBUFT5 trim 0 0 vccd vccd dt5 sky130_fd_sc_hd__buf_2
 XIBUFT6 trim 0 0 vccd vccd dt6 sky130_fd_sc_hd__buf_2
+XIBUFS0 selb0 0 0 vccd vccd ds0 sky130_fd_sc_hd__buf_2
+XIBUFS1 0 0 0 vccd vccd ds1 sky130_fd_sc_hd__buf_2
+XIBUFS2 0 0 0 vccd vccd ds2 sky130_fd_sc_hd__buf_2
+XIBUFS3 0 0 0 vccd vccd ds3 sky130_fd_sc_hd__buf_2
+XIBUFSP pathb 0 0 vccd vccd dsp sky130_fd_sc_hd__buf_2
 
 * Shifters
 XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb bufonb
 + open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp
-+ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vccd vdda 0 bectap_lshift
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
++ ds0 ds1 ds2 ds3 dsp son0 son1 son2 son3 pon son0b son1b son2b son3b ponb
++ sopen0 sopen1 sopen2 sopen3 popen sopenb0 sopenb1 sopenb2 sopenb3 popenb vccd vdda 0 bectap_lshift
 
 * Loads: the switches, and the bank and buffer on the enable and trim lines
 * The buffer follows BUS into PADI, and the protection and the tester hold PADI as
 * at the top level, because the bypass switch's channel charge depends on it.
 XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
-+ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb
++ busb padsi son0 son0b son1 son1b son2 son2b son3 son3b pon ponb
++ sopen0 sopen1 sopen2 sopen3 popen sopenb0 sopenb1 sopenb2 sopenb3 popenb vdda 0 bectap_mux
 XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
 XBUF bus padi padi vbp bufon bufonb bypon t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 + vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
+XPROTS pads padsi vdda 0 bectap_protect
 
 * Tester
 RPAD pad tester 100
 CPAD tester 0 20p
 RLOAD tester 0 1meg
+RPADS pads testers 100
+CPADS testers 0 20p
+RLOADS testers 0 100meg
 
 * Wire loads of the top level
 CWBUS bus 0 25f
 CWPADI padi 0 15f
+CWBUSB busb 0 25f
+CWPADSI padsi 0 10f
 CWVBP vbp 0 10f
 CWON0 on0 0 15f
 CWON0B on0b 0 15f
@@ -89,6 +109,16 @@ CWBYP bypon 0 15f
 CWBYPB byponb 0 15f
 CWEN bufon 0 15f
 CWENB bufonb 0 15f
+CWSON0 son0 0 15f
+CWSON0B son0b 0 15f
+CWSON1 son1 0 15f
+CWSON1B son1b 0 15f
+CWSON2 son2 0 15f
+CWSON2B son2b 0 15f
+CWSON3 son3 0 15f
+CWSON3B son3b 0 15f
+CWPON pon 0 15f
+CWPONB ponb 0 15f
 CWT0 t0 0 10f
 CWTB0 tb0 0 10f
 CWT1 t1 0 10f
@@ -116,8 +146,9 @@ save v(vdda) v(vccd)
 + v(xshift.xbitt4.x) v(xshift.xbitt5.x) v(xshift.xbitt6.x)
 + v(xshift.xbitt0.y) v(xshift.xbitt1.y) v(xshift.xbitt2.y) v(xshift.xbitt3.y)
 + v(xshift.xbitt4.y) v(xshift.xbitt5.y) v(xshift.xbitt6.y)
-+ v(on0) v(on1) v(on2) v(on3) v(bypon)
-+ v(on0b) v(on1b) v(on2b) v(on3b) v(byponb)
++ v(ds0) v(dsp) v(xshift.xbits0.x) v(xshift.xbitsp.x) v(xshift.xbits0.y) v(xshift.xbitsp.y)
++ v(on0) v(on1) v(on2) v(on3) v(bypon) v(pon)
++ v(on0b) v(on1b) v(on2b) v(on3b) v(byponb) v(ponb)
 * The PWL corners are breakpoints and resolve the latch edges. A 100 ns cap reads
 * the slow gate edges within about 1 ns of a 1 ns cap, at an eighth of the time.
 tran 1n 38u 0 100n
@@ -137,8 +168,8 @@ set edge_worst = 0
 set edge_worst_at = none
 set failed = 0
 
-* Latch delays of the switch bits, buf_en and the trim bits
-foreach bit 0 1 2 3 4 5 t0 t1 t2 t3 t4 t5 t6
+* Latch delays of the switch bits, buf_en, the trim bits and bus B's two kinds
+foreach bit 0 1 2 3 4 5 t0 t1 t2 t3 t4 t5 t6 s0 sp
   set x = xshift.xbit{$bit}.x
   set y = xshift.xbit{$bit}.y
 
@@ -184,14 +215,18 @@ foreach bit 0 1 2 3 4 5 t0 t1 t2 t3 t4 t5 t6
   end
 end
 
-* Gate lines of the switch bits, 10 to 90 % of VDDA either way
-foreach bit 0 1 2 3 4
+* Gate lines of bus A's switch bits and bus B's path bit, 10 to 90 % of VDDA
+* either way
+foreach bit 0 1 2 3 4 5
+  set q = on$bit
+  set qb = on{$bit}b
   if $bit eq 4
     set q = bypon
     set qb = byponb
-  else
-    set q = on$bit
-    set qb = on{$bit}b
+  end
+  if $bit eq 5
+    set q = pon
+    set qb = ponb
   end
   let on_up = -1
   let on_down = -1

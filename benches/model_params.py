@@ -449,6 +449,168 @@ def trim_parameters(columns, vdda):
     return {"trim_step_mv": 1e3 * step}, {"trim_line_error_steps": miss}
 
 
+# Bus B
+
+def busb_law_parameters(columns, vdda, vt0, body, protect_ohm):
+    """Switch laws of bus B's channel and path switch, and the park, from the DC sweep.
+
+    Two made channels in series carry twice one channel's resistance. The path
+    switch is what the channel and PADS's protection leave of the path, and the
+    park what the path switch and the protection leave at 0.1 V.
+    """
+    volts = column(columns, "v(node)")
+    channel = [0.5 * r for r in column(columns, "r_pair")]
+    total = column(columns, "r_total")
+    path = [r - c - protect_ohm for r, c in zip(total, channel)]
+    if min(channel) <= 0 or min(path) <= 0:
+        raise MeasureError("a bus B switch resistance is not positive")
+    error, gn, gp, vtp = fit_switch(volts, channel, vdda, vt0, body)
+    path_error, path_gn, path_gp, path_vtp = fit_switch(volts, path, vdda, vt0, body)
+    park = column(columns, "r_park_path")[0] - protect_ohm \
+        - 1.0 / switch_law(0.1, path_gn, vt0, body, path_gp, path_vtp, vdda)
+    if park <= 0:
+        raise MeasureError(f"the park of BUSB comes out at {park:.1f} ohm")
+    return {
+        "busb_switch_gn": gn, "busb_switch_gp": gp, "busb_switch_vtp": vtp,
+        "busb_path_gn": path_gn, "busb_path_gp": path_gp, "busb_path_vtp": path_vtp,
+        "busb_park_ohm": park,
+    }, {"busb_switch_fit_error_pct": 100 * error, "busb_path_fit_error_pct": 100 * path_error}
+
+
+def busb_farad(columns, series_ohm):
+    """Capacitance behind the path switch, from PADS's admittance with BUSB parked.
+
+    The protection and the path switch are taken off the impedance first, so
+    that what is left is the park in parallel with the capacitance.
+    """
+    hertz = column(columns, "frequency")
+    real = column(columns, "y_real")
+    imag = column(columns, "y_imag")
+    found = []
+    for frequency, conductance, susceptance in zip(hertz, real, imag):
+        inner = 1.0 / (1.0 / complex(conductance, susceptance) - series_ohm)
+        found.append(inner.imag / (2 * math.pi * frequency))
+    if min(found) <= 0:
+        raise MeasureError("PADS shows no capacitance behind its path switch")
+    if max(found) > 1.2 * min(found):
+        raise MeasureError(f"BUSB's capacitance moves with frequency, {min(found):.3g} to {max(found):.3g} F")
+    return sum(found) / len(found)
+
+
+def lag_through(start, first, second, rising, vdda):
+    """Delay and time constant of a lag that passes two (time, volts) points.
+
+    A rising line is vdda (1 - exp(-(t - delay) / tau)) and a falling one
+    vdda exp(-(t - delay) / tau), both from the edge at `start`.
+    """
+    (t1, v1), (t2, v2) = first, second
+    if rising:
+        a, b = math.log(vdda / (vdda - v1)), math.log(vdda / (vdda - v2))
+    else:
+        a, b = math.log(vdda / v1), math.log(vdda / v2)
+    tau = (t2 - t1) / (b - a)
+    if tau <= 0:
+        raise MeasureError("a gate line passes its levels in the wrong order")
+    return max(t1 - start - tau * a, 0.0), tau
+
+
+def line_through_switch(time, current, start, end, gate, levels, rising, vdda):
+    """Delay and time constant of a gate line, read from its switch's current.
+
+    `gate` turns one sample's current into the line's voltage by the switch law,
+    and the line's crossings of the two levels (fractions of VDDA) fix the lag.
+    """
+    times, line = [], []
+    for when, amps in zip(time, current):
+        if start <= when <= end:
+            times.append(when)
+            line.append(gate(amps))
+    if len(times) < 10:
+        raise MeasureError(f"too few points between {start:g} and {end:g} s")
+    points = []
+    for level in levels:
+        volts = level * vdda
+        points.append((crossing(times, line, volts, start, rising), volts))
+    return lag_through(start, points[0], points[1], rising, vdda)
+
+
+def busb_gate_parameters(columns, vdda, vccd, laws, vt0, body, protect_ohm):
+    """Bus B's gate lines and open phases, from its switches' currents at 0.3 V and VDDA - 0.3 V.
+
+    At 0.3 V only the NMOS conducts and at VDDA - 0.3 V only the PMOS, so the
+    current through the one switch that moves gives ON or ONB by the switch law,
+    with the other switch and the protection in series at their DC resistance.
+    The open phases turn the park, whose current PADS supplies.
+    """
+    time = column(columns, "time")
+    select = column(columns, "v(selb0)")
+    path_request = column(columns, "v(pathb)")
+    low = column(columns, "in_low")
+    high = column(columns, "in_high")
+    pads_low = column(columns, "pads_low")
+
+    def law(name, volts):
+        return switch_law(volts, laws[f"busb_{name}_gn"], vt0, body, laws[f"busb_{name}_gp"],
+                          laws[f"busb_{name}_vtp"], vdda)
+
+    low_in, low_pads, drop = 0.3, 0.25, 0.05
+    high_in, high_pads = vdda - 0.3, vdda - 0.35
+
+    # The switch whose line moves, between its two terminals, as a conductance
+    def channel_gate(amps, volts_in, volts_pads, nmos):
+        busb = volts_pads + amps * (1.0 / law("path", volts_pads) + protect_ohm)
+        conductance = amps / max(volts_in - busb, 1e-6)
+        if nmos:
+            return busb + vt0 + body * busb + conductance / laws["busb_switch_gn"]
+        return volts_in - laws["busb_switch_vtp"] - conductance / laws["busb_switch_gp"]
+
+    def path_gate(amps, volts_in, volts_pads, nmos):
+        busb = volts_in - amps / law("switch", volts_in)
+        padsi = volts_pads + amps * protect_ohm
+        conductance = amps / max(busb - padsi, 1e-6)
+        if nmos:
+            return padsi + vt0 + body * padsi + conductance / laws["busb_path_gn"]
+        return busb - laws["busb_path_vtp"] - conductance / laws["busb_path_gp"]
+
+    close = crossing(time, select, 0.5 * vccd, 1e-6, rising=True)
+    release = crossing(time, select, 0.5 * vccd, close, rising=False)
+    path_open = crossing(time, path_request, 0.5 * vccd, close, rising=False)
+    path_close = crossing(time, path_request, 0.5 * vccd, path_open, rising=True)
+    if not close < path_open < path_close < release:
+        raise MeasureError("bus B's requests are not in the order of the record")
+    if max(value_at(time, low, path_open - 1e-6), value_at(time, high, path_open - 1e-6)) < 0.2 * drop / 10e3:
+        raise MeasureError("bus B's channel carries no current once made")
+
+    edges = {}
+    for prefix, gate, at_close, at_open, close_end, open_end in [
+            ("busb_", channel_gate, close, release, path_open, time[-1]),
+            ("busb_path_", path_gate, path_close, path_open, release, path_close)]:
+        def nmos_line(amps):
+            return gate(amps, low_in, low_pads, True)
+
+        def pmos_line(amps):
+            return gate(amps, high_in, high_pads, False)
+
+        edges[f"{prefix}on_close_delay"], edges[f"{prefix}on_close_tau"] = line_through_switch(
+            time, low, at_close, close_end, nmos_line, (0.5, 0.8), True, vdda)
+        edges[f"{prefix}onb_close_delay"], edges[f"{prefix}onb_close_tau"] = line_through_switch(
+            time, high, at_close, close_end, pmos_line, (0.5, 0.2), False, vdda)
+        edges[f"{prefix}on_open_delay"], edges[f"{prefix}on_open_tau"] = line_through_switch(
+            time, low, at_open, open_end, nmos_line, (0.8, 0.5), False, vdda)
+        edges[f"{prefix}onb_open_delay"], edges[f"{prefix}onb_open_tau"] = line_through_switch(
+            time, high, at_open, open_end, pmos_line, (0.2, 0.5), True, vdda)
+
+    # Open phases: the park lets go of PADS as the channel closes and takes it
+    # again as it opens
+    park = -value_at(time, pads_low, close - 10e-9)
+    park_again = -value_at(time, pads_low, time[-1])
+    if park < 0.2 * low_pads / 10e3 or park_again < 0.5 * park:
+        raise MeasureError(f"the park draws {1e6 * park:.2f} and {1e6 * park_again:.2f} uA from PADS at 0.25 V")
+    edges["busb_open_fall_delay"] = crossing(time, pads_low, -0.5 * park, close - 1e-9, rising=True) - close
+    edges["busb_open_rise_delay"] = crossing(time, pads_low, -0.5 * park_again, release, rising=False) - release
+    return edges, {}
+
+
 def write_parameters(path, parameters, corner):
     with open(path, "w") as handle:
         handle.write(f"# bectap model parameters at {corner}, written by benches/model_params.py\n")
@@ -474,6 +636,19 @@ def main(arguments):
         parameters.update(found)
         quality.update(fit)
     found, fit = gate_parameters(read_wrdata(os.path.join(folder, "gates.dat")), vdda, vccd)
+    parameters.update(found)
+    quality.update(fit)
+
+    # Bus B, through the laws and the protection found above
+    vt0, body, protect = parameters["nmos_vt0"], parameters["nmos_body"], parameters["protect_ohm"]
+    laws, fit = busb_law_parameters(read_wrdata(os.path.join(folder, "busb_law.dat")), vdda, vt0, body, protect)
+    parameters.update(laws)
+    quality.update(fit)
+    series = protect + 1.0 / switch_law(0.1, laws["busb_path_gn"], vt0, body, laws["busb_path_gp"],
+                                        laws["busb_path_vtp"], vdda)
+    parameters["busb_farad"] = busb_farad(read_wrdata(os.path.join(folder, "busb_ac.dat")), series)
+    found, fit = busb_gate_parameters(read_wrdata(os.path.join(folder, "busb.dat")), vdda, vccd, laws,
+                                      vt0, body, protect)
     parameters.update(found)
     quality.update(fit)
 

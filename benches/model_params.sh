@@ -8,8 +8,9 @@ root=$(pwd)
 folder=$(cd "$(dirname "$out")" && pwd)
 
 sh "$root/benches/lib/port_deck.sh" "$folder/port.spice"
+cp "$root/benches/model/busb_slice.spice" "$folder/busb_slice.spice"
 
-for deck in switch buffer rest trim gates; do
+for deck in switch buffer rest trim gates busb_law busb; do
   cp "$root/benches/model/$deck.sp" "$folder/$deck.sp"
   if ! (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1); then
     echo "model_params: ngspice failed on $deck.sp, see $folder/$deck.log" >&2

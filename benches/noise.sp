@@ -25,7 +25,15 @@ VSEL3 sel3 0 0
 VBYP byp 0 0
 VBUFEN bufen 0 {vccd}
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 byp bufen trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+XDUT vdda vccd 0 in0 in1 in2 in3 pad pads iref sel0 sel1 sel2 sel3 byp bufen
++ selb0 selb1 selb2 selb3 pathb trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+
+* Bus B open
+VSELB0 selb0 0 0
+VSELB1 selb1 0 0
+VSELB2 selb2 0 0
+VSELB3 selb3 0 0
+VPATHB pathb 0 0
 
 * Trim code 0, the untrimmed buffer
 VTRIM0 trim0 0 0
@@ -39,6 +47,11 @@ VTRIM6 trim6 0 0
 * Tester
 RPAD pad tester 100
 CPAD tester 0 20p
+
+* Tester's voltmeter on PADS: 100 ohm, 20 pF and 100 Mohm
+RPADS pads testers 100
+CPADS testers 0 20p
+RLOADS testers 0 100meg
 RTESTER tester 0 1meg
 
 * Noise probes, one across each device of the closed T-switch

@@ -8,8 +8,8 @@
 VDDA vdda 0 PWL(0 0 1m {vdd} 1.01m {vdd} 1.02m 0 1.05m 0 1.06m {vdd})
 
 * VCCD: up with reset held, lost during the read and during the bypass
-VCCD vccd 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.087m {vccd} 1.088m 0 1.094m 0 1.095m {vccd}
-+ 1.100m {vccd} 1.101m 0 1.107m 0)
+VCCD vccd 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.117m {vccd} 1.118m 0 1.124m 0 1.125m {vccd}
++ 1.130m {vccd} 1.131m 0 1.137m 0)
 
 * Nodes
 VN0 node0 0 1.2
@@ -18,14 +18,19 @@ VN2 node2 0 0.6
 * IN3 is the LDO rail, which is VCCD itself
 VN3 node3 vccd 0
 
-* Requests from the VCCD domain: read IN0, then bypass of IN0 from 1.097 ms
+* Requests from the VCCD domain: read IN0 with bus B on IN3, then bypass of IN0
+* from 1.127 ms. The read lasts 40 us, so that bus B's slow channel has closed
+* when VCCD is lost.
 * The bypass request is a 2 ns edge on a unit step, scaled by VCCD, so that the
 * simulator sees a breakpoint and not a jump.
-Vbypstep byp_step 0 PWL(0 0 1.097m 0 1.097002m 1)
+Vbypstep byp_step 0 PWL(0 0 1.127m 0 1.127002m 1)
 Breq_en req_en 0 V = v(vccd)
 Breq_byp req_byp 0 V = v(vccd) * v(byp_step)
 Vs0 req_s0 0 0
 Vs1 req_s1 0 0
+Breq_sb0 req_sb0 0 V = v(vccd)
+Breq_sb1 req_sb1 0 V = v(vccd)
+Breq_busb req_busb 0 V = v(vccd)
 
 * Control margins: positive where a control lies above half of VDDA, or, for the
 * PMOS gates, below it
@@ -40,6 +45,16 @@ Bn1 margin_on1b 0 V = 0.5 * v(vdda) - v(xdut.on1b)
 Bn2 margin_on2b 0 V = 0.5 * v(vdda) - v(xdut.on2b)
 Bn3 margin_on3b 0 V = 0.5 * v(vdda) - v(xdut.on3b)
 Bn4 margin_bypb 0 V = 0.5 * v(vdda) - v(xdut.byponb)
+Bs0 margin_son0 0 V = v(xdut.son0) - 0.5 * v(vdda)
+Bs1 margin_son1 0 V = v(xdut.son1) - 0.5 * v(vdda)
+Bs2 margin_son2 0 V = v(xdut.son2) - 0.5 * v(vdda)
+Bs3 margin_son3 0 V = v(xdut.son3) - 0.5 * v(vdda)
+Bs4 margin_pon 0 V = v(xdut.pon) - 0.5 * v(vdda)
+Bsn0 margin_son0b 0 V = 0.5 * v(vdda) - v(xdut.son0b)
+Bsn1 margin_son1b 0 V = 0.5 * v(vdda) - v(xdut.son1b)
+Bsn2 margin_son2b 0 V = 0.5 * v(vdda) - v(xdut.son2b)
+Bsn3 margin_son3b 0 V = 0.5 * v(vdda) - v(xdut.son3b)
+Bsn4 margin_ponb 0 V = 0.5 * v(vdda) - v(xdut.ponb)
 
 * Trim lines: positive where a bit of the code is set
 Bt0 margin_t0 0 V = v(xdut.t0) - 0.5 * v(vdda)
@@ -53,15 +68,17 @@ Bt6 margin_t6 0 V = v(xdut.t6) - 0.5 * v(vdda)
 .control
 save v(margin_on0) v(margin_on1) v(margin_on2) v(margin_on3) v(margin_byp) v(margin_buf)
 + v(margin_on0b) v(margin_on1b) v(margin_on2b) v(margin_on3b) v(margin_bypb)
++ v(margin_son0) v(margin_son1) v(margin_son2) v(margin_son3) v(margin_pon)
++ v(margin_son0b) v(margin_son1b) v(margin_son2b) v(margin_son3b) v(margin_ponb)
 + v(margin_t0) v(margin_t1) v(margin_t2) v(margin_t3) v(margin_t4) v(margin_t5) v(margin_t6)
 + v(ready) v(vdda) v(vccd)
 * Without a step limit ngspice would take the 10 ns TSTEP as one over all 1.1 ms.
 * The sources' edges are breakpoints, so 1 us is enough between them.
-tran 10n 1.108m 0 1u
+tran 10n 1.138m 0 1u
 
 * Windows: slow ramp, fast ramp, VCCD ramp with reset held, VCCD lost in a read and in a bypass
-compose window_from values 0.3m 1.053m 1.065m 1.090m 1.103m
-compose window_to values 1.01m 1.065m 1.075m 1.094m 1.107m
+compose window_from values 0.3m 1.053m 1.065m 1.120m 1.133m
+compose window_to values 1.01m 1.065m 1.075m 1.124m 1.137m
 let paths = 0
 let buffer = 0
 let trim = 0
@@ -80,6 +97,9 @@ while index < length(window_from)
   meas tran worst_on2b max v(margin_on2b) from=$&from to=$&to
   meas tran worst_on3b max v(margin_on3b) from=$&from to=$&to
   meas tran worst_bypb max v(margin_bypb) from=$&from to=$&to
+  foreach line son0 son1 son2 son3 pon son0b son1b son2b son3b ponb
+    meas tran worst_$line max v(margin_$line) from=$&from to=$&to
+  end
   meas tran worst_t0 max v(margin_t0) from=$&from to=$&to
   meas tran worst_t1 max v(margin_t1) from=$&from to=$&to
   meas tran worst_t2 max v(margin_t2) from=$&from to=$&to
@@ -90,8 +110,11 @@ while index < length(window_from)
   let closed = (worst_on0 gt 0) + (worst_on1 gt 0) + (worst_on2 gt 0) + (worst_on3 gt 0) + (worst_byp gt 0)
   let closed = closed + (worst_on0b gt 0) + (worst_on1b gt 0) + (worst_on2b gt 0) + (worst_on3b gt 0)
   let closed = closed + (worst_bypb gt 0)
+  let closed = closed + (worst_son0 gt 0) + (worst_son1 gt 0) + (worst_son2 gt 0) + (worst_son3 gt 0)
+  let closed = closed + (worst_pon gt 0) + (worst_son0b gt 0) + (worst_son1b gt 0) + (worst_son2b gt 0)
+  let closed = closed + (worst_son3b gt 0) + (worst_ponb gt 0)
   let worst_gate = vecmax(worst_on0) + 0
-  foreach margin worst_on1 worst_on2 worst_on3 worst_byp worst_on0b worst_on1b worst_on2b worst_on3b worst_bypb
+  foreach margin worst_on1 worst_on2 worst_on3 worst_byp worst_on0b worst_on1b worst_on2b worst_on3b worst_bypb worst_son0 worst_son1 worst_son2 worst_son3 worst_pon worst_son0b worst_son1b worst_son2b worst_son3b worst_ponb
     if $margin gt worst_gate
       let worst_gate = $margin
     end
@@ -105,17 +128,22 @@ while index < length(window_from)
   let index = index + 1
 end
 
-* The read and the bypass must have been made before VCCD was lost
+* The read, bus B's path to IN3 and the bypass must have been made before VCCD
+* was lost
 let read_made = -1
 meas tran read_made when v(ready)=0.8 rise=1
-meas tran read_path max v(margin_on0) from=1.086m to=1.087m
-meas tran read_path_pmos max v(margin_on0b) from=1.086m to=1.087m
-meas tran bypass_path max v(margin_byp) from=1.099m to=1.100m
-meas tran bypass_path_pmos max v(margin_bypb) from=1.099m to=1.100m
+meas tran read_path max v(margin_on0) from=1.116m to=1.117m
+meas tran read_path_pmos max v(margin_on0b) from=1.116m to=1.117m
+meas tran kelvin_path max v(margin_son3) from=1.116m to=1.117m
+meas tran kelvin_path_pmos max v(margin_son3b) from=1.116m to=1.117m
+meas tran pads_path max v(margin_pon) from=1.116m to=1.117m
+meas tran bypass_path max v(margin_byp) from=1.129m to=1.130m
+meas tran bypass_path_pmos max v(margin_bypb) from=1.129m to=1.130m
 let made = (read_made gt 0) * (read_path gt 0) * (bypass_path gt 0)
 let made = made * (read_path_pmos gt 0) * (bypass_path_pmos gt 0)
+let made = made * (kelvin_path gt 0) * (kelvin_path_pmos gt 0) * (pads_path gt 0)
 if made eq 0
-  echo "powerseq: the read or the bypass was never made, so the drops prove nothing"
+  echo "powerseq: the read, bus B's path or the bypass was never made, so the drops prove nothing"
   echo "paths_closed = nan"
   echo "buffer_on = nan"
   echo "trim_set = nan"

@@ -19,6 +19,9 @@ Ven req_en 0 {vccd}
 Vbyp req_byp 0 0
 Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 22u {vccd} 22.002u 0 38u 0 38.002u {vccd} 46u {vccd} 46.002u 0)
 Vs1 req_s1 0 PWL(0 0 30u 0 30.002u {vccd})
+Vsb0 req_sb0 0 0
+Vsb1 req_sb1 0 0
+Vbusb req_busb 0 0
 
 .control
 save v(tester) v(req_s0) v(req_s1)

@@ -49,24 +49,41 @@ XIBUFT3 trim3 0 0 vccd vccd dt3 sky130_fd_sc_hd__buf_2
 XIBUFT4 trim4 0 0 vccd vccd dt4 sky130_fd_sc_hd__buf_2
 XIBUFT5 trim5 0 0 vccd vccd dt5 sky130_fd_sc_hd__buf_2
 XIBUFT6 trim6 0 0 vccd vccd dt6 sky130_fd_sc_hd__buf_2
+XIBUFS0 0 0 0 vccd vccd ds0 sky130_fd_sc_hd__buf_2
+XIBUFS1 0 0 0 vccd vccd ds1 sky130_fd_sc_hd__buf_2
+XIBUFS2 0 0 0 vccd vccd ds2 sky130_fd_sc_hd__buf_2
+XIBUFS3 0 0 0 vccd vccd ds3 sky130_fd_sc_hd__buf_2
+XIBUFSP 0 0 0 vccd vccd dsp sky130_fd_sc_hd__buf_2
 XSHIFT d0 d1 d2 d3 d4 d5 on0 on1 on2 on3 bypon bufon on0b on1b on2b on3b byponb bufonb
 + open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp
-+ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vccd vdda 0 bectap_lshift
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
++ ds0 ds1 ds2 ds3 dsp son0 son1 son2 son3 pon son0b son1b son2b son3b ponb
++ sopen0 sopen1 sopen2 sopen3 popen sopenb0 sopenb1 sopenb2 sopenb3 popenb vccd vdda 0 bectap_lshift
 XMUX in0 in1 in2 in3 bus padi on0 on0b on1 on1b on2 on2b on3 on3b bypon byponb
-+ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb vdda 0 bectap_mux
++ open0 open1 open2 open3 openp openb0 openb1 openb2 openb3 openbp bufon bufonb
++ busb padsi son0 son0b son1 son1b son2 son2b son3 son3b pon ponb
++ sopen0 sopen1 sopen2 sopen3 popen sopenb0 sopenb1 sopenb2 sopenb3 popenb vdda 0 bectap_mux
 XBIAS iref vbp bufon bufonb vdda 0 bectap_bias
 XBUF bus inn padi vbp bufon bufonb 0 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdda 0 bectap_buffer
 XPROT pad padi vdda 0 bectap_protect
+XPROTS pads padsi vdda 0 bectap_protect
 
 * Wire loads of the top level on the analog nets
 CWBUS bus 0 25f
 CWPADI padi 0 15f
+CWBUSB busb 0 25f
+CWPADSI padsi 0 10f
 CWVBP vbp 0 10f
 
 * Tester
 RPAD pad tester 100
 CPAD tester 0 {cpad}
 RLOAD tester 0 1meg
+
+* Bus B open, with the tester's voltmeter on PADS
+RPADS pads testers 100
+CPADS testers 0 20p
+RLOADS testers 0 100meg
 
 * Probe between the output and the inverting input
 VPROBE padi inn dc 0 ac 0

@@ -29,7 +29,7 @@ Vs0 req_s0 0 0
 Vs1 req_s1 0 PWL(0 {vccd} 10u {vccd} 10.002u 0)
 
 .control
-save v(tester) v(ready) v(bypass) v(xdut.bus) v(xdut.padi)
+save v(tester) v(ready) v(bypass) v(xdut.bus) v(xdut.padi) v(xdut.busb) v(xdut.padsi)
 tran 5n 24u 0 50n
 let t_bypass = -1
 let t_ready = -1
@@ -46,10 +46,12 @@ else
   echo "error_mv = $&error_mv"
 end
 
-* lowest BUS and PADI from the bypass on
+* lowest BUS, PADI, BUSB and PADSI from the bypass on
 meas tran bus_low min v(xdut.bus) from=3u to=24u
 meas tran padi_low min v(xdut.padi) from=3u to=24u
-let bus_min_v = min(bus_low, padi_low)
+meas tran busb_low min v(xdut.busb) from=3u to=24u
+meas tran padsi_low min v(xdut.padsi) from=3u to=24u
+let bus_min_v = min(min(bus_low, padi_low), min(busb_low, padsi_low))
 echo "bus_min_v = $&bus_min_v"
 .endc
 .end

@@ -29,7 +29,7 @@ source $::env(BECTAP_LOAD)
 # stand for the microcontroller's own registers on the same clock.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n test_pin sel_req[*] byp_req en_req trim_req[*]}]
+set inputs [get_ports {rst_n test_pin sel_req[*] byp_req en_req trim_req[*] selb_req[*] busb_req}]
 set_input_delay {*}$outside -max [expr {$io_fraction * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {$io_fraction * $period}] [all_outputs]

@@ -9,7 +9,7 @@ build/rtl/bectap_ctrl.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL_SOURCES)
 
-# Directed sequences: key framing and the ready delay
+# Directed sequences: key framing, the ready delay and bus B
 .PHONY: test-rtl
 TEST_TARGETS += test-rtl
 
@@ -37,6 +37,7 @@ build/tests/bectap_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/bectap_ctrl_reset_tb.
 
 test-logic: build/tests/bectap_ctrl_tb.vvp build/tests/bectap_ctrl_reset_tb.vvp
 	vvp -n build/tests/bectap_ctrl_reset_tb.vvp > build/tests/bectap_ctrl_reset_tb.log
-	grep -E '^reset_(unknowns|trim_set) = ' build/tests/bectap_ctrl_reset_tb.log
+	grep -E '^reset_(unknowns|trim_set|busb_closed) = ' build/tests/bectap_ctrl_reset_tb.log
 	grep -q '^reset_unknowns = 0$$' build/tests/bectap_ctrl_reset_tb.log
 	grep -q '^reset_trim_set = 0$$' build/tests/bectap_ctrl_reset_tb.log
+	grep -q '^reset_busb_closed = 0$$' build/tests/bectap_ctrl_reset_tb.log

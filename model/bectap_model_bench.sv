@@ -1,7 +1,8 @@
 // Model bench: the controller and the port's model through the requests of the
 // transistor runs. +sequence=settle makes the steps of benches/model/steps.sp and
 // records the tester's voltage. +sequence=ready makes the wake cases, every channel
-// change and trim changes of full scale, and checks the pad whenever ready rises.
+// change, trim changes of full scale and bus B beside bus A, and checks the pad,
+// and PADS while bus B is made, whenever ready rises.
 `timescale 1ns / 1ps
 
 module bectap_model_bench;
@@ -9,6 +10,7 @@ module bectap_model_bench;
     // Harness timing, as in benches/lib/harness.spice with t_boot = 1 us
     localparam real BOOT_NS     = 1000.0;
     localparam real READ_LIMIT  = 3.0e-3;
+    localparam real KELVIN_LIMIT = 1.0e-3;
     localparam logic [15:0] KEY = 16'hA5C3;
 
     logic       clk = 1'b0, rst_n = 1'b0, test_pin = 1'b0;
@@ -17,18 +19,25 @@ module bectap_model_bench;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
     logic [6:0] trim_req = '0, trim;
+    logic [1:0] selb_req = 2'd0;
+    logic       busb_req = 1'b0;
+    logic [3:0] selb;
+    logic       pathb;
     logic       force_on = 1'b0;
     real        force_v = 0.0;
+    logic       pads_force_on = 1'b0;
+    real        pads_force_v = 0.0;
     real        node0 = 0.2, node1 = 0.9, node2 = 0.35, node3 = 1.8;
-    real        pad;
+    real        pad, pads;
 
     bectap_ctrl controller (
-        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req,
-        .sel, .byp, .buf_en, .ready, .unlocked, .trim_req, .trim
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .selb_req, .busb_req,
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim_req, .trim, .selb, .pathb
     );
 
     bectap_model port (
-        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .trim, .pad
+        .node0, .node1, .node2, .node3, .sel, .byp, .buf_en, .force_on, .force_v, .trim, .pad,
+        .selb, .pathb, .pads_force_on, .pads_force_v, .pads
     );
 
     // Clock: first rising edge 249 ns before reset is released
@@ -84,8 +93,8 @@ module bectap_model_bench;
         end
 
     // Checks at every rise of ready
-    real worst_error = 0.0;
-    int  checks = 0, misses = 0;
+    real worst_error = 0.0, worst_pads_error = 0.0;
+    int  checks = 0, misses = 0, pads_checks = 0, pads_misses = 0;
 
     function automatic real selected_node(input logic [3:0] made);
         case (made)
@@ -95,6 +104,31 @@ module bectap_model_bench;
             default: return node3;
         endcase
     endfunction
+
+    function automatic int made_channel(input logic [3:0] made);
+        for (int channel = 0; channel < 4; channel++)
+            if (made[channel])
+                return channel;
+        return -1;
+    endfunction
+
+    // PADS against the input that bus B joins
+    always @(posedge ready)
+        if (selb != 0 && !pads_force_on) begin
+            real joined, error;
+            #1.0;
+            joined = port.input_volts(made_channel(selb));
+            error  = pads - joined;
+            if (error < 0.0)
+                error = -error;
+            pads_checks++;
+            if (error > worst_pads_error)
+                worst_pads_error = error;
+            if (error > KELVIN_LIMIT)
+                pads_misses++;
+            $display("ready at %.3f us: selb %b pads %.6f V joined input %.6f V error %.3f mV",
+                     $realtime * 1.0e-3, selb, pads, joined, error * 1.0e3);
+        end
 
     always @(posedge ready) begin
         real expected, error;
@@ -204,6 +238,28 @@ module bectap_model_bench;
         #8000.0 trim_req = 7'b1111111;
         #8000.0 trim_req = 7'b0000000;
         #8000.0;
+
+        // Bus B on the LDO rail while the buffer reads IN1, then bus A moves to IN2
+        // beside it
+        selb_req = 2'd3;
+        busb_req = 1'b1;
+        #40000.0 request(2'd2, 1'b0, 1'b1);
+        #10000.0;
+
+        // Bus B from the rail to IN2 at its bottom, which the buffer reads
+        selb_req = 2'd2;
+        #40000.0;
+
+        // Kelvin read: the bypass of IN3 with PAD forcing it 0.1 V above its source
+        // and bus B on IN3
+        force_v  = node3 + 0.1 * (port.SOURCE_OHM + port.bypass_path_ohm(node3)) / port.SOURCE_OHM;
+        force_on = 1'b1;
+        selb_req = 2'd3;
+        request(2'd3, 1'b1, 1'b1);
+        #40000.0 force_on = 1'b0;
+        busb_req = 1'b0;
+        request(2'd0, 1'b0, 1'b1);
+        #12000.0;
     endtask
 
     initial begin
@@ -227,6 +283,8 @@ module bectap_model_bench;
                 $fatal(1, "bectap_model_bench: ready never rose");
             $display("ready checks = %0d", checks);
             $display("ready misses = %0d", misses);
+            $display("pads checks = %0d, %0d of them over %.1f mV", pads_checks, pads_misses, KELVIN_LIMIT * 1.0e3);
+            $display("pads error %.6f mV", worst_pads_error * 1.0e3);
             $display("pad_error_mv = %.6f", worst_error * 1.0e3);
         end
         $finish;

@@ -1,9 +1,9 @@
-// Bectap controller. It unlocks the port after a 16-bit key on test_pin, then makes
-// the requested path of bus A with break-before-make and raises ready once the
-// wake-up and settling counts have run out. A buffer that was off wakes on the
-// parked BUS at the end of the break, a few clocks before the channel closes. The
-// trim code is registered only while the port is unlocked, and every change of it
-// restarts bus A's settle count.
+// The Bectap controller unlocks the port after a 16-bit key on test_pin, then makes
+// the requested path of each bus with break-before-make and raises ready once the
+// counts of every wanted bus have run out. Bus A's buffer wakes on the parked BUS a
+// few clocks before its channel closes, and a trim change restarts bus A's settle
+// count. Bus B closes its path switch to PADS before its first channel and holds it
+// through every change of channel, so that the park empties PADS in each break.
 `timescale 1ns / 1ps
 
 module bectap_ctrl #(
@@ -16,7 +16,13 @@ module bectap_ctrl #(
     // the channel closes this many clocks later.
     parameter int          PARK_WAKE_CLOCKS = 2,
     parameter int          WAKE_CLOCKS   = 80,
-    parameter int          SETTLE_CLOCKS = 60
+    parameter int          SETTLE_CLOCKS = 60,
+    // A bus B channel's open phase rises up to 1.8 us after the request at ss, 125 C
+    // and 3.0 V, and the park then empties the tester's 20 pF within 0.4 us.
+    parameter int          BREAKB_CLOCKS = 30,
+    // Bus B's ON edge rises at no more than 0.4 V/us at ff, -40 C and 3.6 V, and PADS
+    // comes within 1 mV of a 1.8 V node 31 us after the request at ss, 125 C, 3.0 V.
+    parameter int          SETTLEB_CLOCKS = 350
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,16 +31,22 @@ module bectap_ctrl #(
     input  logic       byp_req,
     input  logic       en_req,
     input  logic [6:0] trim_req,
+    input  logic [1:0] selb_req,
+    input  logic       busb_req,
     output logic [3:0] sel,
     output logic       byp,
     output logic       buf_en,
     output logic       ready,
     output logic       unlocked,
-    output logic [6:0] trim
+    output logic [6:0] trim,
+    output logic [3:0] selb,
+    output logic       pathb
 );
 
     localparam int COUNT_WIDTH = $clog2(WAKE_CLOCKS > SETTLE_CLOCKS ?
                                         WAKE_CLOCKS + 1 : SETTLE_CLOCKS + 1);
+    localparam int COUNTB_WIDTH = $clog2(BREAKB_CLOCKS > SETTLEB_CLOCKS ?
+                                         BREAKB_CLOCKS + 1 : SETTLEB_CLOCKS + 1);
 
     typedef enum logic [1:0] {
         PATH_OFF,
@@ -48,6 +60,8 @@ module bectap_ctrl #(
         logic [1:0] channel;
         logic       bypass;
         logic       enable;
+        logic [1:0] channel_b;
+        logic       bus_b;
     } requests_t;
 
     // Two-flop synchronisers
@@ -58,7 +72,7 @@ module bectap_ctrl #(
             sync_first  <= '0;
             sync_second <= '0;
         end else begin
-            sync_first  <= {test_pin, trim_req, sel_req, byp_req, en_req};
+            sync_first  <= {test_pin, trim_req, sel_req, byp_req, en_req, selb_req, busb_req};
             sync_second <= sync_first;
         end
     end
@@ -99,6 +113,18 @@ module bectap_ctrl #(
         else
             trim <= trim_next;
     end
+
+    // Bus B state that bus A's settle count reads
+    path_state_t             state_b;
+    logic [1:0]              made_channel_b;
+    logic [COUNTB_WIDTH-1:0] break_count_b, settle_count_b;
+    logic                    bus_b_wanted, bus_b_ready, bus_b_leaves_early;
+
+    assign bus_b_wanted = unlocked && wanted.enable && wanted.bus_b;
+
+    // A bus B channel that is still charging PADS from bus A's own input has moved
+    // that input, so when busb_req drops it there, bus A settles again before ready.
+    assign bus_b_leaves_early = !bus_b_wanted && ((selb & sel) != 0) && (settle_count_b != 0);
 
     // Bus A path sequencing
     path_state_t            state;
@@ -180,7 +206,7 @@ module bectap_ctrl #(
             end
 
             // The trim moves only the buffer, which drives bus A's pad.
-            if (trim_changed)
+            if (trim_changed || bus_b_leaves_early)
                 settle_count <= COUNT_WIDTH'(SETTLE_CLOCKS);
         end
     end
@@ -188,7 +214,62 @@ module bectap_ctrl #(
     assign bus_a_ready = (state == PATH_MADE) && !path_differs
                          && (settle_count == 0) && (wake_count == 0);
 
-    // Ready waits for every bus, and bus A is the only one so far.
-    assign ready = bus_a_ready;
+    // Bus B path sequencing
+    // PATHB closes on the parked BUSB and stays closed through every break of bus
+    // B, because the tester's 20 pF on PADS must be emptied by the park and never
+    // by the input that the next channel joins.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state_b        <= PATH_OFF;
+            selb           <= '0;
+            pathb          <= 1'b0;
+            made_channel_b <= '0;
+            break_count_b  <= '0;
+            settle_count_b <= '0;
+        end else begin
+            if (settle_count_b != 0)
+                settle_count_b <= settle_count_b - 1'b1;
+
+            if (!bus_b_wanted) begin
+                state_b <= PATH_OFF;
+                selb    <= '0;
+                pathb   <= 1'b0;
+            end else begin
+                case (state_b)
+                    PATH_OFF: begin
+                        state_b       <= PATH_BREAK;
+                        pathb         <= 1'b1;
+                        break_count_b <= COUNTB_WIDTH'(BREAKB_CLOCKS);
+                    end
+
+                    PATH_MADE: begin
+                        if (wanted.channel_b != made_channel_b) begin
+                            state_b       <= PATH_BREAK;
+                            selb          <= '0;
+                            break_count_b <= COUNTB_WIDTH'(BREAKB_CLOCKS);
+                        end
+                    end
+
+                    default: begin
+                        if (break_count_b > 1) begin
+                            break_count_b <= break_count_b - 1'b1;
+                        end else begin
+                            state_b        <= PATH_MADE;
+                            made_channel_b <= wanted.channel_b;
+                            selb           <= 4'b0001 << wanted.channel_b;
+                            settle_count_b <= COUNTB_WIDTH'(SETTLEB_CLOCKS);
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
+    assign bus_b_ready = (state_b == PATH_MADE) && (wanted.channel_b == made_channel_b)
+                         && (settle_count_b == 0);
+
+    // Ready waits for every wanted bus, and for bus A to settle again after bus B
+    // leaves its input early
+    assign ready = bus_a_ready && !bus_b_leaves_early && (!bus_b_wanted || bus_b_ready);
 
 endmodule

@@ -1,4 +1,4 @@
-* bectap lshift: thirteen level shifters from VCCD to VDDA and their VCCD-low hold
+* bectap lshift: eighteen level shifters from VCCD to VDDA and their VCCD-low hold
 
 * This file carries the only include of the standard cells, so a deck that includes
 * it runs under plain ngspice as well. signoff reads the same cells from the kit.
@@ -110,6 +110,82 @@ XNHOLDON ON HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 
 XPHOLDONB ONB RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bectap_lshift_switch
 
+.subckt bectap_lshift_switchb D ON ONB OPEN OPENB RUN HOLD VCCD VDDA VSS
+XLATCH D X Y RUN HOLD VCCD VDDA VSS bectap_lshift_latch
+
+* slow drivers of bus B's series gates
+* The latch nodes drive the few small gates below directly.
+* A closing channel charges BUSB and the tester's 20 pF on PADS as an NMOS
+* follower, so ON must rise at no more than 0.4 V/us at ff, -40 C and 3.6 V to
+* keep the input's current under 10 uA. Four L = 20 limiters into 2 pF give
+* about a tenth of bus A's slope. The opening edges take 0.3 to 0.8 us, because
+* the break must also hold the park's emptying of PADS.
+XPONS ON X ONP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL1 ONP1 VSS ONP2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL2 ONP2 VSS ONP3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL3 ONP3 VSS ONP4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONL4 ONP4 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONS ON X ONN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONL ONN1 VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+* ONB waits for ON near the top
+* The NMOS follower takes a 1.8 V node's charge only once ON is within a PMOS
+* threshold of VDDA, and the PMOS must not start on a BUSB still behind its input.
+* The detector's weak NMOS puts its trip there.
+XPUP ONX ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNUP ONX ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPUH ONH ONX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNUH ONH ONX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ONB then falls quickly to about half of VDDA, while ONBHI is high, and on only
+* through six L = 20 limiters into 3.4 pF of MIM and the PMOS gates. A node up to
+* 1.98 V turns the PMOS on only below that level, and the PMOS must take the rest
+* of the node's charge at a few uA, while ON goes on rising and BUSB follows it.
+* The limiters sit above their switch and conduct while the bit is open, so that no
+* node of the chain floats.
+XPHI1 ONBX ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNHI1 ONBX ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPHI2 ONBHI ONBX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNHI2 ONBHI ONBX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBF1 ONB ONH ONBF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBF2 ONBF ONBHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL1 ONB VDDA ONBN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL2 ONBN1 VDDA ONBN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL3 ONBN2 VDDA ONBN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL4 ONBN3 VDDA ONBN4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL5 ONBN4 VDDA ONBN5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBL6 ONBN5 VDDA ONBN6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBS ONBN6 ONH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCONB ONB VDDA sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
+* ONB rises through a short switch and a limiter, once ON has fallen past the
+* detector and released both pull-downs
+XPONBS ONB Y ONBP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPONBL ONBP1 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* open phase, as in bus A's bit
+XPZ Z ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNZ Z ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO1 OS1 Y VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO2 OS2 ON OS1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPO3 OPEN Z OS2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNO1 OPEN Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO2 OPEN ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO3 OPEN Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPKEEP OPEN OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNOB OPENB OPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPOB OPENB OPEN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.244 as=0.244 pd=2.52 ps=2.52
+
+* open lines clamped to their rails
+XNCLAMP ON OPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPCLAMP ONB OPENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* direct hold of both lines while VCCD is low
+XNHOLDON ON HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPHOLDONB ONB RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bectap_lshift_switchb
+
 .subckt bectap_lshift_hold VCCD RUN HOLD VDDA VSS
 
 * sense, weak so that release needs VCCD near 1.2 V at every corner
@@ -133,7 +209,7 @@ XPKEEPV SENSE VCCD KEEP VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 a
 * re-assertion, which charges it from the pull-up alone.
 XCRAMP SENSE VDDA sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 
-* outputs: RUN drives the cut devices, HOLD the hold devices, thirteen of each
+* outputs: RUN drives the cut devices, HOLD the hold devices, eighteen of each
 * The first inverter trips low, near 1 V, so that a weak pull-up soon asserts it.
 XNRUN RUN SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRUN RUN SENSE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -144,6 +220,8 @@ XPHOLD HOLD RUN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.
 .subckt bectap_lshift D0 D1 D2 D3 D4 D5 Q0 Q1 Q2 Q3 Q4 Q5 QB0 QB1 QB2 QB3 QB4 QB5
 + OPEN0 OPEN1 OPEN2 OPEN3 OPEN4 OPENB0 OPENB1 OPENB2 OPENB3 OPENB4
 + DT0 DT1 DT2 DT3 DT4 DT5 DT6 QT0 QT1 QT2 QT3 QT4 QT5 QT6 QTB0 QTB1 QTB2 QTB3 QTB4 QTB5 QTB6
++ DS0 DS1 DS2 DS3 DSP QS0 QS1 QS2 QS3 QSP QSB0 QSB1 QSB2 QSB3 QSPB
++ OPENS0 OPENS1 OPENS2 OPENS3 OPENSP OPENSB0 OPENSB1 OPENSB2 OPENSB3 OPENSPB
 + VCCD VDDA VSS
 
 * switch bits: sel[3:0], byp
@@ -152,6 +230,13 @@ XBIT1 D1 Q1 QB1 OPEN1 OPENB1 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
 XBIT2 D2 Q2 QB2 OPEN2 OPENB2 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
 XBIT3 D3 Q3 QB3 OPEN3 OPENB3 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
 XBIT4 D4 Q4 QB4 OPEN4 OPENB4 RUN HOLD VCCD VDDA VSS bectap_lshift_switch
+
+* bus B's channel bits, slow, and its path bit, as bus A's
+XBITS0 DS0 QS0 QSB0 OPENS0 OPENSB0 RUN HOLD VCCD VDDA VSS bectap_lshift_switchb
+XBITS1 DS1 QS1 QSB1 OPENS1 OPENSB1 RUN HOLD VCCD VDDA VSS bectap_lshift_switchb
+XBITS2 DS2 QS2 QSB2 OPENS2 OPENSB2 RUN HOLD VCCD VDDA VSS bectap_lshift_switchb
+XBITS3 DS3 QS3 QSB3 OPENS3 OPENSB3 RUN HOLD VCCD VDDA VSS bectap_lshift_switchb
+XBITSP DSP QSP QSPB OPENSP OPENSPB RUN HOLD VCCD VDDA VSS bectap_lshift_switch
 
 * buf_en, fast
 XBIT5 D5 Q5 QB5 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
@@ -168,7 +253,7 @@ XBITT6 DT6 QT6 QTB6 RUN HOLD VCCD VDDA VSS bectap_lshift_bit
 XHOLD VCCD RUN HOLD VDDA VSS bectap_lshift_hold
 
 * wire loads, estimated at 0.1 fF/um of minimum-width metal 2 over field
-* RUN and HOLD run 260 um along the thirteen bits
-CWRUN RUN VSS 26f
-CWHOLD HOLD VSS 26f
+* RUN and HOLD run 360 um along the eighteen bits
+CWRUN RUN VSS 36f
+CWHOLD HOLD VSS 36f
 .ends bectap_lshift

@@ -1,5 +1,5 @@
 // Reset test of the controller: no output bit may be unknown once reset is asserted,
-// and the trim code stays 0 from reset until the key
+// and the trim code and bus B stay 0 from reset until the key
 `timescale 1ns / 1ps
 
 module bectap_ctrl_reset_tb;
@@ -14,13 +14,17 @@ module bectap_ctrl_reset_tb;
     logic       byp_req;
     logic       en_req;
     logic [6:0] trim_req;
+    logic [1:0] selb_req;
+    logic       busb_req;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
     logic [6:0] trim;
+    logic [3:0] selb;
+    logic       pathb;
 
     bectap_ctrl dut (
-        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .trim_req,
-        .sel, .byp, .buf_en, .ready, .unlocked, .trim
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .trim_req, .selb_req, .busb_req,
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim, .selb, .pathb
     );
 
     bit clock_running = 1'b0;
@@ -28,20 +32,21 @@ module bectap_ctrl_reset_tb;
     int unknowns = 0;
     int samples = 0;
     int trim_set = 0;
+    int busb_closed = 0;
 
     always #50 if (clock_running) clk = ~clk;
 
     task automatic count_unknowns();
-        logic [14:0] outputs;
+        logic [19:0] outputs;
 
-        outputs = {sel, byp, buf_en, ready, unlocked, trim};
+        outputs = {sel, byp, buf_en, ready, unlocked, trim, selb, pathb};
         samples++;
-        for (int i = 0; i < 15; i++)
+        for (int i = 0; i < 20; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 unknowns++;
                 if (unknowns <= 50)
-                    $display("unknown at %0t: sel %b byp %b buf_en %b ready %b unlocked %b trim %b",
-                             $realtime, sel, byp, buf_en, ready, unlocked, trim);
+                    $display("unknown at %0t: sel %b byp %b buf_en %b ready %b unlocked %b trim %b selb %b pathb %b",
+                             $realtime, sel, byp, buf_en, ready, unlocked, trim, selb, pathb);
             end
 
         // A locked port passes no code, whatever its request
@@ -49,6 +54,11 @@ module bectap_ctrl_reset_tb;
             trim_set++;
             if (trim_set <= 50)
                 $display("trim %b at %0t with the port locked or in reset", trim, $realtime);
+        end
+        if (unlocked !== 1'b1 && (selb !== 4'd0 || pathb !== 1'b0)) begin
+            busb_closed++;
+            if (busb_closed <= 50)
+                $display("selb %b pathb %b at %0t with the port locked or in reset", selb, pathb, $realtime);
         end
     endtask
 
@@ -68,6 +78,8 @@ module bectap_ctrl_reset_tb;
         byp_req  = 1'bx;
         en_req   = 1'bx;
         trim_req = 7'bx;
+        selb_req = 2'bxx;
+        busb_req = 1'bx;
     endtask
 
     task automatic send_key();
@@ -100,14 +112,19 @@ module bectap_ctrl_reset_tb;
         en_req   = 1'b0;
         clocks(20);
         trim_req = 7'b1111111;
+        selb_req = 2'd1;
+        busb_req = 1'b1;
         clocks(20);
 
-        // A read and a bypass once unlocked, at a full-scale code
+        // A read and a bypass once unlocked, at a full-scale code, with bus B
+        // joined first on IN1 and then on IN2 itself
         sel_req = 2'd2;
         en_req  = 1'b1;
         send_key();
         clocks(200);
         byp_req = 1'b1;
+        clocks(100);
+        selb_req = 2'd2;
         clocks(100);
 
         // Reset in the middle of a clock with the inputs unknown again
@@ -124,10 +141,13 @@ module bectap_ctrl_reset_tb;
         byp_req  = 1'b0;
         en_req   = 1'b1;
         trim_req = 7'b0100001;
+        selb_req = 2'd3;
+        busb_req = 1'b1;
         clocks(40);
 
         $display("output samples = %0d", samples);
         $display("reset_trim_set = %0d", trim_set);
+        $display("reset_busb_closed = %0d", busb_closed);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

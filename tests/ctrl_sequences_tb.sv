@@ -1,4 +1,4 @@
-// Directed sequences of the controller: key framing and the ready delay.
+// Directed sequences of the controller: key framing, the ready delay and bus B.
 `timescale 1ns / 1ps
 
 module ctrl_sequences_tb;
@@ -12,9 +12,13 @@ module ctrl_sequences_tb;
     logic       byp_req = 1'b0;
     logic       en_req = 1'b0;
     logic [6:0] trim_req = '0;
+    logic [1:0] selb_req = 2'd0;
+    logic       busb_req = 1'b0;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
     logic [6:0] trim;
+    logic [3:0] selb;
+    logic       pathb;
 
     int passed = 0;
     int failed = 0;
@@ -39,6 +43,8 @@ module ctrl_sequences_tb;
         byp_req = 1'b0;
         sel_req = 2'd0;
         trim_req = '0;
+        selb_req = 2'd0;
+        busb_req = 1'b0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -63,7 +69,37 @@ module ctrl_sequences_tb;
         end
     endtask
 
-    int count;
+    // Bus B's counts are the controller's own defaults.
+    int break_b_clocks  = dut.BREAKB_CLOCKS;
+    int settle_b_clocks = dut.SETTLEB_CLOCKS;
+
+    // Bus B's switches at every clock: one channel at most, and only on the closed path switch
+    int two_channels = 0;
+    int channel_without_path = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (!$onehot0(selb))
+            two_channels++;
+        if (selb != 0 && !pathb)
+            channel_without_path++;
+    end
+
+    // Clocks from now to the first one at which selb is nonzero, with pathb
+    // closed at every clock on the way
+    task automatic clocks_to_channel(output int count, output bit path_held);
+        count = 0;
+        path_held = 1'b1;
+        while (selb == 0 && count < 1000) begin
+            @(negedge clk);
+            count++;
+            if (!pathb)
+                path_held = 1'b0;
+        end
+    endtask
+
+    int  count;
+    bit  path_held, early_ready;
 
     initial begin
         // Key straight after reset, then an idle pin at 0 and at 1
@@ -176,12 +212,120 @@ module ctrl_sequences_tb;
         @(negedge clk);
         rst_n = 1'b1;
 
+        // Bus B from off during a read of IN0: the path switch first, the channel
+        // BREAKB_CLOCKS later, ready SETTLEB_CLOCKS after the channel
+        restart();
+        send_bits(KEY, 16);
+        en_req = 1'b1;
+        @(posedge ready);
+        @(negedge clk);
+        selb_req = 2'd2;
+        busb_req = 1'b1;
+        @(posedge pathb);
+        #1;
+        check(selb == 0, "path switch closes with every bus B channel open");
+        @(negedge clk);
+        clocks_to_channel(count, path_held);
+        check(count == break_b_clocks,
+              $sformatf("bus B channel %0d clocks after the path switch, expected %0d", count, break_b_clocks));
+        check(selb == 4'b0100 && pathb, "bus B made on IN2");
+        check(sel == 4'b0001 && buf_en && !byp, "bus A's read of IN0 untouched by bus B");
+        clocks_to_ready(count);
+        check(count == settle_b_clocks,
+              $sformatf("ready %0d clocks after bus B's channel, expected %0d", count, settle_b_clocks));
+
+        // Change of bus B's channel: selb opens at once and the path switch holds
+        selb_req = 2'd0;
+        @(negedge selb[2]);
+        #1;
+        check(selb == 0 && pathb, "old bus B channel opens with the path switch held");
+        @(negedge clk);
+        clocks_to_channel(count, path_held);
+        check(path_held, "path switch held through bus B's break");
+        check(count == break_b_clocks,
+              $sformatf("bus B break of %0d clocks, expected %0d", count, break_b_clocks));
+        check(selb == 4'b0001, "bus B made on IN0, the channel of bus A's read");
+        clocks_to_ready(count);
+        check(count == settle_b_clocks,
+              $sformatf("ready %0d clocks after bus B's change, expected %0d", count, settle_b_clocks));
+
+        // Bus A's change with bus B held: ready from bus A's count alone
+        sel_req = 2'd1;
+        @(posedge sel[1]);
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == 60, $sformatf("ready %0d clocks after bus A's change with bus B held, expected 60", count));
+        check(selb == 4'b0001 && pathb, "bus B held through bus A's change");
+
+        // busb_req low: ready no longer waits for bus B, and both switches open on one clock
+        selb_req = 2'd3;
+        @(negedge selb[0]);
+        busb_req = 1'b0;
+        @(negedge pathb);
+        #1;
+        check(selb == 0, "bus B's channel and path switch open on one clock");
+        check(ready, "bus A's ready does not wait for a bus B that is not wanted");
+
+        // busb_req low in bus B's settle on bus A's own input: bus A settles again
+        selb_req = 2'd1;
+        busb_req = 1'b1;
+        @(posedge selb[1]);
+        wait_clocks(40);
+        check(!ready && sel == 4'b0010, "ready low in bus B's settle on IN1, bus A's input");
+        busb_req = 1'b0;
+        early_ready = 1'b0;
+        while (selb[1]) begin
+            @(negedge clk);
+            if (ready)
+                early_ready = 1'b1;
+        end
+        check(!early_ready && !ready && !pathb, "ready low until bus B has left bus A's input");
+        clocks_to_ready(count);
+        check(count == 60, $sformatf("ready %0d clocks after bus B left bus A's input early, expected 60", count));
+
+        // Both buses from disabled: the later count is bus B's
+        en_req = 1'b0;
+        wait_clocks(10);
+        sel_req  = 2'd3;
+        byp_req  = 1'b1;
+        selb_req = 2'd3;
+        busb_req = 1'b1;
+        en_req   = 1'b1;
+        @(posedge selb[3]);
+        @(negedge clk);
+        clocks_to_ready(count);
+        check(count == settle_b_clocks,
+              $sformatf("ready %0d clocks after bus B's channel from disabled, expected %0d", count, settle_b_clocks));
+        check(sel == 4'b1000 && byp && selb == 4'b1000 && pathb, "Kelvin pair: bypass of IN3 with bus B on IN3");
+
+        // A disable opens both buses on one clock
+        en_req = 1'b0;
+        @(negedge pathb);
+        #1;
+        check(sel == 0 && !byp && !buf_en && selb == 0, "disable opens both buses on one clock");
+        check(!ready, "ready low while disabled");
+
+        // Reset with bus B made
+        en_req = 1'b1;
+        @(posedge ready);
+        rst_n = 1'b0;
+        #1;
+        check(selb == 0 && !pathb && sel == 0 && !byp, "reset opens both buses");
+        @(negedge clk);
+        rst_n = 1'b1;
+        wait_clocks(40);
+        check(selb == 0 && !pathb, "bus B stays open while locked after a reset");
+
+        check(two_channels == 0, $sformatf("%0d clocks with two bus B channels closed", two_channels));
+        check(channel_without_path == 0,
+              $sformatf("%0d clocks with a bus B channel closed on an open path switch", channel_without_path));
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
 
     initial begin
-        #2_000_000;
+        #4_000_000;
         $display("time-out");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $finish;

@@ -10,11 +10,14 @@ check mux_bypass_worst_in1.sp r_kohm 3.0 0.01 "worst of all on channel 1 at 1.2"
 check mux_bypass_worst_in2.sp r_kohm 3.0 0.01 "worst of all on channel 2 at 1.2"
 check mux_bypass_stuck.sp r_kohm nan 0 "not in the bypass state"
 
-# leakage: the largest magnitude, found in either order and with either sign
+# leakage: the largest magnitude, found in either order, with either sign and with
+# bus B joined
 check mux_leakage_worst_in1.sp leak_na 3.0 0.05 "worst at input 1, selection 4"
 check mux_leakage_worst_in2.sp leak_na 3.0 0.05 "worst at input 2, selection 4"
 check mux_leakage_outward.sp leak_na 4.0 0.05 "worst at input 0, selection 1"
+check mux_leakage_worst_joined.sp leak_na 3.0 0.05 "worst at input 2, selection 7"
 check mux_leakage_unsettled.sp leak_na nan 0 "still drifts"
 check mux_leakage_offset.sp leak_na nan 0 "off BUS"
+check mux_leakage_path_stuck.sp leak_na nan 0 "wrong controls"
 
 finish

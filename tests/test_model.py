@@ -482,6 +482,211 @@ def test_trim_that_moves_nothing_fails():
         model_params.trim_parameters(trim_record(0.0), 3.3)
 
 
+# Bus B
+
+BUSB_LAWS = {
+    "busb_switch_gn": 0.8e-3, "busb_switch_gp": 2.4e-3, "busb_switch_vtp": 0.78,
+    "busb_path_gn": 2.0e-3, "busb_path_gp": 5.0e-3, "busb_path_vtp": 0.74,
+}
+VT0, BODY, PROTECT, VDDA, VCCD = 0.77, 0.2, 400.0, 3.3, 1.8
+
+
+def busb_law(name, volts, on=VDDA, onb=0.0, lower=None, upper=None):
+    """Conductance of a bus B switch with its gates at `on` and `onb`."""
+    lower = volts if lower is None else lower
+    upper = volts if upper is None else upper
+    n_drive = max(on - lower - VT0 - BODY * lower, 0.0)
+    p_drive = max(upper - onb - BUSB_LAWS[f"busb_{name}_vtp"], 0.0)
+    return BUSB_LAWS[f"busb_{name}_gn"] * n_drive + BUSB_LAWS[f"busb_{name}_gp"] * p_drive
+
+
+def test_lag_through_two_points_gives_its_delay_and_time_constant():
+    for rising, levels in ((True, (0.5, 0.8)), (False, (0.8, 0.5))):
+        delay, tau = 0.3e-6, 4e-6
+        points = []
+        for level in levels:
+            share = (1 - level) if rising else level
+            points.append((1e-6 + delay + tau * math.log(1 / share), level * VDDA))
+        found = model_params.lag_through(1e-6, points[0], points[1], rising, VDDA)
+        assert found[0] == pytest.approx(delay, abs=1e-9)
+        assert found[1] == pytest.approx(tau, rel=1e-6)
+
+
+def test_rising_lag_through_falling_points_fails():
+    with pytest.raises(MeasureError, match="wrong order"):
+        model_params.lag_through(0.0, (1e-6, 0.8 * VDDA), (2e-6, 0.5 * VDDA), True, VDDA)
+
+
+def busb_law_record(park=2000.0):
+    volts = [0.05 + 0.063 * k for k in range(51)]
+    channel = [1.0 / busb_law("switch", v) for v in volts]
+    path = [1.0 / busb_law("path", v) for v in volts]
+    return {
+        "v(node)": volts,
+        "r_pair": [2 * c for c in channel],
+        "r_total": [c + p + PROTECT for c, p in zip(channel, path)],
+        "r_park_path": [park + 1.0 / busb_law("path", 0.1) + PROTECT] * len(volts),
+    }
+
+
+def test_busb_laws_and_park_come_back_from_their_sweep():
+    found, fit = model_params.busb_law_parameters(busb_law_record(), VDDA, VT0, BODY, PROTECT)
+    for name, value in BUSB_LAWS.items():
+        assert found[name] == pytest.approx(value, rel=0.03), name
+    assert found["busb_park_ohm"] == pytest.approx(2000.0, rel=0.03)
+    assert fit["busb_switch_fit_error_pct"] < 2 and fit["busb_path_fit_error_pct"] < 2
+
+
+def test_busb_path_left_without_resistance_fails():
+    record = busb_law_record()
+    record["r_total"] = [0.4 * r for r in record["r_pair"]]
+    with pytest.raises(MeasureError, match="not positive"):
+        model_params.busb_law_parameters(record, VDDA, VT0, BODY, PROTECT)
+
+
+def admittance_record(farad, series=630.0, park=2000.0, drift=0.0):
+    found = {"frequency": [0.5e6, 0.75e6, 1e6], "y_real": [], "y_imag": []}
+    for index, hertz in enumerate(found["frequency"]):
+        inner = complex(1 / park, 2 * math.pi * hertz * farad * (1 + drift * index))
+        admittance = 1 / (series + 1 / inner)
+        found["y_real"].append(admittance.real)
+        found["y_imag"].append(admittance.imag)
+    return found
+
+
+@pytest.mark.parametrize("farad", [0.6e-12, 1.2e-12])
+def test_busb_capacitance_behind_the_series_resistance(farad):
+    assert model_params.busb_farad(admittance_record(farad), 630.0) == pytest.approx(farad, rel=0.01)
+
+
+def test_busb_capacitance_that_moves_with_frequency_fails():
+    with pytest.raises(MeasureError, match="moves with frequency"):
+        model_params.busb_farad(admittance_record(1e-12, drift=0.5), 630.0)
+
+
+BUSB_EDGES = {
+    "busb_on_close": (0.3e-6, 4e-6), "busb_onb_close": (6e-6, 2e-6),
+    "busb_on_open": (20e-9, 150e-9), "busb_onb_open": (30e-9, 200e-9),
+    "busb_path_on_close": (40e-9, 400e-9), "busb_path_onb_close": (600e-9, 500e-9),
+    "busb_path_on_open": (15e-9, 100e-9), "busb_path_onb_open": (25e-9, 120e-9),
+}
+
+
+def line(now, closing_name, opening_name, on_line, edges_made, planted):
+    """ON (on_line) or ONB of a lag line through its edges, each from the rail it left."""
+    made, edge = edges_made(now)
+    name = closing_name if made else opening_name
+    delay, tau = planted[name]
+    since = now - edge - delay
+    if since <= 0:
+        share = 0.0
+    else:
+        share = 1 - math.exp(-since / tau)
+    rising = made == on_line
+    return VDDA * share if rising else VDDA * (1 - share)
+
+
+def solve_current(passes, drop):
+    """Current I that the moving switch passes with I through the rest of the path."""
+    low, high = 0.0, drop / PROTECT
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if passes(middle) > middle:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def busb_gate_record(planted, dt=20e-9, park=2000.0, open_fall=100e-9, open_rise=700e-9):
+    close, path_open, path_close, release, stop = 2.001e-6, 47.001e-6, 55.001e-6, 100.001e-6, 108e-6
+
+    def channel_made(now):
+        if close <= now < release:
+            return True, close
+        return False, (release if now >= release else -1.0)
+
+    def path_made(now):
+        if path_open <= now < path_close:
+            return False, path_open
+        return True, (path_close if now >= path_close else -1.0)
+
+    record = {name: [] for name in ("time", "v(selb0)", "v(pathb)", "in_low", "pads_low", "in_high")}
+    now = 0.0
+    while now <= stop:
+        on = line(now, "busb_on_close", "busb_on_open", True, channel_made, planted)
+        onb = line(now, "busb_onb_close", "busb_onb_open", False, channel_made, planted)
+        pon = line(now, "busb_path_on_close", "busb_path_on_open", True, path_made, planted)
+        ponb = line(now, "busb_path_onb_close", "busb_path_onb_open", False, path_made, planted)
+        for name, volts_in, volts_pads in (("in_low", 0.3, 0.25), ("in_high", VDDA - 0.3, VDDA - 0.35)):
+            if path_open <= now < release:
+                fixed = 1.0 / busb_law("switch", volts_in)
+
+                def passes(amps):
+                    busb = volts_in - amps * fixed
+                    padsi = volts_pads + amps * PROTECT
+                    return busb_law("path", 0, on=pon, onb=ponb, lower=padsi, upper=busb) * (busb - padsi)
+            else:
+                fixed = 1.0 / busb_law("path", volts_pads) + PROTECT
+
+                def passes(amps):
+                    busb = volts_pads + amps * fixed
+                    return busb_law("switch", 0, on=on, onb=onb, lower=busb, upper=volts_in) * (volts_in - busb)
+            record[name].append(solve_current(passes, volts_in - volts_pads))
+        made, edge = channel_made(now)
+        parked = (not made and (edge < 0 or now >= edge + open_rise)) or (made and now < edge + open_fall)
+        park_amps = 0.25 / (park + 1.0 / busb_law("path", 0.25) + PROTECT) if parked else 0.0
+        record["pads_low"].append(record["in_low"][-1] - park_amps)
+        record["time"].append(now)
+        record["v(selb0)"].append(VCCD if made else 0.0)
+        record["v(pathb)"].append(0.0 if path_open <= now < path_close else VCCD)
+        now += dt
+    return record
+
+
+def busb_edges_found(record):
+    found, _ = model_params.busb_gate_parameters(record, VDDA, VCCD, BUSB_LAWS, VT0, BODY, PROTECT)
+    return found
+
+
+def test_busb_gate_lines_come_back_through_the_switch_currents():
+    found = busb_edges_found(busb_gate_record(BUSB_EDGES))
+    for name, (delay, tau) in BUSB_EDGES.items():
+        assert found[f"{name}_tau"] == pytest.approx(tau, rel=0.05), name
+        assert found[f"{name}_delay"] == pytest.approx(delay, abs=max(0.05 * tau, 25e-9)), name
+    assert found["busb_open_fall_delay"] == pytest.approx(100e-9, abs=25e-9)
+    assert found["busb_open_rise_delay"] == pytest.approx(700e-9, abs=25e-9)
+
+
+def test_busb_channel_that_closes_twice_as_slowly_is_told_apart():
+    slow = dict(BUSB_EDGES, busb_on_close=(0.3e-6, 8e-6))
+    found = busb_edges_found(busb_gate_record(slow))
+    assert found["busb_on_close_tau"] == pytest.approx(8e-6, rel=0.05)
+    assert found["busb_onb_close_tau"] == pytest.approx(2e-6, rel=0.05)
+
+
+def test_busb_record_without_a_conducting_channel_fails():
+    record = busb_gate_record(BUSB_EDGES)
+    record["in_low"] = [0.0] * len(record["time"])
+    record["in_high"] = [0.0] * len(record["time"])
+    with pytest.raises(MeasureError, match="no current"):
+        busb_edges_found(record)
+
+
+def test_busb_record_with_its_requests_out_of_order_fails():
+    record = busb_gate_record(BUSB_EDGES)
+    record["v(pathb)"] = [VCCD] * len(record["time"])
+    with pytest.raises(MeasureError):
+        busb_edges_found(record)
+
+
+def test_busb_record_without_a_column_fails():
+    record = busb_gate_record(BUSB_EDGES)
+    del record["pads_low"]
+    with pytest.raises(MeasureError, match="pads_low"):
+        busb_edges_found(record)
+
+
 # Model's parameter file
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")

@@ -8,13 +8,16 @@ import subprocess
 import sys
 import tempfile
 
+# The trim and bus B requests may be left out of a deck, and are then held at 0.
 REQUESTS = {
     "req_en": "en", "req_byp": "byp", "req_s0": "s0", "req_s1": "s1",
     "req_t0": "t0", "req_t1": "t1", "req_t2": "t2", "req_t3": "t3",
     "req_t4": "t4", "req_t5": "t5", "req_t6": "t6",
+    "req_sb0": "sb0", "req_sb1": "sb1", "req_busb": "busb",
 }
 OUTPUTS = ["sel0", "sel1", "sel2", "sel3", "bypass", "buf_en", "ready",
-           "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6"]
+           "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6",
+           "selb0", "selb1", "selb2", "selb3", "pathb"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # The harness's bridges give the controller's outputs 0.5 ns edges.

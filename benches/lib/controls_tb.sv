@@ -14,13 +14,17 @@ module bectap_controls;
     logic       byp_req = 1'b0;
     logic       en_req = 1'b0;
     logic [6:0] trim_req = '0;
+    logic [1:0] selb_req = 2'd0;
+    logic       busb_req = 1'b0;
     logic [3:0] sel;
     logic       byp, buf_en, ready, unlocked;
     logic [6:0] trim;
+    logic [3:0] selb;
+    logic       pathb;
 
     bectap_ctrl #(.KEY(KEY)) controller (
-        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .trim_req,
-        .sel, .byp, .buf_en, .ready, .unlocked, .trim
+        .clk, .rst_n, .test_pin, .sel_req, .byp_req, .en_req, .trim_req, .selb_req, .busb_req,
+        .sel, .byp, .buf_en, .ready, .unlocked, .trim, .selb, .pathb
     );
 
     real   boot_ns, stop_ns;
@@ -95,6 +99,12 @@ module bectap_controls;
                 sel_req[0] = level[0];
             else if (name == "s1")
                 sel_req[1] = level[0];
+            else if (name == "sb0")
+                selb_req[0] = level[0];
+            else if (name == "sb1")
+                selb_req[1] = level[0];
+            else if (name == "busb")
+                busb_req = level[0];
             else begin
                 known = 1'b0;
                 for (int bit_index = 0; bit_index < 7; bit_index++)
@@ -131,6 +141,11 @@ module bectap_controls;
     always @(trim[4]) record("trim4", trim[4]);
     always @(trim[5]) record("trim5", trim[5]);
     always @(trim[6]) record("trim6", trim[6]);
+    always @(selb[0]) record("selb0", selb[0]);
+    always @(selb[1]) record("selb1", selb[1]);
+    always @(selb[2]) record("selb2", selb[2]);
+    always @(selb[3]) record("selb3", selb[3]);
+    always @(pathb) record("pathb", pathb);
 
     initial begin
         #1;

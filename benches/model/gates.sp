@@ -27,7 +27,15 @@ RIN1 node1 in1 10k
 RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
-XDUT vdda vccd 0 in0 in1 in2 in3 pad iref sel0 sel1 sel2 sel3 byp bufen trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+XDUT vdda vccd 0 in0 in1 in2 in3 pad pads iref sel0 sel1 sel2 sel3 byp bufen
++ selb0 selb1 selb2 selb3 pathb trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
+
+* Bus B open
+VSELB0 selb0 0 0
+VSELB1 selb1 0 0
+VSELB2 selb2 0 0
+VSELB3 selb3 0 0
+VPATHB pathb 0 0
 
 * Trim code 0, the untrimmed buffer
 VTRIM0 trim0 0 0
@@ -42,6 +50,11 @@ VTRIM6 trim6 0 0
 RPAD pad tester 100
 CPAD tester 0 20p
 RLOAD tester 0 1meg
+
+* Tester's voltmeter on PADS: 100 ohm, 20 pF and 100 Mohm
+RPADS pads testers 100
+CPADS testers 0 20p
+RLOADS testers 0 100meg
 
 .control
 save v(sel0) v(sel1) v(sel2) v(in0) v(in1) v(in2) v(xdut.on1) v(xdut.on0b) v(xdut.on1b) v(xdut.on2b)

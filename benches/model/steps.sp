@@ -30,6 +30,9 @@ Ven req_en 0 {vccd}
 Vbyp req_byp 0 PWL(0 {vccd} 5.6u {vccd} 5.602u 0)
 Vs0 req_s0 0 PWL(0 0 12.1u 0 12.102u {vccd} 16.6u {vccd} 16.602u 0 21.1u 0 21.102u {vccd} 25.6u {vccd} 25.602u 0)
 Vs1 req_s1 0 PWL(0 0 5.6u 0 5.602u {vccd} 12.1u {vccd} 12.102u 0 25.6u 0 25.602u {vccd})
+Vsb0 req_sb0 0 0
+Vsb1 req_sb1 0 0
+Vbusb req_busb 0 0
 
 .control
 save v(tester) v(req_s0) v(req_s1) v(req_byp)

@@ -3,7 +3,8 @@
 * Each closed path is a resistance that peaks at 1.5 times its base value
 * (case_r0 to case_r3) when the node sits at 1.25 V. With case_stuck = 1 the bypass
 * gate never rises, so no path closes.
-.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt bectap VDDA VCCD VSS IN0 IN1 IN2 IN3 PAD PADS IREF SEL0 SEL1 SEL2 SEL3 BYP BUFEN
++ SELB0 SELB1 SELB2 SELB3 PATHB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * controls at VDDA, as the shifters give them
 BON0 on0 VSS V = v(SEL0, VSS) / v(VCCD, VSS) * v(VDDA, VSS)
@@ -25,5 +26,6 @@ RIN1 IN1 VSS 1g
 RIN2 IN2 VSS 1g
 RIN3 IN3 VSS 1g
 RPAD PAD VSS 1g
+RPADS PADS VSS 1g
 RIREF IREF VSS 100k
 .ends bectap
