@@ -70,75 +70,79 @@ set worst_channel = none
 set worst_level = 0
 set failed = 0
 
-foreach channel 0 1 2 3
+* The four channels are one cell, so their peaks lie at one level. A 50 mV sweep of
+* channel 0 over the range finds it, and each channel is then measured in 5 mV
+* steps over 60 mV either side. A peak at the edge of its window fails.
+set peak_node = -1
+foreach channel 0 0 1 2 3
   alter vsel0 dc = 0
   alter vsel1 dc = 0
   alter vsel2 dc = 0
   alter vsel3 dc = 0
   alter vsel$channel dc = $vccd_level
-  set channel_worst = 0
-  set channel_level = -1
+  if $peak_node lt 0
+    dc vnode 0.3 $sweep_top 0.05
+  else
+    let fine_from = max($peak_node - 0.06, 0.3)
+    let fine_to = min($peak_node + 0.06, $sweep_top)
+    set fine_from = "$&fine_from"
+    set fine_to = "$&fine_to"
+    dc vnode $fine_from $fine_to 0.005
+  end
 
-  * a 50 mV sweep over the range, then 5 mV over 60 mV either side of its peak
-  set sweep_from = 0.3
-  set sweep_to = $sweep_top
-  set sweep_step = 0.05
-  foreach pass 1 2
-    dc vnode $sweep_from $sweep_to $sweep_step
+  * the selected input, its gate and the other gates
+  let input = v(in$channel)
+  let gate = v(xdut.on$channel)
+  let others = v(xdut.on0) + v(xdut.on1) + v(xdut.on2) + v(xdut.on3) - gate
 
-    * the selected input, its gate and the other gates
-    let input = v(in$channel)
-    let gate = v(xdut.on$channel)
-    let others = v(xdut.on0) + v(xdut.on1) + v(xdut.on2) + v(xdut.on3) - gate
+  * every point must have the path made and nothing else
+  let made = (vecmin(gate) gt 0.9 * $vdda_level) * (vecmin(v(xdut.bypon)) gt 0.9 * $vdda_level)
+  let made = made * (vecmax(others) lt 0.1 * $vdda_level) * (vecmax(v(xdut.bufon)) lt 0.1 * $vdda_level)
+  if made eq 0
+    echo "bypass: the controls of channel $channel are not in the bypass state"
+    set failed = 1
+  end
 
-    * every point must have the path made and nothing else
-    let made = (vecmin(gate) gt 0.9 * $vdda_level) * (vecmin(v(xdut.bypon)) gt 0.9 * $vdda_level)
-    let made = made * (vecmax(others) lt 0.1 * $vdda_level) * (vecmax(v(xdut.bufon)) lt 0.1 * $vdda_level)
-    if made eq 0
-      echo "bypass: the controls of channel $channel are not in the bypass state"
-      set failed = 1
+  * resistance over the range
+  let current = (v(node) - input) / 10k
+  let resistance = (input - v(pad)) / current
+  let inside = (input ge 0.3) * (input le $vdda_level - 0.3)
+  let masked = resistance * inside
+  let pass_worst = vecmax(masked)
+  let points = length(input)
+  let index = 0
+  let at = -1
+  while index < points
+    if masked[index] eq pass_worst
+      let at = index
     end
-
-    * resistance over the range
-    let current = (v(node) - input) / 10k
-    let resistance = (input - v(pad)) / current
-    let inside = (input ge 0.3) * (input le $vdda_level - 0.3)
-    let count = mean(inside) * length(inside)
-    let masked = resistance * inside
-    let pass_worst = vecmax(masked)
-    let index = 0
-    let pass_level = -1
-    let pass_node = 0.3
-    while index < length(input)
-      if masked[index] eq pass_worst
-        let pass_level = input[index]
-        let pass_node = v(node)[index]
-      end
-      let index = index + 1
-    end
-    if ($pass eq 1) * (count lt 40)
-      echo "bypass: channel $channel covered only $&count points of the range"
+    let index = index + 1
+  end
+  let pass_level = input[at]
+  let pass_node = v(node)[at]
+  if $peak_node lt 0
+    let count = mean(inside) * points
+    if count lt 40
+      echo "bypass: the sweep covered only $&count points of the range"
       set failed = 1
     end
     * The coarse steps leave the solution a little short of convergence, so the
     * coarse pass only finds the peak and the fine one measures it.
-    if $pass eq 2
-      set channel_worst = "$&pass_worst"
-      set channel_level = "$&pass_level"
+    set peak_node = "$&pass_node"
+  else
+    * a peak on the window's edge lies outside it, unless the range ends there
+    let edge = ((at eq 0) * (pass_node gt 0.3 + 1m)) + ((at eq points - 1) * (pass_node lt $sweep_top - 1m))
+    if edge gt 0
+      echo "bypass: channel $channel peaks at the edge of its window, at $&pass_level V"
+      set failed = 1
     end
-    let fine_from = max(pass_node - 0.06, 0.3)
-    let fine_to = min(pass_node + 0.06, $sweep_top)
-    set sweep_from = "$&fine_from"
-    set sweep_to = "$&fine_to"
-    set sweep_step = 0.005
-  end
-
-  let channel_kohm = $channel_worst / 1000
-  echo "bypass: channel $channel worst $&channel_kohm kohm at $channel_level V"
-  if $channel_worst gt $worst
-    set worst = $channel_worst
-    set worst_channel = $channel
-    set worst_level = $channel_level
+    let channel_kohm = pass_worst / 1000
+    echo "bypass: channel $channel worst $&channel_kohm kohm at $&pass_level V"
+    if pass_worst gt $worst
+      set worst = "$&pass_worst"
+      set worst_channel = $channel
+      set worst_level = "$&pass_level"
+    end
   end
 end
 

@@ -21,11 +21,14 @@ for name in buffer_slew_up buffer_slew_down buffer_unity_hz buffer_stage_on buff
   grep -q "^$name " "$params" || fail "$params has no $name"
 done
 
-# Transistors: the steps of benches/model/steps.sp through the controller harness
-# The harness's own includes are resolved in benches/lib, where it lives.
-sed -e "s#\$ROOT#$root#g" -e "s#^\.include \([^/]\)#.include $root/benches/lib/\1#" \
-  "$root/benches/lib/harness.spice" > "$folder/harness.spice"
-cp "$root/benches/model/steps.sp" "$folder/steps.sp"
+# Transistors: the steps of benches/model/steps.sp, with the control pins that
+# make writes from the controller's answer to its requests
+pins="$root/build/controls/model/steps.spice"
+[ -s "$pins" ] || fail "no $pins, which make controls writes"
+cp "$root/benches/lib/port.spice" "$folder/bench_port.spice"
+sed "s#^\.include \.\./\.\./build/controls/model/steps\.spice\$#.include $pins#" \
+  "$root/benches/model/steps.sp" > "$folder/steps.sp"
+grep -q "^\.include $pins\$" "$folder/steps.sp" || fail "benches/model/steps.sp does not include its control pins"
 if ! (cd "$folder" && ngspice -b steps.sp > steps.log 2>&1); then
   fail "ngspice failed on the transistor run, see $folder/steps.log"
 fi

@@ -8,7 +8,7 @@ root=$(pwd)
 folder=$(cd "$(dirname "$out")" && pwd)
 
 sh "$root/benches/lib/port_deck.sh" "$folder/port.spice"
-cp "$root/benches/model/busb_slice.spice" "$folder/busb_slice.spice"
+cp "$root/benches/model/slices.spice" "$folder/slices.spice"
 
 for deck in switch buffer rest trim gates busb_law busb; do
   cp "$root/benches/model/$deck.sp" "$folder/$deck.sp"

@@ -2,7 +2,8 @@
 
 .param t_boot=1.075m
 .include ../spice/bectap.spice
-.include lib/harness.spice
+.include lib/port.spice
+.include ../build/controls/powerseq.spice
 
 * VDDA: 1 ms ramp, off, then a 10 us ramp
 VDDA vdda 0 PWL(0 0 1m {vdd} 1.01m {vdd} 1.02m 0 1.05m 0 1.06m {vdd})
@@ -20,17 +21,20 @@ VN3 node3 vccd 0
 
 * Requests from the VCCD domain: read IN0 with bus B on IN3, then bypass of IN0
 * from 1.127 ms. The read lasts 40 us, so that bus B's slow channel has closed
-* when VCCD is lost.
-* The bypass request is a 2 ns edge on a unit step, scaled by VCCD, so that the
-* simulator sees a breakpoint and not a jump.
-Vbypstep byp_step 0 PWL(0 0 1.127m 0 1.127002m 1)
-Breq_en req_en 0 V = v(vccd)
-Breq_byp req_byp 0 V = v(vccd) * v(byp_step)
+* when VCCD is lost. Each request follows VCCD, as the logic that drives it would,
+* and the controller answers them in build/controls/powerseq.spice, whose output
+* stages collapse with VCCD.
+Ven req_en 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.117m {vccd} 1.118m 0 1.124m 0 1.125m {vccd}
++ 1.130m {vccd} 1.131m 0)
+Vbyp req_byp 0 PWL(0 0 1.127m 0 1.127002m {vccd} 1.130m {vccd} 1.131m 0)
 Vs0 req_s0 0 0
 Vs1 req_s1 0 0
-Breq_sb0 req_sb0 0 V = v(vccd)
-Breq_sb1 req_sb1 0 V = v(vccd)
-Breq_busb req_busb 0 V = v(vccd)
+Vsb0 req_sb0 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.117m {vccd} 1.118m 0 1.124m 0 1.125m {vccd}
++ 1.130m {vccd} 1.131m 0)
+Vsb1 req_sb1 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.117m {vccd} 1.118m 0 1.124m 0 1.125m {vccd}
++ 1.130m {vccd} 1.131m 0)
+Vbusb req_busb 0 PWL(0 0 1.065m 0 1.070m {vccd} 1.117m {vccd} 1.118m 0 1.124m 0 1.125m {vccd}
++ 1.130m {vccd} 1.131m 0)
 
 * Control margins: positive where a control lies above half of VDDA, or, for the
 * PMOS gates, below it

@@ -25,7 +25,8 @@ Vbusb req_busb 0 0
 
 .control
 save v(tester) v(ready)
-tran 5n 30u
+* The clock's edges set most of the points, and 50 ns caps the rest.
+tran 5n 30u 0 50n
 
 * Pad at each rising edge of ready
 let t_read0 = -1

@@ -25,7 +25,9 @@ Vbusb req_busb 0 0
 
 .control
 save v(tester) v(req_s0) v(req_s1)
-tran 5n 54u
+* The clock's edges set most of the points, and 50 ns caps the rest, which
+* settle.py interpolates to well under 1 % of a settling time.
+tran 5n 54u 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -101,11 +101,11 @@ save v(padi) v(inn) i(VPROBE) v(xbuf.stage1)
 
 * Voltage injection
 alter @VPROBE[acmag] = 1
-ac dec 40 10m 1g
+ac dec 20 1 1g
 * Current injection
 alter @VPROBE[acmag] = 0
 alter @IPROBE[acmag] = 1
-ac dec 40 10m 1g
+ac dec 20 1 1g
 
 * Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
 let tv = -ac1.v(padi) / ac1.v(inn)

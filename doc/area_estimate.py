@@ -21,7 +21,9 @@ DIFFUSION_UM = 0.29
 
 
 def read_subcircuits(paths):
+    """Subcircuits by name, each its instance lines and the defaults of its parameters."""
     circuits = {}
+    defaults = {}
     for path in paths:
         name = None
         lines = []
@@ -38,17 +40,21 @@ def read_subcircuits(paths):
             if fields[0].lower() == ".subckt":
                 name = fields[1]
                 circuits[name] = []
+                defaults[name] = dict(field.lower().split("=", 1) for field in fields[2:] if "=" in field)
             elif fields[0].lower() == ".ends":
                 name = None
             elif name and fields[0][0] in "XxCcRr":
                 circuits[name].append(fields)
-    return circuits
+    return circuits, defaults
 
 
-def parameter(fields, key):
+def parameter(fields, key, values):
     for field in fields:
         if field.lower().startswith(key + "="):
-            return float(field.split("=", 1)[1])
+            text = field.split("=", 1)[1]
+            if text.startswith("{") and text.endswith("}"):
+                text = values[text[1:-1].lower()]
+            return float(text)
     raise ValueError(f"{fields[0]} has no {key}")
 
 
@@ -62,33 +68,37 @@ def cell_area(cell):
     return float(match.group(1))
 
 
-def device_area(circuits, name, memo):
+def device_area(circuits, name, memo, values=None):
     """(device area to scale, MIM and standard-cell area) of one subcircuit, in um2."""
-    if name in memo:
-        return memo[name]
+    circuits, defaults = circuits
+    values = dict(defaults[name], **(values or {}))
+    key = (name, tuple(sorted(values.items())))
+    if key in memo:
+        return memo[key]
     scaled = mim = 0.0
     for fields in circuits[name]:
-        model = fields[-1] if "=" not in fields[-1] else next(f for f in fields if "sky130" in f)
+        model = next(f for f in reversed(fields) if "=" not in f)
         if model in circuits:
-            inner, inner_mim = device_area(circuits, model, memo)
+            overrides = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            inner, inner_mim = device_area((circuits, defaults), model, memo, overrides)
             scaled += inner
             mim += inner_mim
         elif "fet_g5v0d10v5" in model:
-            scaled += parameter(fields, "w") * (parameter(fields, "l") + 2 * DIFFUSION_UM)
+            scaled += parameter(fields, "w", values) * (parameter(fields, "l", values) + 2 * DIFFUSION_UM)
         elif "cap_mim" in model:
-            mim += parameter(fields, "w") * parameter(fields, "l")
+            mim += parameter(fields, "w", values) * parameter(fields, "l", values)
         elif "res_high_po" in model:
-            scaled += parameter(fields, "w") * parameter(fields, "l")
+            scaled += parameter(fields, "w", values) * parameter(fields, "l", values)
         elif "diode_p" in model and "parasitic" not in model:
-            scaled += parameter(fields, "area")
+            scaled += parameter(fields, "area", values)
         elif model.startswith("sky130_fd_sc_hd__"):
             mim += cell_area(model)
         elif "parasitic" in model or fields[0][0] in "Cc":
             continue
         else:
             raise ValueError(f"{name}: no area rule for {model}")
-    memo[name] = (scaled, mim)
-    return memo[name]
+    memo[key] = (scaled, mim)
+    return memo[key]
 
 
 def main(arguments):
@@ -105,8 +115,11 @@ def main(arguments):
     factor = drawn / core
     print(f"drawn core: {drawn:.0f} um2 over {core:.0f} um2 of devices, factor {factor:.2f}")
     total = 0.0
+    placed = [next(f for f in reversed(fields) if "=" not in f) for fields in circuits[0]["bectap"]]
     for block in ["bectap_lshift", "bectap_mux", "bectap_buffer", "bectap_bias", "bectap_protect"]:
         scaled, mim = device_area(circuits, block, memo)
+        count = placed.count(block)
+        scaled, mim = count * scaled, count * mim
         if block == "bectap_buffer":
             trim, _ = device_area(circuits, "bectap_trim", memo)
             print(f"bectap_trim, within the buffer: devices {trim:.0f} um2, estimate {factor * trim:.0f} um2")
@@ -115,9 +128,9 @@ def main(arguments):
         else:
             estimate = factor * scaled + mim
         total += estimate
-        print(f"{block}: devices {scaled:.0f} um2, MIM and cells {mim:.0f} um2, estimate {estimate:.0f} um2")
+        print(f"{block} x{count}: devices {scaled:.0f} um2, MIM and cells {mim:.0f} um2, estimate {estimate:.0f} um2")
     _, mim = device_area(circuits, "bectap", memo)
-    inputs = mim - sum(device_area(circuits, b, memo)[1] for b in
+    inputs = mim - sum(placed.count(b) * device_area(circuits, b, memo)[1] for b in
                        ["bectap_lshift", "bectap_mux", "bectap_buffer", "bectap_bias", "bectap_protect"])
     total += inputs
     print(f"control input buffers: {inputs:.0f} um2")

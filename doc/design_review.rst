@@ -9,7 +9,8 @@ cases 13 to 19 from the waveforms of the first landing and a reading of
 the changes that followed it. Cases 20 to 23 come from runs of the landed
 design and a reading of the trim's plan, and cases 24 to 28 from a reading
 and an extraction of the first drawn core. Cases 29 and 30 come from runs
-of the landed trim and a reading of the CI time.
+of the landed trim and a reading of the CI time, and cases 31 and 32 from a
+reading of the second bus's plan.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +327,37 @@ of the landed trim and a reading of the CI time.
        bench on the shifter and its loads, the model solved exactly between
        events, and the faults aimed at short benches.
      - ``.ci/run`` prints its CPU time; the README's CPU table
+   * - 31
+     - A Kelvin read moved from IN3 at 1.8 V to IN2 at 0.35 V with the
+       tester's 20 pF left on PADS. Shared with IN2's 0.3 pF it lifts IN2 by
+       about 1.43 V, and the channel's NMOS, its source on the input side,
+       does not follow its gate. From PADS at 0 V, a bus A edge of 2.4 to
+       4.1 V/us into 20.4 pF draws 49 to 120 uA through 10 kohm, against
+       the 10 uA that 100 mV allows.
+     - serious
+     - The path switch closes first onto the parked BUSB and stays closed
+       through every change of bus B's channel, so the park empties PADS in
+       the break (30 clocks). Bus B's own shifter bit raises ON at no more
+       than 0.36 V/us at ff, -40 C, 3.6 V, and lets ONB fall only once ON
+       is within a PMOS threshold of VDDA, slowly below half of VDDA. Its
+       count is 350 clocks, sized at ss, 125 C, 3.0 V. The datasheet asks
+       the tester to release PADS before a new bus B request.
+     - Kick bench cases IN1 joined from PADS at 0 V and IN3 at the rail
+       to IN2 at 0.35 V, row input_kick at every corner and at the
+       crossings; the controller's testbench and the planted fault
+       ``path_with_channel.patch``
+   * - 32
+     - Leakage into the input that BUSB joins, ff_hot, the buffer reading
+       IN0 at 0.2 V and bus B on IN3 at 1.8 V. Bus B's three open bus-side
+       halves leak 3 x 2.46 nA from BUSB, bus A's open input-side half on
+       IN3 adds 2.0 nA and the PADS diode 0.8 nA, 8.6 nA in all against
+       5 nA.
+     - serious
+     - Every input-side NMOS at L = 0.6 um (1.3 nA at 1.98 V and 125 C)
+       and bus B's bus-side NMOS at L = 0.8 um (0.5 nA at 1.8 V). Bus B's
+       shunts share bus A's guard, so an input that the buffer reads feeds
+       none of bus B's open halves. PADS is unloaded in the bench, and the
+       voltmeter's own current is printed apart.
+     - leakage bench at ff_hot with bus B joined to each input while the
+       buffer reads another and both buses on one input, IN3 at the
+       corner's VCCD, row leakage; busb bench for the path's resistance

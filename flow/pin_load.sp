@@ -48,7 +48,8 @@ XDUT vdda vccd 0 in0 in1 in2 in3 pad pads iref sel0 sel1 sel2 sel3 bypass buf_en
 save v(vccd) i(vsel0) i(vsel1) i(vsel2) i(vsel3) i(vbyp) i(vbuf)
 + i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3) i(vtrim4) i(vtrim5) i(vtrim6)
 + i(vselb0) i(vselb1) i(vselb2) i(vselb3) i(vpathb)
-tran 0.1n 1.1u
+* The edges are breakpoints, and 1 ns between points integrates their charge.
+tran 0.1n 1.1u 0 1n
 
 * Each source delivers the charge of its pin, so C = Q / VCCD on either edge.
 let swing = v(vccd)[0]

@@ -5,7 +5,7 @@ CROSSING_BUILD := build/crossings
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 
 # Benches run at every crossing, and those also run with mismatch at one corner
-CROSSING_BENCHES := bypass leakage stability offset lshift settle kick disable trim
+CROSSING_BENCHES := bypass leakage stability offset lshift settle kick disable trim busb
 CROSSING_SPREAD := lshift kick
 CROSSING_SPREAD_CORNER := ss_cold
 CROSSING_SAMPLES := 20

@@ -2,7 +2,7 @@
 
 DATASHEET_CONFIG := benches/datasheet.toml
 DATASHEET_BUILD := build/datasheet
-DATASHEET_BENCHES := ds_psrr ds_range ds_slew ds_isolation ds_flatness
+DATASHEET_BENCHES := ds_psrr ds_range ds_slew ds_isolation ds_flatness ds_kelvin
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_JOBS ?= 2
 
@@ -14,7 +14,7 @@ DATASHEET_SIM := PATH=$(VENV)/bin:$$PATH $(SIGNOFF) sim -j 1 $(DATASHEET_CONFIG)
 TEST_TARGETS += test-datasheet
 
 # The runs start afresh, two at a time unless DATASHEET_JOBS says more. The PSRR
-# curve of the datasheet is redrawn from them.
+# and Kelvin curves of the datasheet are redrawn from them.
 datasheet-figures: | venv
 	rm -rf $(DATASHEET_BUILD)
 	mkdir -p $(DATASHEET_BUILD)
@@ -22,6 +22,7 @@ datasheet-figures: | venv
 	cat $(DATASHEET_LOGS) | grep -v '^Not a sign-off' > $(DATASHEET_BUILD)/figures.txt
 	cat $(DATASHEET_BUILD)/figures.txt
 	$(PYTHON) doc/plot_characterisation.py $(DATASHEET_BUILD)/ds_psrr doc/datasheet_psrr.png
+	$(PYTHON) doc/plot_characterisation.py --kelvin $(DATASHEET_BUILD)/ds_kelvin doc/datasheet_kelvin.png
 
 datasheet-runs: $(DATASHEET_LOGS)
 

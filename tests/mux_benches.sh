@@ -9,6 +9,7 @@ failures=0
 check mux_bypass_worst_in1.sp r_kohm 3.0 0.01 "worst of all on channel 1 at 1.2"
 check mux_bypass_worst_in2.sp r_kohm 3.0 0.01 "worst of all on channel 2 at 1.2"
 check mux_bypass_stuck.sp r_kohm nan 0 "not in the bypass state"
+check mux_bypass_peak_apart.sp r_kohm nan 0 "channel 2 peaks at the edge of its window"
 
 # leakage: the largest magnitude, found in either order, with either sign and with
 # bus B joined

@@ -88,8 +88,9 @@ def test_pwl_source_keeps_each_edge():
     edges = controls.read_events(events(["3851.000 sel0 1", "14251.000 sel0 0"]), 34000.0)
     lines = controls.pwl_source("sel0", edges["sel0"])
     text = " ".join(lines)
-    assert text.startswith("VSEL0 sel0 0 PWL(0 0 3851.000n 0 3851.500n {vccd}")
-    assert "14251.000n {vccd} 14251.500n 0)" in text
+    assert text.startswith("VSEL0 u_sel0 0 PWL(0 0 3851.000n 0 3851.500n 1")
+    assert "14251.000n 1 14251.500n 0)" in text
+    assert lines[-1] == "BSEL0 sel0 0 V = v(u_sel0) * v(vccd)"
 
 
 def test_events_that_stop_early_fail():
@@ -156,7 +157,7 @@ def test_controller_closes_bus_b_on_its_path_switch_first(tmp_path):
     assert rise(lines, "VSELB2") - path_rise == pytest.approx(default("BREAKB_CLOCKS") * PERIOD_NS)
     for source in ("VSELB0", "VSELB1", "VSELB3"):
         line = next(line for line in lines if line.startswith(source + " "))
-        assert line == f"{source} {source[1:].lower()} 0 PWL(0 0)"
+        assert line == f"{source} u_{source[1:].lower()} 0 PWL(0 0)"
 
 
 def test_missing_deck_fails(tmp_path):

@@ -51,9 +51,9 @@ def final_levels(path):
     text = path.read_text().replace("\n+", " ")
     levels = {}
     for index in range(7):
-        match = re.search(rf"^VTRIM{index} trim{index} 0 PWL\((.*)\)$", text, re.MULTILINE)
+        match = re.search(rf"^VTRIM{index} u_trim{index} 0 PWL\((.*)\)$", text, re.MULTILINE)
         assert match, f"no VTRIM{index} in {path}"
-        levels[index] = 1 if match.group(1).split()[-1] == "{vccd}" else 0
+        levels[index] = int(match.group(1).split()[-1])
     return [levels[index] for index in range(7)]
 
 

@@ -143,20 +143,25 @@ def read_events(text, stop_ns):
 
 
 def pwl_source(name, changes):
-    """A PWL voltage source for one output, each edge EDGE_NS long and scaled by VCCD."""
+    """One output as a 0 to 1 PWL source with EDGE_NS edges, and its stage on VCCD.
+
+    The stage multiplies the level by the deck's own VCCD node, as the harness's
+    output stages do, so an output collapses with VCCD.
+    """
     level_now = changes[0][1]
-    points = [f"0 {'{vccd}' if level_now else 0}"]
+    points = [f"0 {level_now}"]
     for when, value in changes[1:]:
         if value == level_now:
             continue
-        points.append(f"{when:.3f}n {'{vccd}' if level_now else 0}")
-        points.append(f"{when + EDGE_NS:.3f}n {'{vccd}' if value else 0}")
+        points.append(f"{when:.3f}n {level_now}")
+        points.append(f"{when + EDGE_NS:.3f}n {value}")
         level_now = value
     lines = []
     for start in range(0, len(points), 6):
-        lead = f"V{name.upper()} {name} 0 PWL(" if start == 0 else "+ "
+        lead = f"V{name.upper()} u_{name} 0 PWL(" if start == 0 else "+ "
         lines.append(lead + " ".join(points[start:start + 6]))
     lines[-1] += ")"
+    lines.append(f"B{name.upper()} {name} 0 V = v(u_{name}) * v(vccd)")
     return lines
 
 

@@ -1,7 +1,7 @@
 * bectap model extraction: bus B's gate lines, read through its switches at the port
 
 .include port.spice
-.include busb_slice.spice
+.include slices.spice
 
 * Supplies and reference, with bus A and the buffer off
 VDDA vdda 0 {vdd}

@@ -1,6 +1,7 @@
-* bectap model extraction: switch gate lines, open phases and park through the port
+* bectap model extraction: switch gate lines, open phases and park through bus A's slice of the port
 
 .include port.spice
+.include slices.spice
 
 * Supplies and reference
 VDDA vdda 0 {vdd}
@@ -28,7 +29,7 @@ RIN2 node2 in2 10k
 RIN3 node3 in3 10k
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad pads iref sel0 sel1 sel2 sel3 byp bufen
-+ selb0 selb1 selb2 selb3 pathb trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
++ selb0 selb1 selb2 selb3 pathb trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap_busa_slice
 
 * Bus B open
 VSELB0 selb0 0 0

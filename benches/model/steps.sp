@@ -2,7 +2,8 @@
 
 .include port.spice
 .param t_boot=1u
-.include harness.spice
+.include bench_port.spice
+.include ../../build/controls/model/steps.spice
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -23,7 +24,8 @@ SFORCE force tester relay 0 tester_relay
 VRELAY relay 0 PWL(0 1 5.6u 1 5.602u 0)
 
 * Requests: bypass of IN0, then the wake into a read of IN2, and 0.5 V steps up
-* through IN1 to IN0 and back down
+* through IN1 to IN0 and back down. The controller answers them in
+* build/controls/model/steps.spice, at its own timing.
 * The wake gets 6.5 us, because the bypass's gate holds STAGE1 at VSS, so the wake
 * first lifts the output toward VDDA and then slews it down, in up to 6.1 us at ss_cold.
 Ven req_en 0 {vccd}
@@ -37,7 +39,8 @@ Vbusb req_busb 0 0
 .control
 save v(tester) v(req_s0) v(req_s1) v(req_byp)
 * The settling times are read to 1 mV over about 3 to 5 us, and 20 ns keeps each
-* within 1 %. The clock's edges set most of the points anyway.
+* within 1 %. The control pins are the controller's answer to the requests above,
+* written by benches/lib/controls.py, so no clock sets the points.
 tran 5n 30.1u 0 20n
 set wr_singlescale
 set wr_vecnames

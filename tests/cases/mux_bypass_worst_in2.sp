@@ -1,6 +1,6 @@
 * bectap bypass measurement test: IN2 is the worst path, 3.0 kohm at 1.25 V
 
 .param vdd=3.3 vccd=1.8
-.param case_r0=1.5k case_r1=1k case_r2=2k case_r3=1.5k case_stuck=0
+.param case_r0=1.5k case_r1=1k case_r2=2k case_r3=1.5k case_stuck=0 case_peak2=1.25
 .include mux_bypass_standin.spice
 .include ../../benches/bypass.sp

@@ -1,24 +1,42 @@
 # Bectap
 
-Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, built from the g5v0d10v5 devices for VDDA of 3.0 to 3.6 V over -40 to 125 C. A production tester reads the bandgap, the LDO feedback tap and the temperature sensor's VBE on one pad through a unity-gain buffer. In bypass the buffer is powered down with its output high-impedance, and the tester reaches any of the four nodes directly, the LDO rail too. A 7-bit sign-magnitude code trims the buffer's offset, and code 0 leaves it untrimmed.
+Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, built from the g5v0d10v5 devices for VDDA of 3.0 to 3.6 V over -40 to 125 C. A production tester reads the bandgap, the LDO feedback tap and the temperature sensor's VBE on one pad through a unity-gain buffer. In bypass the buffer is powered down with its output high-impedance, and the tester reaches any of the four nodes directly, the LDO rail too. A 7-bit sign-magnitude code trims the buffer's offset, and code 0 leaves it untrimmed. A second, unbuffered bus joins any one node to a second pad, PADS, beside whatever the first bus does, so that the tester can read a forced node by Kelvin sensing or force a node while the buffer reads another.
 
 ```
- IN0 bandgap  -+--------------------+ BUS +---------------+ PADI +----------------+
- IN1 LDO tap  -| bectap_mux          |---->| bectap_buffer |----->| bectap_protect |--- PAD
- IN2 VBE      -| 4 T-switches, guard |  +--| 2-stage Miller|--+-->| Rs, 2 diodes   |
- IN3 LDO rail -| bypass, BUS park    |--+  | (drawn core)  |  |   +----------------+
-               +--------------------+   | bectap_trim   |  |
-                 ^ slow ON/ONB,         +---------------+  |
-                   open phases            ^ TRIM[6:0]       guard <-- PADI
+ IN0 bandgap  -+---------------------+ BUS +---------------+ PADI +----------------+
+ IN1 LDO tap  -| bectap_mux           |---->| bectap_buffer |----->| bectap_protect |--- PAD
+ IN2 VBE      -| 8 T-switches, guard  |  +--| 2-stage Miller|--+-->| Rs, 2 diodes   |
+ IN3 LDO rail -| bypass, BUS park     |--+  | (drawn core)  |  |   +----------------+
+               | path, BUSB park      |     | bectap_trim   |  |
+               +---------------------+     +---------------+  |
+                 ^ slow ON/ONB,  | BUSB       ^ TRIM[6:0]     guard <-- PADI
+                   open phases   |     PADSI +----------------+
+                                 +---------->| bectap_protect |--- PADS
+              +-----------------------+      +----------------+
+              | bectap_lshift x18     |    +-------------+
+              | and VCCD-low hold     |    | bectap_bias |<-- IREF 5 uA
               +-----------------------+    +-------------+
-              | bectap_lshift x13     |    | bectap_bias |<-- IREF 5 uA
-              | and VCCD-low hold     |    +-------------+
-              +-----------------------+         ^ VBP, enable
-                    ^ sel[3:0], byp, buf_en, trim[6:0] (1.8 V)
+                    ^ sel[3:0], byp, buf_en, trim[6:0], selb[3:0], pathb (1.8 V)
  clk, rst_n, test_pin, requests --> bectap_ctrl (SystemVerilog) --> ready, unlocked
 ```
-
 A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. The controller's break between channels is 6 clocks. A buffer that was off (after a disable or a bypass) wakes on the parked bus two clocks before its channel closes, because the wake moves PADI quickly and the pair's gate would carry that step into a floating BUS. While the bypass conducts, M6's gate is held at VSS, so that a pad forced above the last read cannot carry it up through Cc and turn M6 on hard at the next wake. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow).
+
+Bus B has its own four T-switches, one from each input, so that each bus meets its input at the input's own wire, and a path switch from BUSB to PADS behind a second protection. The tester's 20 pF on PADS would kick any input that a channel joined to it, so the controller closes the path switch first onto BUSB, parked at VSS, and keeps it closed through every change of bus B's channel, and the park empties PADS in each break of 30 clocks. A bus B channel then closes ten times slower than bus A's: its shifter bit raises ON at no more than 0.4 V/us, so the channel's NMOS charges BUSB and PADS from the node as a follower at a few microamps, and lets ONB fall only once ON is near VDDA and slowly below half of VDDA, so that the PMOS takes the rest of a high node's charge just as gently. The 2 pF and 3.4 pF of MIM on its two lines are most of the port's estimated area. `ready` waits for the later of the two buses' counts, 350 clocks for bus B. Bus B's bus-side NMOS are 0.8 um long and every input-side NMOS 0.6 um, so that an input joined by bus B, or left with two open halves when the port is disabled, meets the leakage row. The leakage bench adds bus B in every state, and the bench busb gives its path resistance, its Kelvin read and a read beside a force on PADS (`benches/busb.sp`).
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA, VCCD, VSS | supply | 3.0 to 3.6 V, 1.62 to 1.98 V, 0 V | Analog supply, logic supply, ground |
+| IN0 to IN3 | analog input | 0 to VDDA | Bandgap, LDO feedback tap, VBE, LDO rail |
+| PAD | analog inout | 0 to VDDA | Test pad of bus A, buffered or in bypass |
+| PADS | analog inout | 0 to VDDA | Test pad of bus B, unbuffered |
+| IREF | input | 5 uA | Reference current into the bias bank |
+| clk, rst_n, test_pin | input | VCCD | Controller clock (10 MHz), reset, serial key |
+| sel_req[1:0], byp_req, en_req | input | VCCD | Bus A's channel, bypass and the port's enable |
+| selb_req[1:0], busb_req | input | VCCD | Bus B's channel and path |
+| trim_req[6:0] | input | VCCD | Offset trim code, TRIM[6] the sign |
+| ready, unlocked | output | VCCD | Every wanted path has settled, and the key was accepted |
+
+The port's own subcircuit `bectap` takes the controller's outputs as its control pins (SEL0 to SEL3, BYP, BUFEN, SELB0 to SELB3, PATHB and TRIM0 to TRIM6). The datasheet, `doc/datasheet.md`, gives the modes and the order in which a tester uses bus B.
 
 ## Results
 
@@ -57,9 +75,11 @@ The untrimmed offset is the specification's row. It is a sigma over 40 fixed-see
 
 The rows disable_kick, disable_read and disable_padi are the project's own. Their bench reads IN0 at 0.2 V, requests IN1 at 1.4 V, drops `en_req` 200 ns later inside the break, and then enables a read of IN2 at 0.7 V. The second stage is powered down by a switch in M6's source, so PADI stays above VSS through the disable. The history of that repair is in `doc/failures.md`.
 
-The rows bus_min, bus_min_disable and bus_min_wake are the project's own too. They hold the lowest of BUS and PADI through every edge of the kick, disable and wake benches, because a bus below VSS forward-biases the bus-side NMOS junctions and lets the bypass NMOS conduct while the buffer is on. The kick bench includes the case that found it: a bypass of IN3 at 1.5 V with the pad forced to 1.8 V, the bypass request toggled every 400 ns five times, then a read of IN0 at 0.2 V. Its input kick counts every input but the one that a bypass edge joins to the pad, so the read's input after a bypass of another channel is counted.
+The rows bus_min, bus_min_disable and bus_min_wake are the project's own too. They hold the lowest of BUS, PADI, BUSB and PADSI through every edge of the kick, disable and wake benches, because a bus below VSS forward-biases the bus-side NMOS junctions and lets the bypass NMOS conduct while the buffer is on. The kick bench includes the case that found it: a bypass of IN3 at 1.5 V with the pad forced to 1.8 V, the bypass request toggled every 400 ns five times, then a read of IN0 at 0.2 V. Its input kick counts every input but the one that a bypass edge joins to the pad, so the read's input after a bypass of another channel is counted. The kick bench also holds bus B's edges: IN1 joined from PADS at 0 V during bus A's reads, then, with bus A reading IN0, IN3 at the rail joined from PADS left at IN1's level, and IN2 at 0.35 V after it with PADS at the rail. A bus B channel's edge owns the next 30 us of the record, because its channel closes slowly, and a bus B join is never left out.
 
-The kick, disable, wake and supply benches drive the port's control pins from PWL sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. The read, settle and power-sequencing benches and the model's transistor run keep the controller in ngspice through `benches/lib/harness.spice`.
+The rows busb_resistance, kelvin_error and crosstalk_read are the project's own, with the architecture's targets. The bench busb (`benches/busb.sp`) holds the port's pins and runs operating points. It sweeps the node behind each bus B path in 100 mV steps to find the peak on channel 0, and then each channel in 10 mV steps around it. It forces each input 0.1 V above its source through a bypass on PAD, at 0.2 V, 1.2 V and VDDA - 0.4 V, and reads it on PADS. And it reads IN0 to IN3 through the buffer in six pairs while PADS forces another input to 0.3 V and to VDDA - 0.3 V.
+
+The kick, disable, wake, supply and power-sequencing benches and the model's transistor run drive the port's control pins from sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, bus B's among them, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. Each output there is a 0 to 1 PWL source times the deck's VCCD node, so it collapses with VCCD as the logic's own would. The read and settle benches keep the controller in ngspice through `benches/lib/harness.spice`. The power-sequencing bench makes bus B's path to IN3 during its read, so that VCCD is lost with a bus B channel closed, and it holds bus B's gate lines and their ONB margins as well.
 
 Every block was also run outside CI at six crossings of process, supply, temperature and passives, the trim and the disable in a break included, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
 
@@ -101,22 +121,25 @@ The real-number model `model/bectap_model.sv` runs in Icarus with the real contr
 
 The model's wake follows STAGE1, which floats on Cc while the buffer is off. It follows a forced pad by Cc's share of its capacitance, the bypass's gate holds it at VSS, and a buffer that has been off since power-up leaves it where the off devices' leakage holds it. The wake pulls the output back to that level, no faster upward than M7 charges the pad, and the first stage slews on from there. Each of these comes from a block run: the share, the hold and the pull-up from the buffer run, and the rest level from a sweep of the pad with the buffer off (`benches/model/rest.sp`).
 
-The model bench (`benches/model.sh`) compares the model's settling with the transistors' on the steps of `benches/model/steps.sp`, run through the controller harness: a wake from a bypass of IN0 with the pad forced to VDDA - 0.3 V into a read of IN2 at 0.35 V, and 0.5 V steps from IN2 up through IN1 to IN0 at 1.35 V and back. The bench model_ready (`benches/model_ready.sh`) runs the block runs and the model alone, and checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes. The planted Cc fault reruns that bench, without the transistor run.
+The model's bus B has its four switches onto BUSB with their slow gate lines, the park while every bus B channel is open, the path switch through a second protection resistor, and the tester's 100 ohm, 20 pF and 100 Mohm on PADS, with an optional force. Its parameters come from two more block runs: the mux alone with its lines held, for the switches' laws, the park and BUSB's capacitance (`benches/model/busb_law.sp`), and a slice of the port with bus B's channel 0 and path bits, for the gate edges read through the switches' currents (`benches/model/busb.sp`, on `benches/model/slices.spice`). Bus A's gate lines come from a slice of bus A in the same file.
 
-The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 109 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903) around the model and checks every rule of the controller, among them that a buffer that was off wakes on the parked bus two clocks before its channel closes, with 200 pad checks at a rise of `ready`, the worst at 0.731 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, and no trim code during reset or while locked.
+The model bench (`benches/model.sh`) compares the model's settling with the transistors' on the steps of `benches/model/steps.sp`, with its pins timed by the controller: a wake from a bypass of IN0 with the pad forced to VDDA - 0.3 V into a read of IN2 at 0.35 V, and 0.5 V steps from IN2 up through IN1 to IN0 at 1.35 V and back. The bench model_ready (`benches/model_ready.sh`) runs the block runs and the model alone, and checks the pad at every rise of `ready` through bypasses with the pad forced near either rail, a disable, every channel change and full-scale trim changes. The planted Cc fault reruns that bench, without the transistor run.
+
+The controller registers the trim code only while the port is unlocked, clears it on reset, and restarts the settle count on each change of code, so `ready` falls and rises again SETTLE_CLOCKS after the last change. The controller makes bus B's path with its own break (BREAKB_CLOCKS, 30) and count (SETTLEB_CLOCKS, 350), and `ready` waits for the later count of the two buses. When busb_req drops while a bus B channel is still charging PADS from the input that bus A reads, bus A's settle count restarts, because that input is still moving. The controller's testbench `tests/bectap_ctrl_tb.sv` runs 186 directed cases and 200 constrained-random requests (seed 7411, trim changes from seed 2903, bus B's requests from seed 5183) around the model and checks every rule of the controller, among them that a buffer that was off wakes on the parked bus two clocks before its channel closes and that bus B's path switch closes before its channel and stays closed through every change, with 223 pad checks at a rise of `ready`, the worst at 0.748 mV, and 63 checks of PADS against the joined node, four of them Kelvin reads, the worst at 0.019 mV. Among the directed cases are six successive-approximation searches of the trim code on the model, from offsets of -70 to +62.7 steps. The reset test drives X on every input before reset and finds no unknown output after it, no trim code during reset or while locked, and no bus B path.
 
 The flow bench takes the controller through the stock OpenROAD flow on sky130hd at 10 MHz. It is routed with no violation, and over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, the worst setup slack is 75.5 ns and the worst hold slack 0.146 ns. Each output is loaded with the port's control pin, measured at tt, and 30 fF of wire. The routed design has 3998 um2 of cells at 51 % utilisation (the flow's own report).
 
 ## Planted faults
 
-The faults check of the same run caught all four planted faults, each a patch to a copy of the project. Each reruns the shortest bench whose row it moves, at every corner. The Cc fault reruns the model_ready bench, which makes the block runs and runs the model alone, without a transistor run.
+The faults check of the same run caught all five planted faults, each a patch to a copy of the project. Each reruns the shortest bench whose row it moves, at every corner. The Cc fault reruns the model_ready bench, which makes the block runs and runs the model alone, without a transistor run. The shunt fault reruns the disable bench, whose edges close and open channels as the kick bench's do in a fifth of its time.
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | input_kick, 694 to 870 mV |
-| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 3.17 to 544 mV |
-| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 550 failed checks |
-| `tests/faults/trim_sign_swapped.patch` | The trim's two sign switches on each other's gate line | trim_step, -0.169 to -0.223 mV |
+| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | disable_kick, FIG_SHUNT |
+| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, FIG_CC |
+| `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, FIG_RFS |
+| `tests/faults/path_with_channel.patch` | Bus B's path switch closed with its first channel, not before it onto the parked BUSB | logic_bench, FIG_PATH |
+| `tests/faults/trim_sign_swapped.patch` | The trim's two sign switches on each other's gate line | trim_step, FIG_TRIM |
 
 The layout fault of the core's configuration is described below.
 

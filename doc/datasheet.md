@@ -1,6 +1,6 @@
 # Bectap analog test port
 
-Bectap lets a production tester read the internal analog nodes of a microcontroller on one pad. Four nodes reach a 4-to-1 multiplexer: the bandgap (IN0), the core LDO's feedback tap (IN1), the temperature sensor's VBE (IN2) and the LDO rail itself (IN3). In a buffered read a unity-gain buffer drives the pad, so the tester's cable and load never touch the node. In bypass the buffer is powered down with its output high-impedance, and the tester reaches the node directly through the switches, to read it with its own meter or to force it. The port runs from VDDA of 3.0 to 3.6 V over -40 to 125 C on SKY130's g5v0d10v5 devices, and its controls come from 1.8 V sky130_fd_sc_hd logic. A 7-bit code trims the buffer's offset, and code 0 leaves it untrimmed.
+Bectap lets a production tester read the internal analog nodes of a microcontroller on one pad. Four nodes reach a 4-to-1 multiplexer: the bandgap (IN0), the core LDO's feedback tap (IN1), the temperature sensor's VBE (IN2) and the LDO rail itself (IN3). In a buffered read a unity-gain buffer drives the pad, so the tester's cable and load never touch the node. In bypass the buffer is powered down with its output high-impedance, and the tester reaches the node directly through the switches, to read it with its own meter or to force it. The port runs from VDDA of 3.0 to 3.6 V over -40 to 125 C on SKY130's g5v0d10v5 devices, and its controls come from 1.8 V sky130_fd_sc_hd logic. A 7-bit code trims the buffer's offset, and code 0 leaves it untrimmed. A second bus joins any one node to a second pad, PADS, beside whatever the first does, for a Kelvin read of a forced node or a force beside a buffered read.
 
 ## Operation
 
@@ -19,12 +19,27 @@ With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp
 | Enable, or leaving bypass | 80 clocks (8 us at 10 MHz) after the buffer wakes, two clocks before the new path is made |
 | Channel change in a buffered read | 60 clocks (6 us) after the new path is made |
 | Both on one clock | the later of the two |
+| Bus B channel made or changed | 350 clocks (35 us) after its channel closes, 30 clocks after the request |
 
 The 80 clocks cover a wake from a pad left near VDDA by a bypass, when the output must come down to 0.2 V. Any channel may be read through the buffer, but IN3 lies above the buffer's input range, so its buffered value has no meaning. IN3 is read in bypass.
 
 The offset trim is a sign-magnitude code on trim_req[6:0]. The controller passes it to the buffer only while the port is unlocked, clears it on reset, and restarts the settle count on every change of code, so `ready` falls and rises again 60 clocks after the last change. A positive code raises the pad against the node by one step a count (about 0.19 mV at tt), and both zero codes leave the buffer untrimmed. While VCCD is low the shifters hold the code at 0. The tester finds the code at 27 C on a node it knows, for example the bandgap forced in bypass and then read through the buffer. It takes the sign from the error at code 0 and then sets each magnitude bit from the MSB down, keeping a bit while the error keeps its sign. That is eight reads, and the tester then holds the code on trim_req for the reads that follow.
 
 A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req = 0, wait for `ready`, read the pad, then change sel_req and wait for `ready` again. To read the LDO rail, set byp_req with sel_req = 3 and read the pad with the tester's own high-impedance meter. In bypass the tester's 1 Mohm load draws current through the path, so a node behind 10 kohm reads about 1.1 % low (bypass path resistance in the table below).
+
+### Second bus
+
+Bus B joins one input to PADS through its own T-switch, one from each input, and a path switch, behind a second protection. It is unbuffered in both directions. With the port unlocked and en_req high, busb_req makes bus B's path and selb_req[1:0] picks its channel, on the same input as bus A or another, in a buffered read or a bypass. `ready` then waits for the later of the two buses' counts. Disabling or locking the port opens both buses.
+
+The controller closes the path switch first, onto BUSB parked at VSS, and closes the channel 30 clocks later. The path switch stays closed through every channel change of bus B, and BUSB is parked in each break, so the tester's 20 pF on PADS is emptied by the park and never by an input. The channel then closes slowly. Its NMOS charges BUSB and PADS from the node as a follower of ON, which rises at no more than 0.4 V/us, and its PMOS turns on only once ON is near VDDA, so the node's source resistance carries a few microamps. A channel closes in about 20 us at tt and up to 31 us at ss, 125 C, 3.0 V, and `ready` rises 350 clocks after it is made. Dropping busb_req opens the channel and the path switch at once, and leaves PADS at its last voltage.
+
+| Mode of bus B | Path switch | Its channel | Other channels | BUSB | PADS |
+|---|---|---|---|---|---|
+| Off, or the port disabled or locked | open | open | open | parked at VSS | high-impedance |
+| Break | closed | open | open | parked at VSS | emptied by the park |
+| Made | closed | closed | open, shunted to the guard | tied to the node | tied to the node |
+
+A Kelvin read of the LDO rail takes both buses. Set byp_req with sel_req = 3 and force the rail on PAD, and set busb_req with selb_req = 3 and read PADS with a high-impedance meter. Bus B meets IN3 at the input's own wire, so PADS carries only the meter's current and none of the forced current. To check the LDO's divider, force the rail on PADS while the buffer reads the tap (sel_req = 1) on PAD. The tester must release PADS, and stop any force on it, before it asks for a new bus B channel or a new bus B path, because the park then empties PADS through the path switch.
 
 ## Pins
 
@@ -35,11 +50,13 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 | VSS | ground | 0 V | The one ground |
 | IN0 to IN3 | analog input | 0 to VDDA | Bandgap, LDO feedback tap, VBE, LDO rail |
 | PAD | analog inout | 0 to VDDA | Test pad, behind the secondary protection |
+| PADS | analog inout | 0 to VDDA | Second test pad for bus B, behind its own secondary protection |
 | IREF | input | 5 uA | Reference current into the bias bank |
 | clk, rst_n | input | VCCD | Controller clock (10 MHz) and asynchronous reset, active low |
 | test_pin | input | VCCD | Serial key |
 | sel_req[1:0], byp_req, en_req | input | VCCD | Requested channel, bypass and enable, synchronised in the controller |
 | trim_req[6:0] | input | VCCD | Offset trim code, TRIM[6] the sign and TRIM[5:0] the magnitude, synchronised in the controller |
+| selb_req[1:0], busb_req | input | VCCD | Bus B's channel and path request, synchronised in the controller |
 | ready, unlocked | output | VCCD | The path has settled, and the key was accepted |
 
 ## Electrical characteristics
@@ -139,7 +156,7 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 
 ## Model
 
-`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake, in which M6 pulls the output back to where STAGE1 was left floating on Cc, held at VSS by the bypass's gate or resting at its leakage level, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. Each section is advanced by its exponential between events. `benches/model_params.sh` makes its parameters at the corner from five block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, STAGE1 at rest against the pad, the buffer's offset over trim codes from -63 to +63, and the gate lines of three closing channels). `benches/model.sh` runs a wake from a forced bypass and four 0.5 V steps on the model and on the transistors (model_settle), and `benches/model_ready.sh` checks the model's pad at every rise of `ready` (model_ready).
+`model/bectap_model.sv` is a real-number model of the whole port for Icarus. It runs with the real controller and is written as its equations: each switch as an NMOS and a PMOS in triode behind their slow gate lines, with the NMOS threshold rising by the body effect, the charge that a closing channel puts on its input, BUS parked through its stack, the buffer as a two-pole loop whose first stage saturates as tanh and slews, its wake, in which M6 pulls the output back to where STAGE1 was left floating on Cc, held at VSS by the bypass's gate or resting at its leakage level, and the protection resistor into the tester's 100 ohm, 20 pF and 1 Mohm. Bus B has its own switches, slow gate lines, park and path switch into the tester's 100 ohm, 20 pF and 100 Mohm on PADS. Each section is advanced by its exponential between events. `benches/model_params.sh` makes its parameters at the corner from seven block runs (switch resistances and a follower sweep, the buffer's steps and two wakes, STAGE1 at rest against the pad, the buffer's offset over trim codes from -63 to +63, the gate lines of three closing channels on a slice of bus A, bus B's laws on the mux alone, and bus B's gate edges on a slice of bus B). `benches/model.sh` runs a wake from a forced bypass and four 0.5 V steps on the model and on the transistors (model_settle), and `benches/model_ready.sh` checks the model's pad at every rise of `ready` (model_ready).
 
 ## Curves
 

@@ -160,3 +160,30 @@ The first hold was a 1/1 um device. The shifter bench then stopped with "timeste
 ## The model's buffer run was too short for the weak hold
 
 The first whole run with the 0.42/20 um hold on M6's gate met every row, but the planted Cc fault was not caught. Its model_ready runs stopped in the parameter script with "no falling crossing" of STAGE1, because the buffer run held the bypass for 4.4 us and the weak hold needs several time constants of Cc, four times longer with the fault's Cc. A fault that stops its bench is no catch. The buffer run now holds the bypass for 34 us (`benches/model/buffer.sp`), which the fault's buffer also completes, and model_ready then misses by 49.5, 3.17 and 544 mV at tt, ss_cold and ff_hot with the fault, against 0.485, 0.483 and 0.507 mV without it.
+
+## Bus B's PMOS took a high node's charge too fast
+
+Bus B's first slow bit was bus A's with ten times the limiters' length, so its ONB fell once ON passed an NMOS threshold, as bus A's does. Into the tester's 20 pF that is too early. In a block run of one channel closing onto a node at 1.8 V behind 10 kohm, BUSB was still 0.44 V below the node when ONB reached 0.9 V at ff, -40 C, 3.6 V, and the PMOS then took that charge within a few hundred nanoseconds: the input fell by 190 mV. The follower phase alone gives 60 mV there.
+
+The mend took three tries in the same block run.
+1. ONB's limiters gated by a detector (ONH) that trips only when ON is within a PMOS threshold of VDDA. The kick at ss, -40 C, 3.0 V with the node at 1.62 V was still 85 mV, because there ON - Vth(body) stops about 0.45 V below the node, and ONB's single slope crossed the PMOS's threshold too fast.
+2. ONB pulled quickly to two NMOS thresholds through a pair of diode-connected devices, and slowly below. At ss, 125 C, 3.0 V the two thresholds lie below the point where the PMOS of a 1.8 V node turns on, and the kick rose to 100.7 mV.
+3. ONB pulled quickly only while it is above half of VDDA (ONBHI, two inverters), and slowly below through six L = 20 limiters into 3.4 pF. The kick is 59, 48, 61 and 56 mV at ss, -40 C (node at 1.62 V), ss, 125 C, 3.0 V, ff, -40 C, 3.6 V and tt (node at 1.8 V).
+
+The third stays. The limiters sit above their switch and conduct while the bit is open, so that no node of the chain floats.
+
+## One T-switch length for both buses raised the bypass's resistance
+
+The leakage budget takes bus B's bus-side NMOS to L = 0.8 um. With the T-switch cell at that length on both buses, the bypass's resistance at tt rose from 1.28 to 1.535 kohm, because bus A's bus-side NMOS is in the bypass path and bus A's own guard already covers its leakage. The cell now takes the bus-side length as a parameter, 0.5 um on bus A and 0.8 um on bus B, and every input-side NMOS is at 0.6 um. The bypass is then 1.345 kohm at tt.
+
+## The leakage bench stalled with PADS bare
+
+With no tester on PADS, the leakage bench stopped with "timestep too small" on the inner node of the PADS protection's diode at the first bus B request. A pad has its own capacitance, and the bench now gives PADS 2 pF and no voltmeter. The first state of each bus B selection also still drifted at 16 us, because the slow channel closes in about 18 us at ff_hot, so each such selection starts with two states that are not measured.
+
+## The KLU solver doubled the Newton iterations of the harness benches
+
+The sparse solver was set to KLU for every bench to save time. On the leakage bench it cut the run from 292 to 222 s with the same figure, but on the read bench through the controller harness it took 11221 Newton iterations in 6 us against 6397 with the default solver, and the run took twice as long. The default solver is back.
+
+## Bus B's model block runs cost two minutes each
+
+The first block runs for bus B's model parameters simulated two and three whole ports, about 90 and 34 s a corner. They run in every bench that makes model parameters, eleven times a CI run. The static laws now come from the mux alone with its lines held (`benches/model/busb_law.sp`), and the gate edges from a slice with only channel 0's and the path's bits, the mux and both protections (`benches/model/slices.spice`), in about 13 s together. The gate lines of bus A come from a slice of bus A in the same file, with the buffer, its bank and its trim at code 0, in place of the whole port.
