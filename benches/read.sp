@@ -14,11 +14,12 @@ VN1 node1 0 0.9
 VN2 node2 0 0.6
 VN3 node3 0 {vccd}
 
-* Requests: enable on IN0, then IN1 at 14 us and IN2 at 22 us
+* Requests: enable on IN0, then IN1 at 12.2 us and IN2 at 19.4 us, each about half
+* a microsecond after the last rise of ready
 Ven req_en 0 {vccd}
 Vbyp req_byp 0 0
-Vs0 req_s0 0 PWL(0 0 14u 0 14.002u {vccd} 22u {vccd} 22.002u 0)
-Vs1 req_s1 0 PWL(0 0 22u 0 22.002u {vccd})
+Vs0 req_s0 0 PWL(0 0 12.2u 0 12.202u {vccd} 19.4u {vccd} 19.402u 0)
+Vs1 req_s1 0 PWL(0 0 19.4u 0 19.402u {vccd})
 Vsb0 req_sb0 0 0
 Vsb1 req_sb1 0 0
 Vbusb req_busb 0 0
@@ -26,7 +27,7 @@ Vbusb req_busb 0 0
 .control
 save v(tester) v(ready)
 * The clock's edges set most of the points, and 50 ns caps the rest.
-tran 5n 30u 0 50n
+tran 5n 27u 0 50n
 
 * Pad at each rising edge of ready
 let t_read0 = -1

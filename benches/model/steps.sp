@@ -38,10 +38,10 @@ Vbusb req_busb 0 0
 
 .control
 save v(tester) v(req_s0) v(req_s1) v(req_byp)
-* The settling times are read to 1 mV over about 3 to 5 us, and 20 ns keeps each
-* within 1 %. The control pins are the controller's answer to the requests above,
+* The settling times are read to 1 mV over about 3 to 5 us, and 50 ns keeps each
+* within 2 %. The control pins are the controller's answer to the requests above,
 * written by benches/lib/controls.py, so no clock sets the points.
-tran 5n 30.1u 0 20n
+tran 5n 30.1u 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -139,6 +139,8 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 | Bypass resistance, least to most | node 0.3 V to VDDA - 0.3 V, all channels | ds_flatness | 677 to 1280 ohm | 709 to 1479 ohm | 663 to 1277 ohm |
 | Bypass resistance flatness (most less least) | node 0.3 V to VDDA - 0.3 V, worst channel | ds_flatness | 603 ohm | 769 ohm | 614 ohm |
 | Bypass resistance flatness | node 0 to 1.8 V, worst channel | ds_flatness | 431 ohm | 515 ohm | 478 ohm |
+| Kelvin error on PADS, worst | bypass of IN3 at the rail, PAD forcing it 0.3 V either way, bus B on IN3 | ds_kelvin | 19.1 uV | 19.2 uV | 20.1 uV |
+| Forced path's drop at 30 uA, most | as above | ds_kelvin | 25 mV | 33 mV | 23 mV |
 
 **Supply rejection.** The rejection falls by 20 dB a decade from about 1 kHz with the loop gain, and it stays between 31 and 33 dB from 1 MHz up to 10 MHz. This bears on a read. A 10 mV ripple on VDDA at 1 MHz puts about 0.26 mV on the pad, which reaches the tester unless it averages over many ripple periods, while the same ripple at 100 kHz gives about 30 uV. A tester that samples the pad must therefore keep VDDA ripple near 1 MHz small or filter it out.
 
@@ -151,6 +153,12 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 **Input range.** The range is the span of node levels around 0.8 V over which a buffered read keeps at least half of its bandwidth at 0.8 V and reads within 3 mV at the tester. Its ends are the last levels of a 25 mV sweep that pass. At every corner the bandwidth sets both ends, well before the read error reaches 3 mV. The specified input range of 0.2 to 1.4 V lies inside at every corner, with no margin at its bottom at ff_hot, where 0.175 V keeps only 48 % of the bandwidth.
 
 **Isolation and crosstalk.** These figures rest on device capacitances until the mux is drawn, because the schematic holds no capacitance between wires. The T-switch's shunt leaves only two capacitive steps between an open input and BUS, so the coupling rises by nearly 40 dB a decade and stays below -94 dB at 1 MHz. A single femtofarad between an input wire and BUS would by itself give about -84 dB at 1 MHz in a buffered read, where BUS sits behind about 10.5 kohm, so the drawn mux's wiring will set the real figure. The off-isolation figures say only that the schematic has no other path while the port is disabled.
+
+**Kelvin read.** The ds_kelvin bench was run on the circuits of be72f11, after the rest of this table, with the same settings. It bypasses IN3 at the LDO rail and forces PAD from 0.3 V below the rail to 0.3 V above it in 10 mV steps, so that up to 30 uA flows through the bypass path and the rail's 10 kohm, while bus B joins IN3 to PADS and the tester's voltmeter (100 ohm, 20 pF, 100 Mohm) reads it. The forced path drops up to 23 to 33 mV, and PADS stays within 16 to 20 uV of IN3 throughout. That error is the voltmeter's own 18 nA through bus B's path, and the force moves it by less than 4 uV, because the two buses meet the input only at its wire.
+
+![Kelvin error on PADS against the forced path's drop](datasheet_kelvin.png)
+
+`doc/plot_characterisation.py --kelvin` draws this curve from the ds_kelvin runs as the last step of `make datasheet-figures`.
 
 **Bypass flatness.** The resistance peaks in the lower half of the range, between about 0.6 and 1.1 V as the bypass curve under Curves shows, and falls toward the top, where the switches' PMOS are strongest. ss_cold has the highest peak and so the widest spread. The four channels agree within an ohm.
 
@@ -176,16 +184,16 @@ The curves come from the same run of `signoff run signoff/bectap.toml` as the ta
 
 ## Area
 
-The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `signoff run signoff/bectap_buffer_core.toml`). The rest of the port is not drawn, so its area is an estimate. `doc/area_estimate.py 3218.5` sums every device's own area through the schematics (a MOS with 0.29 um of diffusion on each side) and scales it by 2.96, the ratio of the drawn core's area to its own devices, which covers guard rings, dummies and wiring. MIM capacitors and standard cells are counted at their own area. The controller's area is its cell area from the OpenROAD flow at 51 % utilisation. Wiring between the blocks is not counted. The factor fell from 5.54 with the first drawn core to 2.96 with the second, so the undrawn blocks are estimated as densely as the redrawn core.
+The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `signoff run signoff/bectap_buffer_core.toml`). The rest of the port is not drawn, so its area is an estimate. `doc/area_estimate.py 3218.5` sums every device's own area through the schematics (a MOS with 0.29 um of diffusion on each side) and scales it by 2.96, the ratio of the drawn core's area to its own devices, which covers guard rings, dummies and wiring. MIM capacitors and standard cells are counted at their own area. Bus B's four slow bits carry 2 pF and 3.2 pF of MIM each, 10500 um2 in all, which is most of the growth over the port with one bus. The MIM lies between metal 3 and metal 4, so a drawn shifter can place it over its own devices and the mux's, and the estimate is an upper bound there. The controller's area is its cell area from the OpenROAD flow at 51 % utilisation. Wiring between the blocks is not counted. The factor fell from 5.54 with the first drawn core to 2.96 with the second, so the undrawn blocks are estimated as densely as the redrawn core.
 
 | Block | Estimated area (um2) |
 |---|---|
-| bectap_mux | 2952 |
-| bectap_buffer (drawn core and trim included, Cc is 3481) | 10099 |
+| bectap_mux, both buses | 6043 |
+| bectap_buffer (drawn core and trim included, Cc is 3481) | 10125 |
 | bectap_trim, within the buffer | 2850 |
-| bectap_lshift (MIM on the gate lines 1492) | 3687 |
+| bectap_lshift (MIM on the gate lines 12284) | 16541 |
 | bectap_bias | 443 |
-| bectap_protect | 161 |
-| Control input buffers | 65 |
+| bectap_protect, two | 322 |
+| Control input buffers | 90 |
 | bectap_ctrl (cells at 51 % utilisation) | 7840 |
-| Whole port, without the pad | about 25000 |
+| Whole port, without the pads | about 41400 |
