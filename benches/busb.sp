@@ -74,8 +74,9 @@ set failed = 0
 
 * Path resistance, PADS to the joined input, bus A open
 * The four channels are one cell on one bus, so their peaks lie at one level. A
-* 100 mV sweep of channel 0 finds it, and each channel is then measured in 10 mV
-* steps over 50 mV either side. A peak at the edge of its window fails.
+* 100 mV sweep of channel 0 finds it to within a step, and each channel is then
+* measured in 10 mV steps over 100 mV either side. A peak at the edge of its window
+* fails.
 alter itest dc = 10u
 set worst = 0
 set worst_channel = none
@@ -89,8 +90,8 @@ foreach channel 0 0 1 2 3
   if $peak_node lt 0
     dc vn$channel 0.3 $sweep_top 0.1
   else
-    let fine_from = max($peak_node - 0.05, 0.3)
-    let fine_to = min($peak_node + 0.05, $sweep_top)
+    let fine_from = max($peak_node - 0.1, 0.3)
+    let fine_to = min($peak_node + 0.1, $sweep_top)
     set fine_from = "$&fine_from"
     set fine_to = "$&fine_to"
     dc vn$channel $fine_from $fine_to 0.01

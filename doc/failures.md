@@ -187,3 +187,7 @@ The sparse solver was set to KLU for every bench to save time. On the leakage be
 ## Bus B's model block runs cost two minutes each
 
 The first block runs for bus B's model parameters simulated two and three whole ports, about 90 and 34 s a corner. They run in every bench that makes model parameters, eleven times a CI run. The static laws now come from the mux alone with its lines held (`benches/model/busb_law.sp`), and the gate edges from a slice with only channel 0's and the path's bits, the mux and both protections (`benches/model/slices.spice`), in about 13 s together. The gate lines of bus A come from a slice of bus A in the same file, with the buffer, its bank and its trim at code 0, in place of the whole port.
+
+## The busb bench's fine window was narrower than its coarse step
+
+At the crossing ff, 125 C, 3.0 V the bus B path's peak lay more than 50 mV from the best point of the 100 mV sweep, so each channel's 10 mV sweep of 50 mV either side peaked at its edge, and the bench failed without a figure. The fine sweep now spans 100 mV either side, one coarse step. At tt, ss_cold and ff_hot the figure is unchanged. At the same crossing one of the twelve cross-talk cases (a read of IN2 while PADS forces IN1 to 0.3 V) came out with IN1 330 mV from the force in place of 590 mV, and the bench's own check rejected it as no read beside a force. That operating point was not examined further, and the crossing has no busb figure.
