@@ -72,6 +72,9 @@ def expected_points(rows):
 # Logs of signoff sim
 
 def parse_number(text, where):
+    """A figure as printed, or None where signoff printed none for a run that gave no value."""
+    if text == "none":
+        return None
     try:
         value = float(text)
     except ValueError:
@@ -171,11 +174,16 @@ def margin(row, value):
 
 
 def worst(row, values):
-    """The (setting, value) with the least margin against the row."""
+    """The (setting, value) with the least margin against the row, a missing value first."""
+    missing = [item for item in values if item[1] is None]
+    if missing:
+        return missing[0]
     return min(values, key=lambda item: margin(row, item[1]))
 
 
 def mark(row, value):
+    if value is None:
+        return "not measured"
     verdict = "met" if margin(row, value) >= 0 else "missed"
     return f"stretch {verdict}" if row.get("stretch") else verdict
 
@@ -221,8 +229,8 @@ def build(config_path, runs, benches, spread, spread_corner, samples, root="."):
                 setting, value = worst(row, results[corner][figure])
                 verdict = mark(row, value)
                 where = f" ({setting})" if setting else ""
-                cells.append(f"{value:.4g}{where} {verdict}")
-                if verdict.endswith("missed"):
+                cells.append(f"{value:.4g}{where} {verdict}" if value is not None else f"none{where} {verdict}")
+                if verdict.endswith("missed") or value is None:
                     misses.append((row, corner, setting, value))
             table.append((row, cells))
 
@@ -312,7 +320,8 @@ def write(path, config_path, runs, benches, spread, spread_corner, samples, root
         lines += ["| Row | Crossing | Setting | Figure | Limit |", "|---|---|---|---|---|"]
         for row, corner, setting, value in misses:
             unit = f" {row['unit']}" if row.get("unit") else ""
-            lines.append(f"| {row['name']} | {corner} | {setting or '-'} | {value:.4g}{unit} | {limit_text(row)} |")
+            figure = f"{value:.4g}{unit}" if value is not None else "not measured"
+            lines.append(f"| {row['name']} | {corner} | {setting or '-'} | {figure} | {limit_text(row)} |")
     else:
         lines.append("No row is missed at any crossing.")
 
@@ -355,7 +364,8 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     for row, corner, setting, value in misses:
-        print(f"crossings: {row['name']} missed at {corner} {setting}: {value:.4g}")
+        figure = f"{value:.4g}" if value is not None else "not measured"
+        print(f"crossings: {row['name']} missed at {corner} {setting}: {figure}")
     print(f"crossings: wrote {arguments.output}")
     return 0
 

@@ -95,6 +95,16 @@ def test_min_row_missed(tmp_path):
     assert cells(text, "phase_margin")[3] == "54.9 (cpad=30p vcm=0.2) missed"
 
 
+def test_figure_signoff_could_not_measure_is_a_miss(tmp_path):
+    lay_out(tmp_path)
+    edit(tmp_path / "build" / "runs" / "lshift" / "fast_3v0.log", "delay_ns=4.2", "delay_ns=none")
+    misses, text = generate(tmp_path)
+    assert [(row["name"], corner, setting, value) for row, corner, setting, value in misses] == [
+        ("lshift_delay", "fast_3v0", "vdd=3.6", None)]
+    assert cells(text, "lshift_delay")[4] == "none (vdd=3.6) not measured"
+    assert "| lshift_delay | fast_3v0 | vdd=3.6 | not measured |" in text
+
+
 def test_stretch_row_missed_is_marked_stretch(tmp_path):
     lay_out(tmp_path)
     edit(tmp_path / "build" / "runs" / "offset" / "fast_3v0.log", "offset_mv=-1.2", "offset_mv=2.1")

@@ -84,7 +84,7 @@ The rows busb_resistance, kelvin_error and crosstalk_read are the project's own,
 
 The kick, disable, wake, supply and power-sequencing benches and the model's transistor run drive the port's control pins from sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, bus B's among them, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. Each output there is a 0 to 1 PWL source times the deck's VCCD node, so it collapses with VCCD as the logic's own would. The read and settle benches keep the controller in ngspice through `benches/lib/harness.spice`. The power-sequencing bench makes bus B's path to IN3 during its read, so that VCCD is lost with a bus B channel closed, and it holds bus B's gate lines and their ONB margins as well.
 
-Every block was also run outside CI at six crossings of process, supply, temperature and passives, the trim and the disable in a break included, and no row is missed there. The table, with the spread of the kick and shifter benches over 20 mismatch samples, is in `doc/crossings.md`.
+The bypass, leakage, kick and busb benches were also run outside CI at six crossings of process, supply, temperature and passives, with the second bus. The kick bench misses input_kick at ff, -40 C, 3.6 V, where bus B's join of the rail at 1.98 V moves it by 127.8 mV, and the leakage and busb benches give no figure at one crossing each. All three stand on `signoff/pending`, with their causes in `doc/failures.md`. The table is in `doc/crossings.md`. The other benches' crossings and the mismatch spreads were not rerun for the second bus.
 
 ## Offset trim
 
@@ -209,7 +209,7 @@ The table gives each bench's and each fault's run time in the be72f11 run, summe
 | core configuration: fault pair_pattern_typo | 1 | 1 |
 | all | | 9760 |
 
-The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md` (19 minutes on 2026-12-26, six runs at a time with one signoff worker each). `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`. For the second bus only four benches were run, by `make -j12 crossing-runs CROSSING_BENCHES="bypass leakage kick busb" CROSSING_SPREAD=` and then `benches/crossings_table.py` on the same folder. `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
 
 The Makefile takes the kit from `$PDK_ROOT`, and from `/opt/pdk` when it is not set. It stops with a message that names PDK_ROOT when no sky130A kit is found there.
 

@@ -13,51 +13,37 @@ The locked corners move process, supply and temperature together, but the worst 
 | ss_cold_rclow | ss | 3.0 V | -40 C | low | 1.62 V |
 | ff_hot_rchigh | ff | 3.6 V | 125 C | high | 1.98 V |
 
-The table was made on 2026-12-26 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 19 minutes. The configuration gives bectap_buffer_core with a layout, so those blocks are simulated extracted and the others as schematics. signoff sim named the netlists of its runs as follows:
+The table was made on 2026-12-26 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 52 minutes. The configuration gives bectap_buffer_core with a layout, so those blocks are simulated extracted and the others as schematics. signoff sim named the netlists of its runs as follows:
 
-- Schematic of bectap_bias
 - Schematic of sky130_fd_sc_hd__buf_2, bectap_lshift, bectap_mux, bectap_bias, bectap_protect
 
 ## Figures at the crossings
 
-The benches run at every crossing are bypass, leakage, stability, offset, lshift, settle, kick, disable, trim. The protection has no bench of its own. Its resistor is part of every bypass figure, and its diodes load PADI in every whole-port bench.
+The benches run at every crossing are bypass, leakage, kick, busb. The protection has no bench of its own. Its resistor is part of every bypass figure, and its diodes load PADI in every whole-port bench.
 
 Each cell holds the worst value over the bench's settings, the setting where it was found, and its mark against the row. The offset bench runs one operating point with no mismatch, so its figure is the systematic offset, held to the sigma rows' limits.
 
 | Row | Figure | Limit | ss_cold_3v6 | ss_hot_3v0 | ff_hot_3v0 | ff_cold_3v6 | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|---|
-| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.145 met | 1.844 met | 1.487 met | 0.9409 met | 1.371 met | 1.392 met |
-| leakage | leakage.leak_na | at most 5 nA | 0.06156 met | 0.6652 met | 2.274 met | 0.08964 met | 0.07236 met | 2.654 met |
-| phase_margin | stability.pm_deg | at least 55 deg | 73.82 (cpad=30p vcm=1.4) met | 68.63 (cpad=30p vcm=1.4) met | 61.59 (cpad=30p vcm=1.4) met | 66.34 (cpad=30p vcm=1.4) met | 66.44 (cpad=30p vcm=1.4) met | 68.77 (cpad=30p vcm=1.4) met |
-| offset_sigma | offset.offset_mv | at most 3 mV | 0.003985 met | 0.02683 met | -0.08067 met | -0.07347 met | 0.0104 met | -0.08733 met |
-| offset_sigma_stretch | offset.offset_mv | at most 1.5 mV | 0.003985 stretch met | 0.02683 stretch met | -0.08067 stretch met | -0.07347 stretch met | 0.0104 stretch met | -0.08733 stretch met |
-| lshift_delay | lshift.delay_ns | at most 20 ns | 3.453 (vdd=3.0) met | 4.8 (vdd=3.0) met | 3.822 (vdd=3.0) met | 2.268 (vdd=3.0) met | 3.454 (vdd=3.0) met | 3.316 (vdd=3.0) met |
-| settle | settle.settle_us | at most 10 us | 3.31 met | 4.825 met | 3.907 met | 2.588 met | 3.138 met | 3.858 met |
-| input_kick | kick.peak_mv | at most 100 mV | 33.23 met | 23.5 met | 27.2 met | 43.83 met | 29.98 met | 29.87 met |
-| switch_break | kick.break_ns | at least 0 ns | 514.4 met | 440.3 met | 467.6 met | 547.5 met | 527 met | 435.1 met |
-| bus_min | kick.bus_min_v | at least -0.1 V | -0.0326 met | -0.0252 met | -0.0262 met | -0.0338 met | -0.0248 met | -0.0338 met |
-| bus_min_disable | disable.bus_min_v | at least -0.1 V | -0.0269 met | -0.0209 met | -0.0225 met | -0.0288 met | -0.0208 met | -0.0298 met |
-| disable_kick | disable.peak_mv | at most 100 mV | 28.43 met | 11.64 met | 17.96 met | 43.39 met | 21.28 met | 22.48 met |
-| disable_read | disable.read_mv | at most 3 mV | 0.3753 met | 0.3874 met | 0.4081 met | 0.3794 met | 0.2939 met | 0.4953 met |
-| disable_padi | disable.padi_min_v | at least 0 V | 0.07789 met | 0.06542 met | 0.06828 met | 0.06339 met | 0.06811 met | 0.06844 met |
-| trim_residual | trim.residual_mv | at most 0.25 mV | 0.00837 met | 0.01592 met | 0.06754 met | 0.07346 met | 0.01592 met | 0.07346 met |
-| trim_drift | trim.trimmed_mv | at most 0.5 mV | 0.003985 met | 0.02683 met | -0.08065 met | -0.07347 met | 0.0104 met | -0.08733 met |
-| trim_step | trim.step_mv | at least 0.15 mV and at most 0.25 mV | 0.1638 met | 0.2325 met | 0.2292 met | 0.1599 met | 0.1688 met | 0.2228 met |
-| trim_range | trim.range_mv | at least 5.5 mV | 10.29 met | 14.59 met | 14.38 met | 10.05 met | 10.6 met | 13.99 met |
-| trim_monotonic | trim.worst_step_lsb | at least 0.5 steps and at most 1.5 steps | 0.9922 met | 0.9869 met | 0.9876 met | 0.9927 met | 0.9918 met | 0.988 met |
-| trim_zero | trim.zero_error_mv | at most 0.1 mV | 0.0006942 met | 0.0007131 met | 0.0006663 met | 0.0006507 met | 0.0007131 met | 0.0006507 met |
+| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.19 met | 1.949 met | 1.577 met | 0.9798 met | 1.451 met | 1.462 met |
+| leakage | leakage.leak_na | at most 5 nA | 0.1426 met | none not measured | 2.237 met | 0.2031 met | 0.1642 met | 2.485 met |
+| input_kick | kick.peak_mv | at most 100 mV | 38.77 met | 24.65 met | 33.74 met | 127.8 missed | 75.4 met | 34.41 met |
+| switch_break | kick.break_ns | at least 0 ns | 514.4 met | 439 met | 467.8 met | 538.4 met | 529.2 met | 429.4 met |
+| bus_min | kick.bus_min_v | at least -0.1 V | -0.0381 met | -0.0252 met | -0.0262 met | -0.0392 met | -0.027 met | -0.0362 met |
+| busb_resistance | busb.r_kohm | at most 2.5 kohm | 1.322 met | 2.258 met | none not measured | 1.094 met | 1.686 met | 1.668 met |
+| kelvin_error | busb.kelvin_mv | at most 1 mV | 0.02504 met | 0.02644 met | none not measured | 0.02092 met | 0.01893 met | 0.02941 met |
+| crosstalk_read | busb.crosstalk_mv | at most 3 mV | 0.7591 met | 0.7816 met | none not measured | 0.6864 met | 0.5917 met | 0.9037 met |
 
 ## Misses
 
-No row is missed at any crossing.
+| Row | Crossing | Setting | Figure | Limit |
+|---|---|---|---|---|
+| leakage | ss_hot_3v0 | - | not measured | at most 5 nA |
+| input_kick | ff_cold_3v6 | - | 127.8 mV | at most 100 mV |
+| busb_resistance | ff_hot_3v0 | - | not measured | at most 2.5 kohm |
+| kelvin_error | ff_hot_3v0 | - | not measured | at most 1 mV |
+| crosstalk_read | ff_hot_3v0 | - | not measured | at most 3 mV |
 
 ## Mismatch spread
 
-The lshift, kick benches ran 20 fixed-seed mismatch samples at ss_cold (VDDA 3.0 V). The worst sample is the one with the least margin against the row, and its mark says whether every sample holds.
-
-| Row | Figure | Mean | Sigma | Worst | Limit | Mark |
-|---|---|---|---|---|---|---|
-| lshift_delay | lshift.delay_ns | 3.518 | 0.0216 | 3.565 | at most 20 ns | met |
-| switch_break | kick.break_ns | 528.3 | 2.43 | 524 | at least 0 ns | met |
-| bus_min | kick.bus_min_v | -0.02512 | 0.000476 | -0.0267 | at least -0.1 V | met |
-| input_kick | kick.peak_mv | 27.9 | 0.168 | 28.2 | at most 100 mV | met |
+No mismatch samples were run.

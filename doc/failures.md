@@ -191,3 +191,11 @@ The first block runs for bus B's model parameters simulated two and three whole 
 ## The busb bench's fine window was narrower than its coarse step
 
 At the crossing ff, 125 C, 3.0 V the bus B path's peak lay more than 50 mV from the best point of the 100 mV sweep, so each channel's 10 mV sweep of 50 mV either side peaked at its edge, and the bench failed without a figure. The fine sweep now spans 100 mV either side, one coarse step. At tt, ss_cold and ff_hot the figure is unchanged. At the same crossing one of the twelve cross-talk cases (a read of IN2 while PADS forces IN1 to 0.3 V) came out with IN1 330 mV from the force in place of 590 mV, and the bench's own check rejected it as no read beside a force. That operating point was not examined further, and the crossing has no busb figure.
+
+## Bus B's join of the LDO rail kicks it past the limit at ff, -40 C, 3.6 V
+
+At that crossing VCCD, and so the rail on IN3, is 1.98 V. The kick bench's join of IN3 by bus B moves it by 127.8 mV, 9 us after the channel's request, in the PMOS phase. Every locked corner meets the limit (70.6, 67.2 and 40.7 mV), and so do the other five crossings (75.4 mV at most). ONB's slow phase, six L = 20 limiters into 3.4 pF, falls at about 1.2 V/us at ff, -40 C, and BUSB is still some 0.2 V behind a 1.98 V node when the PMOS turns on. A slower slow phase lengthens bus B's count at ss, 125 C, 3.0 V, which is 35 us now. It is not mended yet, and the crossing stands on `signoff/pending`.
+
+## The leakage bench's lead is too short at ss, 125 C, 3.0 V
+
+There bus B's channel closes in about 34 us, so the first measured state of each bus B selection, 40 us after the request, still drifts, and the bench gives no figure. The ff, 125 C corner that the row holds closes in about 18 us. It stands on `signoff/pending`.
