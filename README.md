@@ -120,7 +120,7 @@ The buffer's rows must hold at both full-scale codes as well as at code 0. `make
 
 ## Model and controller
 
-The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Each of its first-order sections (gate lines, BUS, the tester's node and the buffer's two poles) is advanced by its exponential over intervals that restart at 1 ns at every input edge and grow while nothing moves, so the controller's testbench runs in about 25 s where backward Euler at 1 ns took about 320 s. Its parameters come from five block runs that the benches make at the corner through signoff's header and netlist. The trim adds the code times its step to the model's offset, and the step is the slope of the buffer's offset over codes from -63 to +63 in the trim block run (0.189 mV at tt).
+The real-number model `model/bectap_model.sv` runs in Icarus with the real controller. Each of its first-order sections (gate lines, BUS, the tester's node and the buffer's two poles) is advanced by its exponential over intervals that restart at 1 ns at every input edge and grow while nothing moves, so the controller's testbench, which took about 320 s with backward Euler at 1 ns, ran in about 25 s with one bus and runs in about 100 s on this session's slower machine with both. Its parameters come from seven block runs that the benches make at the corner through signoff's header and netlist. The trim adds the code times its step to the model's offset, and the step is the slope of the buffer's offset over codes from -63 to +63 in the trim block run (0.189 mV at tt).
 
 The model's wake follows STAGE1, which floats on Cc while the buffer is off. It follows a forced pad by Cc's share of its capacitance, the bypass's gate holds it at VSS, and a buffer that has been off since power-up leaves it where the off devices' leakage holds it. The wake pulls the output back to that level, no faster upward than M7 charges the pad, and the first stage slews on from there. Each of these comes from a block run: the share, the hold and the pull-up from the buffer run, and the rest level from a sweep of the pad with the buffer off (`benches/model/rest.sp`).
 
