@@ -174,7 +174,7 @@ make check
 
 CI runs `.ci/run`, which installs what is missing and then calls `make check`, and prints its wall time and its CPU time (user and system, with every child that it waited for) on its last lines. The whole of CI must stay within 60 CPU-minutes, so that a machine with two cores finishes it in about half an hour.
 
-The machine on which the second bus was built ran slower than the one of the session before. There, a clean clone of a5fd5ec, the port with one bus, took 2754 CPU-seconds for the whole of CI. Here, `signoff run signoff/bectap.toml` alone on b9eee4f, the same port, took 6703 CPU-seconds, against about 2530 for the same part of that run, a factor of 2.65. On 2026-12-26 a clean clone of be72f11 with an empty HOME took 1461 s on 8 cores and 9723 CPU-seconds (162.0 CPU-minutes) here, with nothing else running. At that machine's speed that is about 61 CPU-minutes and 9 minutes on 8 cores, at the budget and not under it. The two commits after it shorten the read bench's waits by 3 us and give the model's transistor run a 50 ns step limit, which saves about one CPU-minute more at that speed. The final run on bc95577 was made while the crossing and characterisation runs shared the machine, so its 10390 CPU-seconds and 2266 s are no measure of CI. `signoff/pending` keeps the row ci_time until a landing's own run shows where CI stands.
+The machine on which the second bus was built ran slower than the one of the session before. There, a clean clone of a5fd5ec, the port with one bus, took 2754 CPU-seconds for the whole of CI. Here, `signoff run signoff/bectap.toml` alone on b9eee4f, the same port, took 6703 CPU-seconds, against about 2530 for the same part of that run, a factor of 2.65. On 2026-12-26 a clean clone of be72f11 with an empty HOME took 1461 s on 8 cores and 9723 CPU-seconds (162.0 CPU-minutes) here, with nothing else running. At that machine's speed that is about 61 CPU-minutes and 9 minutes on 8 cores, at the budget and not under it. The commits after it shorten the read bench's waits by 3 us and give the model's transistor run a 50 ns step limit. A clean clone of 764fcff, with those and nothing else running but one `make test`, took 1428 s and 9322 CPU-seconds (155.4 CPU-minutes) here, about 59 CPU-minutes and 9 minutes at that machine's speed. The run on bc95577, from which the figures above come, shared the machine with the crossing and characterisation runs, so its 10390 CPU-seconds are no measure of CI. Both gave the same figures. `signoff/pending` keeps the row ci_time until a landing's own run shows where CI stands.
 
 The table gives each bench's and each fault's run time in the be72f11 run, summed over its corners and samples, from the run folders' file times (`make bench-times`). Every run but the flow's is one ngspice or Icarus thread, so its time is its CPU time to within the machine's load. The rest of the CPU time went to the build, the tests and signoff's own netlisting and extraction.
 
