@@ -139,9 +139,11 @@ XPUH ONH ONX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122
 XNUH ONH ONX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ONB then falls quickly to about half of VDDA, while ONBHI is high, and on only
-* through six L = 20 limiters into 3.4 pF of MIM and the PMOS gates. A node up to
+* through six L = 20 limiters into 3.2 pF of MIM and the PMOS gates. A node up to
 * 1.98 V turns the PMOS on only below that level, and the PMOS must take the rest
 * of the node's charge at a few uA, while ON goes on rising and BUSB follows it.
+* At ff, -40 C and 3.6 V this phase is still too fast for the rail at 1.98 V, which
+* it kicks by 128 mV.
 * The limiters sit above their switch and conduct while the bit is open, so that no
 * node of the chain floats.
 XPHI1 ONBX ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
