@@ -1,4 +1,4 @@
-* bectap leakage: current into each input, selected, unselected and disabled, with bus B in every state
+* bectap leakage: current into each input, selected, unselected, disabled and bypassed, with bus B in every state
 
 .include ../spice/bectap.spice
 
@@ -19,10 +19,10 @@ IREF vdda iref 5u
 *   9, 10    both buses on IN3, then on IN1
 * PADS is unloaded, because the voltmeter's own current is the tester's load. The
 * script prints it apart.
-VN0 node0 0 PULSE(0.2 1.4 20u 20n 20n 19.98u 40u)
-VN1 node1 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
-VN2 node2 0 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
-VN3 node3 0 {vccd}
+VN0 node0 0 DC 0.2 PULSE(0.2 1.4 20u 20n 20n 19.98u 40u)
+VN1 node1 0 DC 0.2 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
+VN2 node2 0 DC 0.2 PULSE(0.2 1.4 20u 20n 20n 39.98u 80u)
+VN3 node3 0 DC {vccd}
 RIN0 node0 in0 10k
 RIN1 node1 in1 10k
 RIN2 node2 in2 10k
@@ -32,21 +32,21 @@ RIN3 node3 in3 10k
 * of bus B 3 us before, after its path has closed onto the parked BUSB. A selection
 * with bus B joined starts with two states unmeasured, in which bus B's slow channel
 * closes and its gate lines settle.
-VSEL0 sel0 0 PWL(0 0 0.2u 0 0.202u {vccd} 80u {vccd} 80.002u 0 640.2u 0 640.202u {vccd}
+VSEL0 sel0 0 DC 0 PWL(0 0 0.2u 0 0.202u {vccd} 80u {vccd} 80.002u 0 640.2u 0 640.202u {vccd}
 + 880u {vccd} 880.002u 0)
-VSEL1 sel1 0 PWL(0 0 80.2u 0 80.202u {vccd} 160u {vccd} 160.002u 0 400.2u 0 400.202u {vccd}
+VSEL1 sel1 0 DC 0 PWL(0 0 80.2u 0 80.202u {vccd} 160u {vccd} 160.002u 0 400.2u 0 400.202u {vccd}
 + 520u {vccd} 520.002u 0 1000.2u 0 1000.202u {vccd})
-VSEL2 sel2 0 PWL(0 0 160.2u 0 160.202u {vccd} 240u {vccd} 240.002u 0 520.2u 0 520.202u {vccd}
+VSEL2 sel2 0 DC 0 PWL(0 0 160.2u 0 160.202u {vccd} 240u {vccd} 240.002u 0 520.2u 0 520.202u {vccd}
 + 640u {vccd} 640.002u 0)
-VSEL3 sel3 0 PWL(0 0 240.2u 0 240.202u {vccd} 320u {vccd} 320.002u 0 880.2u 0 880.202u {vccd}
+VSEL3 sel3 0 DC 0 PWL(0 0 240.2u 0 240.202u {vccd} 320u {vccd} 320.002u 0 880.2u 0 880.202u {vccd}
 + 1000u {vccd} 1000.002u 0)
 VBYP bypass 0 0
-VBUF buf_en 0 PWL(0 0 0.2u 0 0.202u {vccd} 320u {vccd} 320.002u 0 400.2u 0 400.202u {vccd})
-VSELB0 selb0 0 PWL(0 0 403u 0 403.002u {vccd} 520u {vccd} 520.002u 0)
-VSELB1 selb1 0 PWL(0 0 523u 0 523.002u {vccd} 640u {vccd} 640.002u 0 1003u 0 1003.002u {vccd})
-VSELB2 selb2 0 PWL(0 0 643u 0 643.002u {vccd} 760u {vccd} 760.002u 0)
-VSELB3 selb3 0 PWL(0 0 763u 0 763.002u {vccd} 1000u {vccd} 1000.002u 0)
-VPATHB pathb 0 PWL(0 0 400.2u 0 400.202u {vccd})
+VBUF buf_en 0 DC 0 PWL(0 0 0.2u 0 0.202u {vccd} 320u {vccd} 320.002u 0 400.2u 0 400.202u {vccd})
+VSELB0 selb0 0 DC 0 PWL(0 0 403u 0 403.002u {vccd} 520u {vccd} 520.002u 0)
+VSELB1 selb1 0 DC 0 PWL(0 0 523u 0 523.002u {vccd} 640u {vccd} 640.002u 0 1003u 0 1003.002u {vccd})
+VSELB2 selb2 0 DC 0 PWL(0 0 643u 0 643.002u {vccd} 760u {vccd} 760.002u 0)
+VSELB3 selb3 0 DC 0 PWL(0 0 763u 0 763.002u {vccd} 1000u {vccd} 1000.002u 0)
+VPATHB pathb 0 DC 0 PWL(0 0 400.2u 0 400.202u {vccd})
 
 XDUT vdda vccd 0 in0 in1 in2 in3 pad pads iref sel0 sel1 sel2 sel3 bypass buf_en
 + selb0 selb1 selb2 selb3 pathb trim0 trim1 trim2 trim3 trim4 trim5 trim6 bectap
@@ -70,7 +70,7 @@ RLOAD tester 0 1meg
 CPADS pads 0 2p
 
 .control
-save v(node0) v(node1) v(node2) v(node3) v(in0) v(in1) v(in2) v(in3) v(vdda)
+save v(node0) v(node1) v(node2) v(node3) v(in0) v(in1) v(in2) v(in3) v(vdda) v(vccd) v(tester)
 + v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.bypon) v(xdut.bufon)
 + v(xdut.son0) v(xdut.son1) v(xdut.son2) v(xdut.son3) v(xdut.pon)
 + v(xdut.bus) v(xdut.padi) v(pads)
@@ -197,6 +197,93 @@ while state < 56
   end
   end
   let state = state + 1
+end
+
+let vccd_first = v(vccd)[0]
+set vccd_level = "$&vccd_first"
+
+* Bypass states, from operating points with the pins held
+* Each input is bypassed with the nodes at their levels, with IN0 to IN2 at VDDA
+* and with them at VSS, alone and with bus B joined to it for a Kelvin read. One
+* more case bypasses IN1 at VDDA with IN3 there too and IN0 and IN2 at 0.2 V. PAD
+* carries no meter, and the script prints what the tester's 1 Mohm would add.
+alter rload = 1e15
+foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+  let pattern = floor($case / 8)
+  let bypassed = floor(($case - 8 * pattern) / 2)
+  let kelvin = $case - 8 * pattern - 2 * bypassed
+  if $case eq 24
+    let pattern = 3
+    let bypassed = 1
+    let kelvin = 0
+  end
+  if pattern eq 0
+    compose level values 1.2 0.9 0.5 $vccd_level
+    set levels = "the nodes' levels"
+  end
+  if pattern eq 1
+    compose level values $vdda_level $vdda_level $vdda_level $vccd_level
+    set levels = "IN0 to IN2 at VDDA"
+  end
+  if pattern eq 2
+    compose level values 0 0 0 $vccd_level
+    set levels = "IN0 to IN2 at VSS"
+  end
+  if pattern eq 3
+    compose level values 0.2 $vdda_level 0.2 $vdda_level
+    set levels = "IN1 and IN3 at VDDA, IN0 and IN2 at 0.2 V"
+  end
+  set bypassed = "$&bypassed"
+  set kelvin = "$&kelvin"
+  foreach input 0 1 2 3
+    let node_level = level[$input]
+    alter vn$input dc = $&node_level
+    alter vsel$input dc = 0
+    alter vselb$input dc = 0
+  end
+  alter vsel$bypassed dc = $vccd_level
+  alter vbyp dc = $vccd_level
+  alter vbuf dc = 0
+  alter vpathb dc = 0
+  if $kelvin eq 1
+    alter vselb$bypassed dc = $vccd_level
+    alter vpathb dc = $vccd_level
+    set state = "bypass of IN$bypassed with bus B joined, $levels"
+  else
+    set state = "bypass of IN$bypassed, $levels"
+  end
+  op
+
+  * the bypassed channel and the bypass closed, the rest open, buffer off
+  let high = 0.9 * $vdda_level
+  let low = 0.1 * $vdda_level
+  let wanted = (v(xdut.bypon) gt high) * (v(xdut.bufon) lt low)
+  let wanted = wanted * ((v(xdut.pon) gt high) eq $kelvin) * ((v(xdut.pon) lt low) eq (1 - $kelvin))
+  foreach input 0 1 2 3
+    let joined = $kelvin * ($bypassed eq $input)
+    let wanted = wanted * ((v(xdut.on$input) gt high) eq ($bypassed eq $input))
+    let wanted = wanted * ((v(xdut.on$input) lt low) eq ($bypassed ne $input))
+    let wanted = wanted * ((v(xdut.son$input) gt high) eq joined) * ((v(xdut.son$input) lt low) eq (1 - joined))
+  end
+  if wanted eq 0
+    echo "leakage: $state has the wrong controls"
+    set failed = 1
+  end
+
+  foreach input 0 1 2 3
+    let current = abs(v(node$input) - v(in$input)) / 10k * 1e9
+    echo "leakage: $state, input $input, $&current nA"
+    if current gt $worst
+      set worst = "$&current"
+      set worst_at = "input $input, $state"
+    end
+  end
+  let meter_na = v(tester) / 1meg * 1e9
+  echo "leakage: $state, a 1 Mohm meter on PAD would add $&meter_na nA"
+  if $kelvin eq 1
+    let voltmeter_na = v(pads) / 100meg * 1e9
+    echo "leakage: $state, a voltmeter on PADS would add $&voltmeter_na nA"
+  end
 end
 
 if $failed eq 0
