@@ -361,3 +361,9 @@ reading of the second bus's plan.
      - leakage bench at ff_hot with bus B joined to each input while the
        buffer reads another and both buses on one input, IN3 at the
        corner's VCCD, row leakage; busb bench for the path's resistance
+   * - 33
+     - Bypass of IN3 at 1.98 V, ff_hot: bus A's three open bus-side NMOS
+       leak 2.6 nA each into the guard at VSS, 11.2 nA in all.
+     - serious
+     - Guard rests above VSS, lifted by leakage, and bus-side PMOS at L = 0.8 um.
+     - leakage bench, bypass states

@@ -20,12 +20,14 @@ XNA IN ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.6 nf=2 ad=2.9 as=2.9 pd=
 XPA IN ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 
 * bus side, BUS on the inner strips
-* An input that BUSB joins supplies the open bus-side halves of bus B's other three
-* channels, which no guard can follow, so bus B's take lbus = 0.8, which holds each
-* to 0.5 nA at 1.8 V and 125 C. Bus A's guard covers its own, and they keep L = 0.5
-* for the bypass's resistance.
+* A bus that carries a node puts the whole node voltage across the open channels'
+* bus-side halves. The raised guard keeps their NMOS gates under the source, but a
+* node at VDDA leaves the PMOS at zero gate drive, so it takes L = 0.8, where it
+* leaks 0.09 nA against 0.54 nA at L = 0.5 (ff, 125 C). The bypass's peak is on the
+* NMOS, which keeps L = 0.5 on bus A. Bus B's NMOS take lbus = 0.8, because a node
+* that BUSB joins at VSS takes their off current from the guard.
 XNB BUS ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L={lbus} nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16
-XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
+XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.8 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 
 * shunt to the guard while open
 * It only carries the input side's off leakage, so minimum width will do. Its gate
@@ -86,7 +88,14 @@ XNK5 PARK4 OPENP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd
 * The guard carries a few nA at most, so small gates are enough.
 XNG PADI EN GUARD VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPG PADI ENB GUARD VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNH GUARD ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNH GUARD ENB REST VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* guard's rest, lifted by leakage
+* With the port disabled or in bypass, the off halves from the higher nodes charge
+* REST until the halves into lower nodes and XND take their current, about 0.12 V at
+* ff, 125 C with the nodes at their levels. Every off NMOS half from a node above REST
+* then has its gate below its source. XND caps REST near a threshold after a read.
+XND REST REST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bus B channels
 * Each input meets both buses at its own wire, so a Kelvin read of a bypassed

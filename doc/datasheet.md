@@ -12,7 +12,7 @@ With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp
 |---|---|---|---|---|---|
 | Locked, disabled or VCCD absent | off, high-impedance | open | open | open | high-impedance |
 | Buffered read | on | closed | open, shunted to the guard | open | driven by the buffer |
-| Bypass | off, high-impedance | closed | open, shunted to VSS | closed | tied to the node |
+| Bypass | off, high-impedance | closed | open, shunted to the guard | closed | tied to the node |
 
 | Event | `ready` rises after |
 |---|---|
@@ -20,6 +20,8 @@ With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp
 | Channel change in a buffered read | 60 clocks (6 us) after the new path is made |
 | Both on one clock | the later of the two |
 | Bus B channel made or changed | 350 clocks (35 us) after its channel closes, 30 clocks after the request |
+
+An open channel's middle node is shunted to a guard. In a buffered read the guard follows PADI, so the open switches see only the buffer's offset. Otherwise it rests a little above VSS, where the off switches' own leakage holds it (about 0.12 V at ff, 125 C), so that every off NMOS from a node above it has its gate below its source.
 
 The 80 clocks cover a wake from a pad left near VDDA by a bypass, when the output must come down to 0.2 V. Any channel may be read through the buffer, but IN3 lies above the buffer's input range, so its buffered value has no meaning. IN3 is read in bypass.
 
@@ -191,7 +193,7 @@ The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `si
 
 | Block | Estimated area (um2) |
 |---|---|
-| bectap_mux, both buses | 6043 |
+| bectap_mux, both buses | 6612 |
 | bectap_buffer (drawn core and trim included, Cc is 3481) | 10125 |
 | bectap_trim, within the buffer | 2850 |
 | bectap_lshift (MIM on the gate lines 12284) | 16541 |
@@ -199,4 +201,4 @@ The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `si
 | bectap_protect, two | 322 |
 | Control input buffers | 90 |
 | bectap_ctrl (cells at 51 % utilisation) | 7840 |
-| Whole port, without the pads | about 41400 |
+| Whole port, without the pads | about 42000 |

@@ -199,3 +199,12 @@ At that crossing VCCD, and so the rail on IN3, is 1.98 V. The kick bench's join 
 ## The leakage bench's lead is too short at ss, 125 C, 3.0 V
 
 There bus B's channel closes in about 34 us, so the first measured state of each bus B selection, 40 us after the request, still drifts, and the bench gives no figure. The ff, 125 C corner that the row holds closes in about 18 us. It stands on `signoff/pending`.
+
+## A bypass fed the open channels' leakage from the bypassed node
+
+With the buffer off the guard was tied to VSS, so in a bypass every open channel of bus A had the whole node across its bus-side NMOS, and the bypassed input supplied it. At ff_hot a bypass of IN3 at 1.98 V drew 11.2 nA, 12.7 nA with bus B joined to it, and a bypass of IN1 at VDDA 22.7 nA, with 5.0 nA into IN3 left at VDDA (operating points on the schematic). The leakage bench held the bypass request low throughout, so it never saw this. It now bypasses each input at the nodes' levels and with IN0 to IN2 at either rail, alone and with bus B joined, and on the old mux it reads 27.2 nA.
+
+The guard now rests on a diode-connected NMOS through XNH instead of on VSS, so every off NMOS half from a node above the rest has its gate below its source. Three sizings were tried:
+1. A feed of 20 um of off NMOS from VDDA lifted the rest to 0.23 V, and the bypass of IN3 fell to 0.73 nA. But a node at VSS then took the feed through the bus-side NMOS: 4.1 nA bypassed and 6.2 nA with bus B joined. At VDDA the bus-side PMOS, which no guard helps, still leaked 0.65 nA each, 5.2 nA in all.
+2. Bus-side halves lengthened. A PMOS at L = 0.8 um leaks 0.09 nA against 0.54 nA and costs the bypass 20 ohm and bus B's path 45 ohm at ss, 125 C, 3.0 V, so every bus-side PMOS now has it. An NMOS of bus A at L = 0.6 cost the bypass 110 ohm there for 0.4 nA at VSS and was not kept.
+3. A feed of 2 um and then none. With no feed the rest is lifted by the leakage of the higher nodes alone, about 0.12 V with the nodes at their levels, and the worst state is 4.83 nA, a Kelvin read of a node forced to VDDA, against 4.93 nA with the 2 um feed (a Kelvin read at VSS). The third is kept.
