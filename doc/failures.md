@@ -206,5 +206,7 @@ With the buffer off the guard was tied to VSS, so in a bypass every open channel
 
 The guard now rests on a diode-connected NMOS through XNH instead of on VSS, so every off NMOS half from a node above the rest has its gate below its source. Three sizings were tried:
 1. A feed of 20 um of off NMOS from VDDA lifted the rest to 0.23 V, and the bypass of IN3 fell to 0.73 nA. But a node at VSS then took the feed through the bus-side NMOS: 4.1 nA bypassed and 6.2 nA with bus B joined. At VDDA the bus-side PMOS, which no guard helps, still leaked 0.65 nA each, 5.2 nA in all.
-2. Bus-side halves lengthened. A PMOS at L = 0.8 um leaks 0.09 nA against 0.54 nA and costs the bypass 20 ohm and bus B's path 45 ohm at ss, 125 C, 3.0 V, so every bus-side PMOS now has it. An NMOS of bus A at L = 0.6 cost the bypass 110 ohm there for 0.4 nA at VSS and was not kept.
-3. A feed of 2 um and then none. With no feed the rest is lifted by the leakage of the higher nodes alone, about 0.12 V with the nodes at their levels, and the worst state is 4.83 nA, a Kelvin read of a node forced to VDDA, against 4.93 nA with the 2 um feed (a Kelvin read at VSS). The third is kept.
+2. Bus-side halves lengthened. A PMOS at L = 0.8 um leaks 0.09 nA against 0.54 nA and costs the bypass 20 ohm and bus B's path 45 ohm at ss, 125 C, 3.0 V. An NMOS of bus A at L = 0.6 cost the bypass 110 ohm there for 0.4 nA at VSS and was not kept.
+3. A feed of 2 um and then none. With no feed the rest is lifted by the leakage of the higher nodes alone, about 0.12 V with the nodes at their levels, and with every bus-side PMOS at 0.8 um the worst state was 4.83 nA, a Kelvin read of a node forced to VDDA, against 4.93 nA with the 2 um feed (a Kelvin read at VSS).
+
+The third is kept, with the longer PMOS on bus A only. On bus B it also took the kick at ff, -40 C, 3.6 V from 127.8 to 114.0 mV, but there the fast fall of ONB to half of VDDA, coupled through the larger gate, drove the switched well of a node at 0.2 V to 0.32 V below VSS, and the leakage bench stopped on a time step too small. Bus B's PMOS are back at 0.5 um. The bench's worst is then 3.92 nA, a bypass of IN3 with IN0 to IN2 at VSS, and a Kelvin read of a node forced to VDDA leaks 6.35 nA (ff_hot, schematic). That state is printed apart as kelvin_rail_na and stands on `signoff/pending`.
