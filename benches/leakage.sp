@@ -204,15 +204,9 @@ set vccd_level = "$&vccd_first"
 
 * Bypass states, from operating points with the pins held
 * Each input is bypassed with the nodes at their levels, with IN0 to IN2 at VDDA
-* and with them at VSS, and at the nodes' levels once more with bus B joined to it
-* for a Kelvin read. One more case bypasses IN1 at VDDA with IN3 there too and IN0
-* and IN2 at 0.2 V. PAD carries no meter, and the script prints what the tester's
-* 1 Mohm would add.
-* The Kelvin reads with IN0 to IN2 at either rail come last and are printed apart as
-* kelvin_rail_na. At VDDA bus B's three open bus-side PMOS have no gate drive and
-* the state misses the row, which stands on signoff/pending.
-set kelvin_rail = 0
-set kelvin_rail_at = none
+* and with them at VSS, alone and with bus B joined to it for a Kelvin read. One
+* more case bypasses IN1 at VDDA with IN3 there too and IN0 and IN2 at 0.2 V. PAD
+* carries no meter, and the script prints what the tester's 1 Mohm would add.
 alter rload = 1e15
 foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   let pattern = floor($case / 4)
@@ -287,16 +281,9 @@ foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   foreach input 0 1 2 3
     let current = abs(v(node$input) - v(in$input)) / 10k * 1e9
     echo "leakage: $state, input $input, $&current nA"
-    if $case gt 16
-      if current gt $kelvin_rail
-        set kelvin_rail = "$&current"
-        set kelvin_rail_at = "input $input, $state"
-      end
-    else
-      if current gt $worst
-        set worst = "$&current"
-        set worst_at = "input $input, $state"
-      end
+    if current gt $worst
+      set worst = "$&current"
+      set worst_at = "input $input, $state"
     end
   end
   let meter_na = v(tester) / 1meg * 1e9
@@ -309,12 +296,9 @@ end
 
 if $failed eq 0
   echo "leakage: worst at $worst_at (selection 4 is the disabled port, 5 to 10 have bus B joined)"
-  echo "leakage: worst Kelvin read at a rail at $kelvin_rail_at"
   echo "leak_na = $worst"
-  echo "kelvin_rail_na = $kelvin_rail"
 else
   echo "leak_na = nan"
-  echo "kelvin_rail_na = nan"
 end
 .endc
 .end

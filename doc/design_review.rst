@@ -365,6 +365,6 @@ reading of the second bus's plan.
      - Bypass of IN3 at 1.98 V, ff_hot: bus A's three open bus-side NMOS
        leak 2.6 nA each into the guard at VSS, 11.2 nA in all.
      - serious
-     - Guard rests above VSS, lifted by leakage, and bus A's bus-side PMOS
-       at L = 0.8 um.
+     - Guard rests above VSS, lifted by leakage, and bus-side PMOS at
+       L = 0.8 um.
      - leakage bench, bypass states

@@ -138,19 +138,23 @@ XNUP ONX ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 p
 XPUH ONH ONX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNUH ONH ONX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ONB then falls quickly to about half of VDDA, while ONBHI is high, and on only
-* through six L = 20 limiters into 3.2 pF of MIM and the PMOS gates. A node up to
-* 1.98 V turns the PMOS on only below that level, and the PMOS must take the rest
-* of the node's charge at a few uA, while ON goes on rising and BUSB follows it.
-* At ff, -40 C and 3.6 V this phase is still too fast for the rail at 1.98 V, which
-* it kicks by 128 mV.
+* ONB then falls to about half of VDDA, while ONBHI is high, and on only through
+* six L = 20 limiters into 3.2 pF of MIM and the PMOS gates. A node up to 1.98 V
+* turns the PMOS on only below that level, and the PMOS must take the rest of the
+* node's charge at a few uA, while ON goes on rising and BUSB follows it.
+* XNONBF1 is long because the first fall couples into the switched wells through
+* the PMOS gates. It takes about 160 ns from 3.2 to 2.2 V at ff, -40 C, 3.6 V. At
+* L = 2 it took a third of that, and drove the well of a node at 0.2 V to 0.3 V
+* below VSS.
+* At that corner the slow phase is still too fast for the rail at 1.98 V, which it
+* kicks by 103 mV.
 * The limiters sit above their switch and conduct while the bit is open, so that no
 * node of the chain floats.
 XPHI1 ONBX ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNHI1 ONBX ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPHI2 ONBHI ONBX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNHI2 ONBHI ONBX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNONBF1 ONB ONH ONBF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNONBF1 ONB ONH ONBF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBF2 ONBF ONBHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBL1 ONB VDDA ONBN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNONBL2 ONBN1 VDDA ONBN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -9,7 +9,7 @@
 * PMOS model stops at its body terminal and would miss the well's own leakage.
 * At 125 C it is 0.31 pA/um2 and 0.89 pA/um, which the selected input supplies.
 
-.subckt bectap_mux_tswitch IN BUS GUARD ON ONB OPEN OPENB VDDA VSS params: lbus=0.5 lbusp=0.5
+.subckt bectap_mux_tswitch IN BUS GUARD ON ONB OPEN OPENB VDDA VSS params: lbus=0.5
 
 * input side, IN on the inner strips
 * NMOS 10 um covers the bottom of the range. Every input has two of these halves
@@ -22,14 +22,12 @@ XPA IN ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2
 * bus side, BUS on the inner strips
 * A bus that carries a node puts the whole node voltage across the open channels'
 * bus-side halves. The raised guard keeps their NMOS gates under the source, but a
-* node at VDDA leaves the PMOS at zero gate drive, so bus A's take lbusp = 0.8, where
-* each leaks 0.09 nA against 0.54 nA at L = 0.5 (ff, 125 C). The bypass's peak is
-* on the NMOS, which stays at L = 0.5 on bus A. Bus B's PMOS stay at 0.5, because
-* at 0.8 the fast fall of its gate at ff, -40 C, 3.6 V drives the switched well of a
-* node at 0.2 V to 0.3 V below VSS. Bus B's NMOS take lbus = 0.8, because in a
+* node at VDDA leaves the PMOS at zero gate drive, so it takes L = 0.8, where it
+* leaks 0.09 nA against 0.54 nA at L = 0.5 (ff, 125 C). The bypass's peak is on the
+* NMOS, which stays at L = 0.5 on bus A. Bus B's NMOS take lbus = 0.8, because in a
 * bypass they drain the guard's rest into the parked BUSB.
 XNB BUS ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L={lbus} nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16
-XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L={lbusp} nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
+XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.8 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 
 * shunt to the guard while open
 * It only carries the input side's off leakage, so minimum width will do. Its gate
@@ -59,10 +57,10 @@ XDW VSS WELL sky130_fd_pr__model__parasitic__diode_ps2nw area=336 perim=76
 + SOPEN0 SOPEN1 SOPEN2 SOPEN3 POPEN SOPENB0 SOPENB1 SOPENB2 SOPENB3 POPENB VDDA VSS
 
 * channels
-XT0 IN0 BUS GUARD ON0 ON0B OPEN0 OPENB0 VDDA VSS bectap_mux_tswitch lbusp=0.8
-XT1 IN1 BUS GUARD ON1 ON1B OPEN1 OPENB1 VDDA VSS bectap_mux_tswitch lbusp=0.8
-XT2 IN2 BUS GUARD ON2 ON2B OPEN2 OPENB2 VDDA VSS bectap_mux_tswitch lbusp=0.8
-XT3 IN3 BUS GUARD ON3 ON3B OPEN3 OPENB3 VDDA VSS bectap_mux_tswitch lbusp=0.8
+XT0 IN0 BUS GUARD ON0 ON0B OPEN0 OPENB0 VDDA VSS bectap_mux_tswitch
+XT1 IN1 BUS GUARD ON1 ON1B OPEN1 OPENB1 VDDA VSS bectap_mux_tswitch
+XT2 IN2 BUS GUARD ON2 ON2B OPEN2 OPENB2 VDDA VSS bectap_mux_tswitch
+XT3 IN3 BUS GUARD ON3 ON3B OPEN3 OPENB3 VDDA VSS bectap_mux_tswitch
 
 * bypass, BUS on the inner strips
 * Same sizes as a channel gate, so the bypass takes a third of the switch budget.

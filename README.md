@@ -21,7 +21,7 @@ Bectap is a buffered 4-to-1 analog test port for a microcontroller on SKY130, bu
 ```
 A channel closes slowly and opens in about 200 ns. Each shifter bit that drives a switch also makes an open phase, which opens the well ties and the shunt before the series devices conduct and closes them only after the series devices have stopped. BUS is parked at VSS while every path is open, so a closing channel charges it from below as a follower and never shares an old value with the measured node. Each open channel's middle node is shunted to a guard, which follows PADI in a buffered read, so that the open switches see only the buffer's offset. With the buffer off, in bypass or disabled, the guard rests a little above VSS, lifted by the off switches' own leakage to about 0.12 V at ff, 125 C, so that every off NMOS from a node above it has its gate below its source. The controller's break between channels is 6 clocks. A buffer that was off (after a disable or a bypass) wakes on the parked bus two clocks before its channel closes, because the wake moves PADI quickly and the pair's gate would carry that step into a floating BUS. While the bypass conducts, M6's gate is held at VSS, so that a pad forced above the last read cannot carry it up through Cc and turn M6 on hard at the next wake. It is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (`flow/run.sh`, which signoff runs as the bench flow).
 
-Bus B has its own four T-switches, one from each input, so that each bus meets its input at the input's own wire, and a path switch from BUSB to PADS behind a second protection. The tester's 20 pF on PADS would kick any input that a channel joined to it, so the controller closes the path switch first onto BUSB, parked at VSS, and keeps it closed through every change of bus B's channel, and the park empties PADS in each break of 30 clocks. A bus B channel then closes ten times slower than bus A's: its shifter bit raises ON at no more than 0.4 V/us, so the channel's NMOS charges BUSB and PADS from the node as a follower at a few microamps, and lets ONB fall only once ON is near VDDA and slowly below half of VDDA, so that the PMOS takes the rest of a high node's charge gently too. At ff, -40 C and 3.6 V that slow phase is still too fast for the rail at 1.98 V (`doc/crossings.md`). The 2 pF and 3.2 pF of MIM on its two lines are a quarter of the port's estimated area. `ready` waits for the later of the two buses' counts, 350 clocks for bus B. Bus A's bus-side PMOS are 0.8 um long, because a node at VDDA leaves them no gate drive, bus B's bus-side NMOS are 0.8 um long and every input-side NMOS 0.6 um. The leakage bench adds bus B in every state and bypasses each input with the nodes at their levels and with IN0 to IN2 at either rail, and with bus B joined for a Kelvin read at the nodes' levels. A Kelvin read of a node forced to a rail is printed apart, because at VDDA bus B's open bus-side PMOS leak more than the row allows, and it stands on `signoff/pending`. The bench busb gives its path resistance, its Kelvin read and a read beside a force on PADS (`benches/busb.sp`).
+Bus B has its own four T-switches, one from each input, so that each bus meets its input at the input's own wire, and a path switch from BUSB to PADS behind a second protection. The tester's 20 pF on PADS would kick any input that a channel joined to it, so the controller closes the path switch first onto BUSB, parked at VSS, and keeps it closed through every change of bus B's channel, and the park empties PADS in each break of 30 clocks. A bus B channel then closes ten times slower than bus A's: its shifter bit raises ON at no more than 0.4 V/us, so the channel's NMOS charges BUSB and PADS from the node as a follower at a few microamps, and lets ONB fall only once ON is near VDDA and slowly below half of VDDA, so that the PMOS takes the rest of a high node's charge gently too. At ff, -40 C and 3.6 V that slow phase is still too fast for the rail at 1.98 V (`doc/crossings.md`). The 2 pF and 3.2 pF of MIM on its two lines are a quarter of the port's estimated area. `ready` waits for the later of the two buses' counts, 350 clocks for bus B. Every bus-side PMOS is 0.8 um long, because a node at VDDA leaves it no gate drive, bus B's bus-side NMOS are 0.8 um long and every input-side NMOS 0.6 um. The leakage bench adds bus B in every state and bypasses each input with the nodes at their levels and with IN0 to IN2 at either rail, alone and with bus B joined for a Kelvin read. The bench busb gives its path resistance, its Kelvin read and a read beside a force on PADS (`benches/busb.sp`).
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The rows busb_resistance, kelvin_error and crosstalk_read are the project's own,
 
 The kick, disable, wake, supply and power-sequencing benches and the model's transistor run drive the port's control pins from sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, bus B's among them, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. Each output there is a 0 to 1 PWL source times the deck's VCCD node, so it collapses with VCCD as the logic's own would. The read and settle benches keep the controller in ngspice through `benches/lib/harness.spice`. The power-sequencing bench makes bus B's path to IN3 during its read, so that VCCD is lost with a bus B channel closed, and it holds bus B's gate lines and their ONB margins as well.
 
-The bypass, leakage, kick and busb benches were also run outside CI at six crossings of process, supply, temperature and passives, with the second bus. The kick bench misses input_kick at ff, -40 C, 3.6 V, where bus B's join of the rail at 1.98 V moves it by 127.8 mV, and the leakage and busb benches give no figure at one crossing each. All three stand on `signoff/pending`, with their causes in `doc/failures.md`. The table is in `doc/crossings.md`. The other benches' crossings and the mismatch spreads were not rerun for the second bus.
+The bypass, leakage, kick and busb benches were also run outside CI at six crossings of process, supply, temperature and passives, with the second bus. The kick bench misses input_kick at ff, -40 C, 3.6 V, where bus B's join of the rail at 1.98 V moves it by 103.2 mV, and the leakage and busb benches give no figure at one crossing each. All three stand on `signoff/pending`, with their causes in `doc/failures.md`. The table is in `doc/crossings.md`. The other benches' crossings and the mismatch spreads were not rerun for the second bus.
 
 ## Offset trim
 

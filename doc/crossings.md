@@ -13,7 +13,7 @@ The locked corners move process, supply and temperature together, but the worst 
 | ss_cold_rclow | ss | 3.0 V | -40 C | low | 1.62 V |
 | ff_hot_rchigh | ff | 3.6 V | 125 C | high | 1.98 V |
 
-The table was made on 2026-12-26 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 52 minutes. The configuration gives bectap_buffer_core with a layout, so those blocks are simulated extracted and the others as schematics. signoff sim named the netlists of its runs as follows:
+The table was made on 2026-12-26 by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and crossing in 6 minutes. The configuration gives bectap_buffer_core with a layout, so those blocks are simulated extracted and the others as schematics. signoff sim named the netlists of its runs as follows:
 
 - Schematic of sky130_fd_sc_hd__buf_2, bectap_lshift, bectap_mux, bectap_bias, bectap_protect
 
@@ -25,21 +25,21 @@ Each cell holds the worst value over the bench's settings, the setting where it 
 
 | Row | Figure | Limit | ss_cold_3v6 | ss_hot_3v0 | ff_hot_3v0 | ff_cold_3v6 | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|---|
-| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.19 met | 1.949 met | 1.577 met | 0.9798 met | 1.451 met | 1.462 met |
-| leakage | leakage.leak_na | at most 5 nA | 0.1426 met | none not measured | 2.237 met | 0.2031 met | 0.1642 met | 2.485 met |
-| input_kick | kick.peak_mv | at most 100 mV | 38.77 met | 24.65 met | 33.74 met | 127.8 missed | 75.4 met | 34.41 met |
-| switch_break | kick.break_ns | at least 0 ns | 514.4 met | 439 met | 467.8 met | 538.4 met | 529.2 met | 429.4 met |
-| bus_min | kick.bus_min_v | at least -0.1 V | -0.0381 met | -0.0252 met | -0.0262 met | -0.0392 met | -0.027 met | -0.0362 met |
-| busb_resistance | busb.r_kohm | at most 2.5 kohm | 1.322 met | 2.258 met | none not measured | 1.094 met | 1.686 met | 1.668 met |
-| kelvin_error | busb.kelvin_mv | at most 1 mV | 0.02504 met | 0.02644 met | none not measured | 0.02092 met | 0.01893 met | 0.02941 met |
-| crosstalk_read | busb.crosstalk_mv | at most 3 mV | 0.7591 met | 0.7816 met | none not measured | 0.6864 met | 0.5917 met | 0.9037 met |
+| bypass_resistance | bypass.r_kohm | at most 2.5 kohm | 1.196 met | 1.967 met | 1.591 met | 0.9838 met | 1.471 met | 1.468 met |
+| leakage | leakage.leak_na | at most 5 nA | 0.4686 met | none not measured | 4.664 met | 0.4701 met | 0.3883 met | 4.829 met |
+| input_kick | kick.peak_mv | at most 100 mV | 36.22 met | 18 met | 24.72 met | 103.2 missed | 60.1 met | 29.11 met |
+| switch_break | kick.break_ns | at least 0 ns | 511.5 met | 433.4 met | 464.9 met | 539 met | 527.9 met | 427.1 met |
+| bus_min | kick.bus_min_v | at least -0.1 V | -0.0382 met | -0.0251 met | -0.0263 met | -0.0392 met | -0.027 met | -0.0362 met |
+| busb_resistance | busb.r_kohm | at most 2.5 kohm | 1.337 met | 2.305 met | none not measured | 1.105 met | 1.745 met | 1.686 met |
+| kelvin_error | busb.kelvin_mv | at most 1 mV | 0.0265 met | 0.02885 met | none not measured | 0.02233 met | 0.02091 met | 0.03134 met |
+| crosstalk_read | busb.crosstalk_mv | at most 3 mV | 0.7591 met | 0.7817 met | none not measured | 0.6864 met | 0.5917 met | 0.9037 met |
 
 ## Misses
 
 | Row | Crossing | Setting | Figure | Limit |
 |---|---|---|---|---|
 | leakage | ss_hot_3v0 | - | not measured | at most 5 nA |
-| input_kick | ff_cold_3v6 | - | 127.8 mV | at most 100 mV |
+| input_kick | ff_cold_3v6 | - | 103.2 mV | at most 100 mV |
 | busb_resistance | ff_hot_3v0 | - | not measured | at most 2.5 kohm |
 | kelvin_error | ff_hot_3v0 | - | not measured | at most 1 mV |
 | crosstalk_read | ff_hot_3v0 | - | not measured | at most 3 mV |

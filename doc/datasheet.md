@@ -33,7 +33,7 @@ A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req 
 
 Bus B joins one input to PADS through its own T-switch, one from each input, and a path switch, behind a second protection. It is unbuffered in both directions. With the port unlocked and en_req high, busb_req makes bus B's path and selb_req[1:0] picks its channel, on the same input as bus A or another, in a buffered read or a bypass. `ready` then waits for the later of the two buses' counts. Disabling or locking the port opens both buses.
 
-The controller closes the path switch first, onto BUSB parked at VSS, and closes the channel 30 clocks later. The path switch stays closed through every channel change of bus B, and BUSB is parked in each break, so the tester's 20 pF on PADS is emptied by the park and never by an input. The channel then closes slowly. Its NMOS charges BUSB and PADS from the node as a follower of ON, which rises at no more than 0.4 V/us, and its PMOS turns on only once ON is near VDDA, so the node's source resistance carries a few microamps. The one exception found so far is the LDO rail at 1.98 V at ff, -40 C and 3.6 V, a crossing of the corners, where the join moves the rail behind 10 kohm by 128 mV against the 100 mV limit that every other case meets. A channel closes in about 20 us at tt and up to 31 us at ss, 125 C, 3.0 V, and `ready` rises 350 clocks after it is made. Dropping busb_req opens the channel and the path switch at once, and leaves PADS at its last voltage.
+The controller closes the path switch first, onto BUSB parked at VSS, and closes the channel 30 clocks later. The path switch stays closed through every channel change of bus B, and BUSB is parked in each break, so the tester's 20 pF on PADS is emptied by the park and never by an input. The channel then closes slowly. Its NMOS charges BUSB and PADS from the node as a follower of ON, which rises at no more than 0.4 V/us, and its PMOS turns on only once ON is near VDDA, so the node's source resistance carries a few microamps. The one exception found so far is the LDO rail at 1.98 V at ff, -40 C and 3.6 V, a crossing of the corners, where the join moves the rail behind 10 kohm by 103 mV against the 100 mV limit that every other case meets. A channel closes in about 19 us at tt and up to 33 us at ss, 125 C, 3.0 V (PADS within 1 mV of a 1.8 V node, from a deck of the whole port run outside the project's benches, schematic), and `ready` rises 350 clocks after it is made. Dropping busb_req opens the channel and the path switch at once, and leaves PADS at its last voltage.
 
 | Mode of bus B | Path switch | Its channel | Other channels | BUSB | PADS |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `si
 
 | Block | Estimated area (um2) |
 |---|---|
-| bectap_mux, both buses | 6612 |
+| bectap_mux, both buses | 6329 |
 | bectap_buffer (drawn core and trim included, Cc is 3481) | 10125 |
 | bectap_trim, within the buffer | 2850 |
 | bectap_lshift (MIM on the gate lines 12284) | 16541 |
@@ -201,4 +201,4 @@ The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `si
 | bectap_protect, two | 322 |
 | Control input buffers | 90 |
 | bectap_ctrl (cells at 51 % utilisation) | 7840 |
-| Whole port, without the pads | about 42000 |
+| Whole port, without the pads | about 41700 |

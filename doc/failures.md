@@ -209,4 +209,4 @@ The guard now rests on a diode-connected NMOS through XNH instead of on VSS, so 
 2. Bus-side halves lengthened. A PMOS at L = 0.8 um leaks 0.09 nA against 0.54 nA and costs the bypass 20 ohm and bus B's path 45 ohm at ss, 125 C, 3.0 V. An NMOS of bus A at L = 0.6 cost the bypass 110 ohm there for 0.4 nA at VSS and was not kept.
 3. A feed of 2 um and then none. With no feed the rest is lifted by the leakage of the higher nodes alone, about 0.12 V with the nodes at their levels, and with every bus-side PMOS at 0.8 um the worst state was 4.83 nA, a Kelvin read of a node forced to VDDA, against 4.93 nA with the 2 um feed (a Kelvin read at VSS).
 
-The third is kept, with the longer PMOS on bus A only. On bus B it also took the kick at ff, -40 C, 3.6 V from 127.8 to 114.0 mV, but there the fast fall of ONB to half of VDDA, coupled through the larger gate, drove the switched well of a node at 0.2 V to 0.32 V below VSS, and the leakage bench stopped on a time step too small. Bus B's PMOS are back at 0.5 um. The bench's worst is then 3.92 nA, a bypass of IN3 with IN0 to IN2 at VSS, and a Kelvin read of a node forced to VDDA leaks 6.35 nA (ff_hot, schematic). That state is printed apart as kelvin_rail_na and stands on `signoff/pending`.
+The third is kept. On bus B the longer PMOS also adds a third to the gate through which the fast first fall of ONB couples into the switched well. At ff, -40 C, 3.6 V a join of a node at 0.2 V then drove the well to 0.32 V below VSS, and the leakage bench stopped on a time step too small. That fall's pull-down, XNONBF1, went from L = 2 to 10 um. The fall from 3.2 to 2.2 V then takes 160 ns, about three times as long, the well stays above -0.08 V, and the kick bench's join of the rail at that corner fell from 127.8 to 103.1 mV (schematic). At L = 20 the kick was 92.8 mV, but PADS then came within 1 mV of a 1.8 V node 34.3 us after the channel's request at ss, 125 C, 3.0 V, against the 35 us of its count, where L = 10 takes 33.3 us and L = 2 took 31.5 us (a deck of the whole port with a 1.8 V node behind 10 kohm and the tester on PADS, run outside the project's benches, schematic). L = 10 is kept. The leakage bench's worst is then 4.83 nA, a Kelvin read of a node forced to VDDA (ff_hot, schematic).
