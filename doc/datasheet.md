@@ -193,12 +193,12 @@ The drawn buffer core measures 3218.5 um2 (bectap_buffer_core.area_um2, from `si
 
 | Block | Estimated area (um2) |
 |---|---|
-| bectap_mux, both buses | 6329 |
+| bectap_mux, both buses | 6612 |
 | bectap_buffer (drawn core and trim included, Cc is 3481) | 10125 |
 | bectap_trim, within the buffer | 2850 |
-| bectap_lshift (MIM on the gate lines 12284) | 16541 |
+| bectap_lshift (MIM on the gate lines 12284) | 16580 |
 | bectap_bias | 443 |
 | bectap_protect, two | 322 |
 | Control input buffers | 90 |
 | bectap_ctrl (cells at 51 % utilisation) | 7840 |
-| Whole port, without the pads | about 41700 |
+| Whole port, without the pads | about 42000 |
