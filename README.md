@@ -40,33 +40,33 @@ The port's own subcircuit `bectap` takes the controller's outputs as its control
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit bc95577, which ended in SIGNOFF PASS. In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
+All figures below come from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 3ba4f16, which ended in SIGNOFF PASS. In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with VCCD at 1.8, 1.62 and 1.98 V. A dash marks a corner where the row is not run. Every bench holds the trim at code 0 unless its row says otherwise. The same table, with the curves and the area, is in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Read error through the whole port (read, read_typical) | at most 3 mV | 0.631 mV | 0.639 mV | 0.649 mV | transistors |
-| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.36 us | 3.75 us | 3.54 us | transistors |
+| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.45 us | 3.78 us | 3.65 us | transistors |
 | Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.5 deg | 73.9 deg | 60.8 deg | transistors |
-| Leakage into any input, both buses in every state (leakage) | at most 5 nA | - | - | 2.49 nA | transistors |
-| Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.34 kohm | 1.56 kohm | 1.35 kohm | transistors |
+| Leakage into any input, both buses in every state, each input bypassed (leakage) | at most 5 nA | - | - | 4.83 nA | transistors |
+| Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.35 kohm | 1.58 kohm | 1.35 kohm | transistors |
 | Enabled supply current (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.3 nA | transistors |
+| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.3 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
 | Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |
 | Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read or of bus B (input_kick) | at most 100 mV | 70.6 mV | 67.2 mV | 40.7 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 506 ns | 526 ns | 456 ns | transistors |
+| Worst input kick at a switch edge of a buffered read or of bus B (input_kick) | at most 100 mV | 54.2 mV | 53.7 mV | 35.8 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 524 ns | 452 ns | transistors |
 | Lowest BUS, PADI, BUSB and PADSI through the kick bench (bus_min) | at least -0.1 V | -32 mV | -30 mV | -33 mV | transistors |
-| Lowest of the four through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -21 mV | -29 mV | transistors |
+| Lowest of the four through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -20 mV | -29 mV | transistors |
 | Lowest of the four through the wake bench (bus_min_wake) | at least -0.1 V | -27 mV | -23 mV | -32 mV | transistors |
-| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.1 mV | 17.2 mV | 26.4 mV | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.2 mV | 20.0 mV | 26.5 mV | transistors |
 | Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
-| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 74 mV | 69 mV | transistors |
-| Bus B's path resistance, PADS to each node, 0.3 V to VDDA - 0.3 V (busb_resistance) | at most 2.5 kohm | 1.53 kohm | 1.79 kohm | 1.55 kohm | transistors |
-| PADS against a node that PAD forces 0.1 V off its source in a bypass (kelvin_error) | at most 1 mV | 0.023 mV | 0.022 mV | 0.026 mV | transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 82 mV | 74 mV | 76 mV | transistors |
+| Bus B's path resistance, PADS to each node, 0.3 V to VDDA - 0.3 V (busb_resistance) | at most 2.5 kohm | 1.56 kohm | 1.85 kohm | 1.57 kohm | transistors |
+| PADS against a node that PAD forces 0.1 V off its source in a bypass (kelvin_error) | at most 1 mV | 0.025 mV | 0.023 mV | 0.028 mV | transistors |
 | Buffered read on PAD while PADS forces another node (crosstalk_read) | at most 3 mV | 0.730 mV | 0.742 mV | 0.742 mV | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 8.69 % | 9.29 % | 9.92 % | model and transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 6.54 % | 7.00 % | 9.25 % | model and transistors |
 | Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
@@ -84,7 +84,7 @@ The rows busb_resistance, kelvin_error and crosstalk_read are the project's own,
 
 The kick, disable, wake, supply and power-sequencing benches and the model's transistor run drive the port's control pins from sources timed by the controller itself. `benches/lib/controls.py` reads a deck's request sources, bus B's among them, runs `rtl/bectap_ctrl.sv` on them in Icarus, and writes the controller's answer to `build/controls/NAME.spice`, which `make` keeps current. Each output there is a 0 to 1 PWL source times the deck's VCCD node, so it collapses with VCCD as the logic's own would. The read and settle benches keep the controller in ngspice through `benches/lib/harness.spice`. The power-sequencing bench makes bus B's path to IN3 during its read, so that VCCD is lost with a bus B channel closed, and it holds bus B's gate lines and their ONB margins as well.
 
-The bypass, leakage, kick and busb benches were also run outside CI at six crossings of process, supply, temperature and passives, with the second bus. The kick bench misses input_kick at ff, -40 C, 3.6 V, where bus B's join of the rail at 1.98 V moves it by 103.2 mV, and the leakage and busb benches give no figure at one crossing each. All three stand on `signoff/pending`, with their causes in `doc/failures.md`. The table is in `doc/crossings.md`. The other benches' crossings and the mismatch spreads were not rerun for the second bus.
+The bypass, leakage, kick and busb benches were also run outside CI at six crossings of process, supply, temperature and passives, on 3ba4f16's circuits. The kick bench misses input_kick at ff, -40 C, 3.6 V, where bus B's join of the rail at 1.98 V moves it by 103.2 mV, and the leakage and busb benches give no figure at one crossing each. All three stand on `signoff/pending`, with their causes in `doc/failures.md`. The table is in `doc/crossings.md`. The other benches' crossings and the mismatch spreads were not rerun for the second bus or the guard's rest.
 
 ## Offset trim
 
@@ -92,7 +92,7 @@ A current of 6 nA a unit is sunk from one side of the first stage's mirror, thro
 
 The trim bench (`benches/trim.sp`) runs one mismatch sample of the buffer and its bank in unity gain. It finds the code by successive approximation at 27 C, checks the two neighbouring codes, and then measures the offset with that code at the run's temperature. It also measures both zero codes against the buffer with its sign switches open. Without mismatch it then sweeps all 127 distinct levels to give the step, the full scale of each sign and the worst of the 126 steps between levels. A mismatch sample stops before that sweep, which would take nine tenths of its run. Its rows are the project's own.
 
-The trim's figures come from the whole run on bc95577, with the core extracted and 40 fixed-seed samples at tt. The sigma at 27 C, which no row holds, was taken from the same run's sample folders.
+The trim's figures come from the whole run on bc95577, with the core extracted and 40 fixed-seed samples at tt, and the run on 3ba4f16 gives the same rows. The sigma at 27 C, which no row holds, was taken from the sample folders of the run on bc95577.
 
 | Figure | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -138,8 +138,8 @@ The faults check of the same run caught all five planted faults, each a patch to
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | disable_kick, 342 to 409 mV |
-| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 23.8 to 544 mV |
+| `tests/faults/shunt_on_series_gate.patch` | The channel's shunt back on the series gate's phase | disable_kick, 341 to 409 mV |
+| `tests/faults/cc_side_doubled.patch` | Cc drawn with its side doubled, four times its area | model_ready, 23.7 to 543 mV |
 | `tests/faults/ready_from_settle.patch` | `ready` from the settle count alone | logic_bench, 252 failed checks |
 | `tests/faults/path_with_channel.patch` | Bus B's path switch closed with its first channel, not before it onto the parked BUSB | logic_bench, 62 failed checks |
 | `tests/faults/trim_sign_swapped.patch` | The trim's two sign switches on each other's gate line | trim_step, -0.169 to -0.223 mV |
@@ -154,7 +154,7 @@ The buffer's first stage, `bectap_buffer_core` (the input pair, the NMOS mirror,
 
 Metal covers 7.52 um2 (10 %) of every pair gate and none of any mirror gate. The gate tracks swap between the rows, so INP and INN each load 37.4 fF, and the tail's riser and tracks run between MIRROR and STAGE1 (6.80 and 6.33 fF). Every via has two cuts. Magic's antenna check with the kit's rules, which `make layout` runs on a flattened copy, finds no violation.
 
-`signoff run signoff/bectap_buffer_core.toml` ends in SIGNOFF PASS in the same CI run on bc95577. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0212 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
+`signoff run signoff/bectap_buffer_core.toml` ends in SIGNOFF PASS in the same CI run on 3ba4f16. It finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 16 devices and 8 ports. The planted fault `tests/faults/pair_pattern_typo.patch` (one bottom-row segment typed as the other side) is caught by LVS. The core is extracted with resistance as well as capacitance (325 fF and 1121 resistors of wiring). Its offset sigma at tt over 40 fixed-seed samples reads 1.30, 1.29 and 1.29 mV at -40, 27 and 125 C against 3 mV. With mismatch off the layout's nominal offset is -0.0212 mV (offset_nominal), against -0.0295 mV for the schematic (`signoff sim signoff/bectap_buffer_core.toml offset --corner tt --schematic`), so the wiring's resistance moves it by 8 uV. The extracted netlist lists its devices in Magic's order, so each mismatch sample draws on other devices than in the schematic, and the two sigmas are different draws.
 
 ## Getting started
 
@@ -174,42 +174,42 @@ make check
 
 CI runs `.ci/run`, which installs what is missing and then calls `make check`, and prints its wall time and its CPU time (user and system, with every child that it waited for) on its last lines. The whole of CI must stay within 60 CPU-minutes, so that a machine with two cores finishes it in about half an hour.
 
-The machine on which the second bus was built ran slower than the one of the session before. There, a clean clone of a5fd5ec, the port with one bus, took 2754 CPU-seconds for the whole of CI. Here, `signoff run signoff/bectap.toml` alone on b9eee4f, the same port, took 6703 CPU-seconds, against about 2530 for the same part of that run, a factor of 2.65. On 2026-12-26 a clean clone of be72f11 with an empty HOME took 1461 s on 8 cores and 9723 CPU-seconds (162.0 CPU-minutes) here, with nothing else running. At that machine's speed that is about 61 CPU-minutes and 9 minutes on 8 cores, at the budget and not under it. The commits after it shorten the read bench's waits by 3 us and give the model's transistor run a 50 ns step limit. A clean clone of 764fcff, with those and nothing else running but one `make test`, took 1428 s and 9322 CPU-seconds (155.4 CPU-minutes) here, about 59 CPU-minutes and 9 minutes at that machine's speed. The run on bc95577, from which the figures above come, shared the machine with the crossing and characterisation runs, so its 10390 CPU-seconds are no measure of CI. Both gave the same figures. `signoff/pending` keeps the row ci_time until a landing's own run shows where CI stands.
+On 2026-12-26 a clean clone of 3ba4f16 with an empty HOME took 563 s on 8 cores and 3359 CPU-seconds (56.0 CPU-minutes) here, with nothing else running.
 
-The table gives each bench's and each fault's run time in the be72f11 run, summed over its corners and samples, from the run folders' file times (`make bench-times`). Every run but the flow's is one ngspice or Icarus thread, so its time is its CPU time to within the machine's load. The rest of the CPU time went to the build, the tests and signoff's own netlisting and extraction.
+The table gives each bench's and each fault's run time in that run, summed over its corners and samples, from the run folders' file times (`make bench-times`). Every run but the flow's is one ngspice or Icarus thread, so its time is its CPU time to within the machine's load. The rest of the CPU time went to the build, the tests and signoff's own netlisting and extraction.
 
 | Bench or fault | Runs | Seconds on this machine |
 |---|---|---|
-| settle | 6 | 1332 |
-| kick | 6 | 1143 |
-| read | 3 | 699 |
-| lshift | 6 | 627 |
-| powerseq | 3 | 593 |
-| model | 3 | 580 |
-| trim | 123 | 502 |
-| stability | 24 | 427 |
-| leakage | 1 | 386 |
-| fault cc_side_doubled | 3 | 325 |
-| busb | 3 | 320 |
-| bypass | 3 | 304 |
-| model_ready | 3 | 295 |
-| flow | 1 | 294 |
-| disable | 6 | 288 |
-| fault shunt_on_series_gate | 6 | 257 |
-| logic | 1 | 217 |
-| fault path_with_channel | 2 | 185 |
-| fault ready_from_settle | 2 | 183 |
-| wake | 3 | 178 |
-| fault trim_sign_swapped | 3 | 132 |
-| offset_schematic | 120 | 132 |
-| offset | 120 | 127 |
-| supply | 2 | 54 |
-| noise | 6 | 35 |
-| core configuration: offset | 121 | 144 |
+| settle | 6 | 391 |
+| kick | 6 | 352 |
+| trim | 123 | 231 |
+| read | 3 | 193 |
+| lshift | 6 | 190 |
+| model | 3 | 187 |
+| powerseq | 3 | 163 |
+| fault cc_side_doubled | 3 | 155 |
+| stability | 24 | 141 |
+| flow | 1 | 122 |
+| busb | 3 | 118 |
+| leakage | 1 | 111 |
+| fault shunt_on_series_gate | 6 | 111 |
+| model_ready | 3 | 92 |
+| logic | 1 | 88 |
+| fault path_with_channel | 2 | 86 |
+| fault ready_from_settle | 2 | 84 |
+| bypass | 3 | 82 |
+| fault trim_sign_swapped | 3 | 77 |
+| disable | 6 | 71 |
+| offset_schematic | 120 | 59 |
+| offset | 120 | 58 |
+| wake | 3 | 54 |
+| supply | 2 | 18 |
+| noise | 6 | 16 |
+| core configuration: offset | 121 | 71 |
 | core configuration: fault pair_pattern_typo | 1 | 1 |
-| all | | 9760 |
+| all | | 3321 |
 
-The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`. For the second bus only four benches were run, by `make -j12 crossing-runs CROSSING_BENCHES="bypass leakage kick busb" CROSSING_SPREAD=` and then `benches/crossings_table.py` on the same folder. `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
+The crossing runs stay out of CI: `make crossings` redoes them and writes `doc/crossings.md`. For the second bus and the guard's rest only four benches were run, on 3ba4f16's circuits, by `make -j8 crossing-runs CROSSING_BENCHES="bypass leakage kick busb" CROSSING_SPREAD=` and then `benches/crossings_table.py` on the same folder. `make fullscale` runs the buffer's benches at both full-scale trim codes, and `make datasheet-figures` the datasheet's characterisation benches, both outside CI. After a whole sign-off run, `make datasheet-png` redraws the datasheet's curves from it.
 
 The Makefile takes the kit from `$PDK_ROOT`, and from `/opt/pdk` when it is not set. It stops with a message that names PDK_ROOT when no sky130A kit is found there.
 

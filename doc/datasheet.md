@@ -63,39 +63,41 @@ A Kelvin read of the LDO rail takes both buses. Set byp_req with sel_req = 3 and
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit bc95577. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
+Every figure below comes from one run of `signoff run signoff/bectap.toml` on 2026-12-26, made by `.ci/run` in a clean clone of commit 3ba4f16. Every bench holds the trim at code 0. The corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (3.0 V, -40 C, VCCD 1.62 V, resistors and capacitors high) and ff_hot (3.6 V, 125 C, VCCD 1.98 V, resistors and capacitors low). In every transistor run the buffer core is extracted from its layout and every other block is on its schematic. The model rows compare the real-number model with such a transistor run. A dash marks a corner where the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Read error through the whole port (read, read_typical) | at most 3 mV | 0.631 mV | 0.639 mV | 0.649 mV | transistors |
-| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.36 us | 3.75 us | 3.54 us | transistors |
+| Settling to 1 mV after a 0.5 V channel switch (settle) | at most 10 us | 3.45 us | 3.78 us | 3.65 us | transistors |
 | Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.5 deg | 73.9 deg | 60.8 deg | transistors |
-| Leakage into any input, both buses in every state (leakage) | at most 5 nA | - | - | 2.49 nA | transistors |
-| Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.34 kohm | 1.56 kohm | 1.35 kohm | transistors |
+| Leakage into any input, both buses in every state, each input bypassed (leakage) | at most 5 nA | - | - | 4.83 nA | transistors |
+| Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.35 kohm | 1.58 kohm | 1.35 kohm | transistors |
 | Enabled supply current (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.3 nA | transistors |
+| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.3 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
 | Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |
 | Paths closed, buffer on and trim set during power sequencing (powerseq_paths, powerseq_buffer, powerseq_trim) | 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | transistors |
-| Worst input kick at a switch edge of a buffered read or of bus B (input_kick) | at most 100 mV | 70.6 mV | 67.2 mV | 40.7 mV | transistors |
-| Least break between two channels at the switches (switch_break) | at least 0 ns | 506 ns | 526 ns | 456 ns | transistors |
+| Worst input kick at a switch edge of a buffered read or of bus B (input_kick) | at most 100 mV | 54.2 mV | 53.7 mV | 35.8 mV | transistors |
+| Least break between two channels at the switches (switch_break) | at least 0 ns | 503 ns | 524 ns | 452 ns | transistors |
 | Lowest BUS, PADI, BUSB and PADSI through the kick bench (bus_min) | at least -0.1 V | -32 mV | -30 mV | -33 mV | transistors |
-| Lowest of the four through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -21 mV | -29 mV | transistors |
+| Lowest of the four through the disable bench (bus_min_disable) | at least -0.1 V | -25 mV | -20 mV | -29 mV | transistors |
 | Lowest of the four through the wake bench (bus_min_wake) | at least -0.1 V | -27 mV | -23 mV | -32 mV | transistors |
-| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.1 mV | 17.2 mV | 26.4 mV | transistors |
+| Input kick of a disable inside a break (disable_kick) | at most 100 mV | 22.2 mV | 20.0 mV | 26.5 mV | transistors |
 | Read at the next enable after that disable (disable_read) | at most 3 mV | 0.379 mV | 0.369 mV | 0.415 mV | transistors |
-| Lowest PADI through that disable (disable_padi) | at least 0 V | 74 mV | 74 mV | 69 mV | transistors |
-| Bus B's path resistance, PADS to each node, 0.3 V to VDDA - 0.3 V (busb_resistance) | at most 2.5 kohm | 1.53 kohm | 1.79 kohm | 1.55 kohm | transistors |
-| PADS against a node that PAD forces 0.1 V off its source in a bypass (kelvin_error) | at most 1 mV | 0.023 mV | 0.022 mV | 0.026 mV | transistors |
+| Lowest PADI through that disable (disable_padi) | at least 0 V | 82 mV | 74 mV | 76 mV | transistors |
+| Bus B's path resistance, PADS to each node, 0.3 V to VDDA - 0.3 V (busb_resistance) | at most 2.5 kohm | 1.56 kohm | 1.85 kohm | 1.57 kohm | transistors |
+| PADS against a node that PAD forces 0.1 V off its source in a bypass (kelvin_error) | at most 1 mV | 0.025 mV | 0.023 mV | 0.028 mV | transistors |
 | Buffered read on PAD while PADS forces another node (crosstalk_read) | at most 3 mV | 0.730 mV | 0.742 mV | 0.742 mV | transistors |
-| Model against the transistors on settling time (model_settle) | at most 20 % | 8.69 % | 9.29 % | 9.92 % | model and transistors |
+| Model against the transistors on settling time (model_settle) | at most 20 % | 6.54 % | 7.00 % | 9.25 % | model and transistors |
 | Model's worst pad error at a rise of ready (model_ready) | at most 3 mV | 0.485 mV | 0.483 mV | 0.507 mV | model |
 | Failed checks of the controller's testbench (logic_bench) | 0 | 0 | - | - | RTL and model |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | - | - | RTL |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | - | - | routed controller |
 | Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 74.7 ns | - | - | routed controller |
 | Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.141 ns | - | - | routed controller |
+
+The leakage row is the worst input over every state of both buses, with IN3 at the corner's VCCD, and over bypasses of each input with the nodes at their levels and with IN0 to IN2 at either rail. Its worst is a Kelvin read of IN2 forced to VDDA, where both pads and both buses sit at the rail. Without bus B the worst bypass is 3.92 nA, of IN3 with IN0 to IN2 at VSS, and the worst buffered read or disabled state 1.30 nA. PAD and PADS carry no meter in these states. A tester's 1 Mohm on PAD or 100 Mohm on PADS would add its own current to the node.
 
 The offset in the table's rows is untrimmed, as the specification gives it. It is a sigma over 40 fixed-seed mismatch samples of the buffer and its bias bank, at tt and code 0: 1.30 mV at -40 C, 1.29 mV at 27 C and 1.29 mV at 125 C with the core extracted (offset_sigma), and 1.28, 1.27 and 1.26 mV with the core on its schematic (offset_sigma_schematic). The limit is 3 mV and the stretch goal 1.5 mV.
 
@@ -120,34 +122,34 @@ The noise is an estimate from `.noise` of the enabled buffer, because ngspice's 
 
 ## Characterisation
 
-The figures in this section are the ones a multiplexer and buffer datasheet usually gives beyond our specification rows. No row bounds them, and CI does not run them. `make datasheet-figures` runs each bench of `benches/datasheet.toml` at tt, ss_cold and ff_hot as `signoff sim benches/datasheet.toml BENCH --corner CORNER --schematic` and keeps the logs in `build/datasheet/`. The figures below come from its run on 2026-12-26, on the circuits of bc95577, which are those of be72f11. The Run column below gives the bench, and each figure comes from that bench at the corner of its column. Every figure comes from the schematic. All the blocks, the buffer core included, are simulated from their schematics with the top level's estimated wire loads. The benches set up the port as the other benches do: each node behind 10 kohm, IN3 at the corner's VCCD, IREF at 5 uA, trim code 0, and the tester's 100 ohm, 20 pF and 1 Mohm on the pad. A buffered read is of IN0 and a bypass is of IN3.
+The figures in this section are the ones a multiplexer and buffer datasheet usually gives beyond our specification rows. No row bounds them, and CI does not run them. `make datasheet-figures` runs each bench of `benches/datasheet.toml` at tt, ss_cold and ff_hot as `signoff sim benches/datasheet.toml BENCH --corner CORNER --schematic` and keeps the logs in `build/datasheet/`. The figures below come from its run on 2026-12-26, on the circuits of 3ba4f16. The Run column below gives the bench, and each figure comes from that bench at the corner of its column. Every figure comes from the schematic. All the blocks, the buffer core included, are simulated from their schematics with the top level's estimated wire loads. The benches set up the port as the other benches do: each node behind 10 kohm, IN3 at the corner's VCCD, IREF at 5 uA, trim code 0, and the tester's 100 ohm, 20 pF and 1 Mohm on the pad. A buffered read is of IN0 and a bypass is of IN3.
 
 | Figure | Condition | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | PSRR, VDDA to the pad, at DC | buffered read of IN0 at 1.2 V | ds_psrr | 95.0 dB | 89.8 dB | 98.3 dB |
 | PSRR at 10 kHz | as above | ds_psrr | 70.2 dB | 69.9 dB | 70.4 dB |
 | PSRR at 100 kHz | as above | ds_psrr | 50.1 dB | 49.9 dB | 50.1 dB |
-| PSRR at 1 MHz | as above | ds_psrr | 30.8 dB | 31.4 dB | 30.2 dB |
-| Least PSRR up to 10 MHz | as above | ds_psrr | 29.1 dB | 29.2 dB | 28.6 dB |
+| PSRR at 1 MHz | as above | ds_psrr | 30.6 dB | 31.1 dB | 30.0 dB |
+| Least PSRR up to 10 MHz | as above | ds_psrr | 29.1 dB | 29.1 dB | 28.6 dB |
 | Closed-loop bandwidth (-3 dB), node to pad | buffered read, IN0 at 0.8 V | ds_range | 1.07 MHz | 0.96 MHz | 1.15 MHz |
 | Least closed-loop bandwidth over 0.2 to 1.4 V | at 0.2 V at every corner | ds_range | 0.83 MHz | 0.86 MHz | 0.68 MHz |
 | Slew rate at the pad, rising | IN0 stepped from 0.2 to 1.4 V, 20 to 80 % | ds_slew | 0.69 V/us | 0.59 V/us | 0.81 V/us |
 | Slew rate at the pad, falling | IN0 stepped from 1.4 to 0.2 V, 80 to 20 % | ds_slew | 0.71 V/us | 0.62 V/us | 0.82 V/us |
 | Input range of a buffered read | half the bandwidth at 0.8 V kept, read within 3 mV | ds_range | 0.150 to 2.150 V | 0.125 to 1.725 V | 0.200 to 2.625 V |
 | Largest read error over 0.2 to 1.4 V | at the tester, at 1.4 V at every corner | ds_range | 0.73 mV | 0.74 mV | 0.74 mV |
-| Off-isolation at 100 kHz | port disabled, worst of IN0 to IN3 | ds_isolation | -187 dB | -192 dB | -185 dB |
-| Off-isolation at 1 MHz | as above | ds_isolation | -147 dB | -152 dB | -147 dB |
+| Off-isolation at 100 kHz | port disabled, worst of IN0 to IN3 | ds_isolation | -187 dB | -192 dB | -145 dB |
+| Off-isolation at 1 MHz | as above | ds_isolation | -147 dB | -152 dB | -152 dB |
 | Crosstalk at 100 kHz | buffered read of IN0, worst of IN1 to IN3 | ds_isolation | -133 dB | -132 dB | -134 dB |
 | Crosstalk at 1 MHz | as above | ds_isolation | -91.8 dB | -92.1 dB | -90.8 dB |
 | Crosstalk in bypass at 100 kHz | bypass of IN3, worst of IN0 to IN2 | ds_isolation | -134 dB | -133 dB | -134 dB |
 | Crosstalk in bypass at 1 MHz | as above | ds_isolation | -98.4 dB | -97.6 dB | -99.1 dB |
-| Bypass resistance, least to most | node 0.3 V to VDDA - 0.3 V, all channels | ds_flatness | 677 to 1345 ohm | 709 to 1558 ohm | 663 to 1346 ohm |
-| Bypass resistance flatness (most less least) | node 0.3 V to VDDA - 0.3 V, worst channel | ds_flatness | 668 ohm | 849 ohm | 683 ohm |
-| Bypass resistance flatness | node 0 to 1.8 V, worst channel | ds_flatness | 487 ohm | 594 ohm | 538 ohm |
-| Kelvin error on PADS, worst | bypass of IN3 at the rail, PAD forcing it 0.3 V either way, bus B on IN3 | ds_kelvin | 19.1 uV | 19.2 uV | 20.1 uV |
-| Forced path's drop at 30 uA, most | as above | ds_kelvin | 25 mV | 33 mV | 23 mV |
+| Bypass resistance, least to most | node 0.3 V to VDDA - 0.3 V, all channels | ds_flatness | 740 to 1353 ohm | 767 to 1579 ohm | 735 to 1353 ohm |
+| Bypass resistance flatness (most less least) | node 0.3 V to VDDA - 0.3 V, worst channel | ds_flatness | 613 ohm | 811 ohm | 617 ohm |
+| Bypass resistance flatness | node 0 to 1.8 V, worst channel | ds_flatness | 408 ohm | 545 ohm | 465 ohm |
+| Kelvin error on PADS, worst | bypass of IN3 at the rail, PAD forcing it 0.3 V either way, bus B on IN3 | ds_kelvin | 21.3 uV | 21.8 uV | 22.1 uV |
+| Forced path's drop at 30 uA, most | as above | ds_kelvin | 27 mV | 35 mV | 25 mV |
 
-**Supply rejection.** The rejection falls by 20 dB a decade from about 1 kHz with the loop gain, and it stays between 28.6 and 31.4 dB from 1 MHz up to 10 MHz. This bears on a read. A 10 mV ripple on VDDA at 1 MHz puts about 0.3 mV on the pad, which reaches the tester unless it averages over many ripple periods, while the same ripple at 100 kHz gives about 30 uV. A tester that samples the pad must therefore keep VDDA ripple near 1 MHz small or filter it out.
+**Supply rejection.** The rejection falls by 20 dB a decade from about 1 kHz with the loop gain, and it stays between 28.6 and 31.1 dB from 1 MHz up to 10 MHz. This bears on a read. A 10 mV ripple on VDDA at 1 MHz puts about 0.3 mV on the pad, which reaches the tester unless it averages over many ripple periods, while the same ripple at 100 kHz gives about 30 uV. A tester that samples the pad must therefore keep VDDA ripple near 1 MHz small or filter it out.
 
 ![PSRR from VDDA to the pad against frequency](datasheet_psrr.png)
 
@@ -157,9 +159,9 @@ The figures in this section are the ones a multiplexer and buffer datasheet usua
 
 **Input range.** The range is the span of node levels around 0.8 V over which a buffered read keeps at least half of its bandwidth at 0.8 V and reads within 3 mV at the tester. Its ends are the last levels of a 25 mV sweep that pass. At every corner the bandwidth sets both ends, well before the read error reaches 3 mV. The specified input range of 0.2 to 1.4 V lies inside at every corner, with no margin at its bottom at ff_hot, where 0.175 V keeps only 48 % of the bandwidth.
 
-**Isolation and crosstalk.** These figures rest on device capacitances until the mux is drawn, because the schematic holds no capacitance between wires. The T-switch's shunt leaves only two capacitive steps between an open input and BUS, so the coupling rises by nearly 40 dB a decade and stays below -90 dB at 1 MHz. Bus B's four open T-switches on the same inputs raise the crosstalk at 1 MHz by about 3 dB. A single femtofarad between an input wire and BUS would by itself give about -84 dB at 1 MHz in a buffered read, where BUS sits behind about 10.5 kohm, so the drawn mux's wiring will set the real figure. The off-isolation figures say only that the schematic has no other path while the port is disabled.
+**Isolation and crosstalk.** These figures rest on device capacitances until the mux is drawn, because the schematic holds no capacitance between wires. The T-switch's shunt leaves only two capacitive steps between an open input and BUS, so the coupling rises by nearly 40 dB a decade and stays below -90 dB at 1 MHz. Bus B's four open T-switches on the same inputs raise the crosstalk at 1 MHz by about 3 dB. A single femtofarad between an input wire and BUS would by itself give about -84 dB at 1 MHz in a buffered read, where BUS sits behind about 10.5 kohm, so the drawn mux's wiring will set the real figure. The off-isolation figures say only that the schematic has no other path while the port is disabled. At ff_hot the off-isolation at 100 kHz is -145 dB, against -185 dB in the run on bc95577, before the guard rested above VSS.
 
-**Kelvin read.** The ds_kelvin bench bypasses IN3 at the LDO rail and forces PAD from 0.3 V below the rail to 0.3 V above it in 10 mV steps, so that up to 30 uA flows through the bypass path and the rail's 10 kohm, while bus B joins IN3 to PADS and the tester's voltmeter (100 ohm, 20 pF, 100 Mohm) reads it. The forced path drops up to 23 to 33 mV, and PADS stays within 16 to 20 uV of IN3 throughout. That error is the voltmeter's own 18 nA through bus B's path, and the force moves it by less than 4 uV, because the two buses meet the input only at its wire.
+**Kelvin read.** The ds_kelvin bench bypasses IN3 at the LDO rail and forces PAD from 0.3 V below the rail to 0.3 V above it in 10 mV steps, so that up to 30 uA flows through the bypass path and the rail's 10 kohm, while bus B joins IN3 to PADS and the tester's voltmeter (100 ohm, 20 pF, 100 Mohm) reads it. The forced path drops up to 25 to 35 mV, and PADS stays within 18 to 22 uV of IN3 throughout. That error is the voltmeter's own 18 nA through bus B's path, and the force moves it by 4 uV at most, because the two buses meet the input only at its wire.
 
 ![Kelvin error on PADS against the forced path's drop](datasheet_kelvin.png)
 
