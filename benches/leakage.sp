@@ -208,41 +208,27 @@ set vccd_level = "$&vccd_first"
 * more case bypasses IN1 at VDDA with IN3 there too and IN0 and IN2 at 0.2 V. PAD
 * carries no meter, and the script prints what the tester's 1 Mohm would add.
 alter rload = 1e15
-foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let pattern = floor($case / 4)
-  let bypassed = $case - 4 * pattern
-  let kelvin = 0
-  if pattern eq 3
-    let pattern = 0
-    let kelvin = 1
-  end
-  if $case eq 16
-    let pattern = 3
-    let bypassed = 1
-  end
-  if $case gt 16
-    let pattern = 1 + floor(($case - 17) / 4)
-    let bypassed = $case - 17 - 4 * floor(($case - 17) / 4)
-    let kelvin = 1
-  end
-  if pattern eq 0
+* Pattern 3 runs for IN1 alone, without bus B.
+foreach kelvin 0 1
+foreach pattern 0 1 2 3
+foreach bypassed 0 1 2 3
+if ($pattern ne 3) + ($bypassed eq 1) * ($kelvin eq 0)
+  if $pattern eq 0
     compose level values 1.2 0.9 0.5 $vccd_level
     set levels = "the nodes' levels"
   end
-  if pattern eq 1
+  if $pattern eq 1
     compose level values $vdda_level $vdda_level $vdda_level $vccd_level
     set levels = "IN0 to IN2 at VDDA"
   end
-  if pattern eq 2
+  if $pattern eq 2
     compose level values 0 0 0 $vccd_level
     set levels = "IN0 to IN2 at VSS"
   end
-  if pattern eq 3
+  if $pattern eq 3
     compose level values 0.2 $vdda_level 0.2 $vdda_level
     set levels = "IN1 and IN3 at VDDA, IN0 and IN2 at 0.2 V"
   end
-  set bypassed = "$&bypassed"
-  set kelvin = "$&kelvin"
   foreach input 0 1 2 3
     let node_level = level[$input]
     alter vn$input dc = $&node_level
@@ -292,6 +278,9 @@ foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
     let voltmeter_na = v(pads) / 100meg * 1e9
     echo "leakage: $state, a voltmeter on PADS would add $&voltmeter_na nA"
   end
+end
+end
+end
 end
 
 if $failed eq 0
