@@ -10,7 +10,9 @@ the changes that followed it. Cases 20 to 23 come from runs of the landed
 design and a reading of the trim's plan, and cases 24 to 28 from a reading
 and an extraction of the first drawn core. Cases 29 and 30 come from runs
 of the landed trim and a reading of the CI time, and cases 31 and 32 from a
-reading of the second bus's plan.
+reading of the second bus's plan. Case 33 comes from the leakage bench's
+bypass states, and case 34 from a reading of the documents against the
+benches and the controller.
 
 .. list-table::
    :header-rows: 1
@@ -368,3 +370,10 @@ reading of the second bus's plan.
      - Guard rests above VSS, lifted by leakage, and bus-side PMOS at
        L = 0.8 um.
      - leakage bench, bypass states
+   * - 34
+     - The documents promised ``ready`` settled in bypass and at once after
+       a request, gave IREF no source, hid VCCD from the idd rows and left
+       out the trim search's neighbour reads.
+     - minor
+     - Statements narrowed in both documents.
+     - reading against the benches

@@ -29,12 +29,12 @@ Bus B has its own four T-switches, one from each input, so that each bus meets i
 | IN0 to IN3 | analog input | 0 to VDDA | Bandgap, LDO feedback tap, VBE, LDO rail |
 | PAD | analog inout | 0 to VDDA | Test pad of bus A, buffered or in bypass |
 | PADS | analog inout | 0 to VDDA | Test pad of bus B, unbuffered |
-| IREF | input | 5 uA | Reference current into the bias bank |
+| IREF | input | 5 uA | Reference current into the bias bank, from an ideal current source in the benches |
 | clk, rst_n, test_pin | input | VCCD | Controller clock (10 MHz), reset, serial key |
 | sel_req[1:0], byp_req, en_req | input | VCCD | Bus A's channel, bypass and the port's enable |
 | selb_req[1:0], busb_req | input | VCCD | Bus B's channel and path |
 | trim_req[6:0] | input | VCCD | Offset trim code, TRIM[6] the sign |
-| ready, unlocked | output | VCCD | Every wanted path has settled, and the key was accepted |
+| ready, unlocked | output | VCCD | Every wanted path of a buffered read has settled (a bypass read waits longer, see the datasheet), and the key was accepted |
 
 The port's own subcircuit `bectap` takes the controller's outputs as its control pins (SEL0 to SEL3, BYP, BUFEN, SELB0 to SELB3, PATHB and TRIM0 to TRIM6). The datasheet, `doc/datasheet.md`, gives the modes and the order in which a tester uses bus B.
 
@@ -49,8 +49,8 @@ All figures below come from one run of `signoff run signoff/bectap.toml` on 2026
 | Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.5 deg | 73.9 deg | 60.8 deg | transistors |
 | Leakage into any input, both buses in every state, each input bypassed (leakage) | at most 5 nA | - | - | 4.83 nA | transistors |
 | Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.35 kohm | 1.58 kohm | 1.35 kohm | transistors |
-| Enabled supply current (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
+| Enabled supply current, VDDA alone (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
+| Disabled supply current, VDDA alone (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.3 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
 | Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |
@@ -114,7 +114,7 @@ The buffer's rows must hold at both full-scale codes as well as at code 0. `make
 | Phase margin, worst of 5 to 30 pF and 0.2 and 1.4 V | at least 55 deg | 67.8 deg | 68.3 deg | 68.0 deg | 61.2 deg | 61.7 deg | 61.4 deg |
 | Settling to 1 mV | at most 10 us | 3.38 us | 3.35 us | 3.34 us | 3.52 us | 3.52 us | 3.49 us |
 | Output noise, 10 Hz to 1 MHz | at most 150 uVrms | 45.4 uVrms | 42.7 uVrms | 44.3 uVrms | 57.6 uVrms | 54.8 uVrms | 56.6 uVrms |
-| Enabled supply current | at most 180 uA | 70.4 uA | 70.8 uA | 70.4 uA | 72.6 uA | 73.0 uA | 72.5 uA |
+| Enabled supply current, VDDA alone | at most 180 uA | 70.4 uA | 70.8 uA | 70.4 uA | 72.6 uA | 73.0 uA | 72.5 uA |
 | Worst input kick | at most 100 mV | 22.6 mV | 22.6 mV | 22.6 mV | 28.4 mV | 28.4 mV | 28.4 mV |
 | Least break at the switches | at least 0 ns | 503 ns | 503 ns | 508 ns | 453 ns | 453 ns | 453 ns |
 

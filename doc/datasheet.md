@@ -6,7 +6,7 @@ Bectap lets a production tester read the internal analog nodes of a microcontrol
 
 The port is locked after reset. The tester unlocks it by shifting the 16-bit key A5C3 (MSB first, one bit a clock) into test_pin. The controller compares the last 16 bits at every clock, so any idle bits may come before the key. A wrong bit only restarts the comparison, and once unlocked, test_pin is ignored until the next reset.
 
-With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp_req selects bypass. Every change goes through a break: the controller opens every path, holds them open for 6 clocks while BUS is parked at VSS, and then closes the new one. Entering bypass turns the buffer off before the bypass switch closes. Leaving bypass, or enabling the port, wakes the buffer on the parked bus two clocks before the channel closes. `ready` rises once the path has settled by design time.
+With the port unlocked and en_req high, sel_req[1:0] selects the channel and byp_req selects bypass. Every change goes through a break: the controller opens every path, holds them open for 6 clocks while BUS is parked at VSS, and then closes the new one. Entering bypass turns the buffer off before the bypass switch closes. Leaving bypass, or enabling the port, wakes the buffer on the parked bus two clocks before the channel closes. In a buffered read `ready` rises once the path has settled by design time. In bypass it rises on the same counts while the buffer's hold is still moving the pad and the node by a few millivolts: once the bypass conducts, the hold pulls STAGE1, the output device's gate, down over microseconds, and that charge passes through the compensation capacitor and PADI into the bypass path and the node's source resistance. A tester that reads in bypass waits longer than `ready`.
 
 | Mode | Buffer | Selected channel | Other channels | Bypass switch | Pad |
 |---|---|---|---|---|---|
@@ -25,9 +25,11 @@ An open channel's middle node is shunted to a guard. In a buffered read the guar
 
 The 80 clocks cover a wake from a pad left near VDDA by a bypass, when the output must come down to 0.2 V. Any channel may be read through the buffer, but IN3 lies above the buffer's input range, so its buffered value has no meaning. IN3 is read in bypass.
 
-The offset trim is a sign-magnitude code on trim_req[6:0]. The controller passes it to the buffer only while the port is unlocked, clears it on reset, and restarts the settle count on every change of code, so `ready` falls and rises again 60 clocks after the last change. A positive code raises the pad against the node by one step a count (about 0.19 mV at tt), and both zero codes leave the buffer untrimmed. While VCCD is low the shifters hold the code at 0. The tester finds the code at 27 C on a node it knows, for example the bandgap forced in bypass and then read through the buffer. It takes the sign from the error at code 0 and then sets each magnitude bit from the MSB down, keeping a bit while the error keeps its sign. That is eight reads, and the tester then holds the code on trim_req for the reads that follow.
+The offset trim is a sign-magnitude code on trim_req[6:0]. The controller passes it to the buffer only while the port is unlocked, clears it on reset, and restarts the settle count on every change of code, so `ready` falls and rises again 60 clocks after the last change. A positive code raises the pad against the node by one step a count (about 0.19 mV at tt), and both zero codes leave the buffer untrimmed. While VCCD is low the shifters hold the code at 0. The tester finds the code at 27 C on a node it knows, for example the bandgap forced in bypass and then read through the buffer. It takes the sign from the error at code 0 and then sets each magnitude bit from the MSB down, keeping a bit while the error keeps its sign. It then reads both neighbours of the code it found and keeps the one of the three with the smallest error. With the read of the node in bypass that is ten reads, the search that gives the trim table below, and the tester then holds the code on trim_req for the reads that follow.
 
-A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req = 0, wait for `ready`, read the pad, then change sel_req and wait for `ready` again. To read the LDO rail, set byp_req with sel_req = 3 and read the pad with the tester's own high-impedance meter. In bypass the tester's 1 Mohm load draws current through the path, so a node behind 10 kohm reads about 1.1 % low (bypass path resistance in the table below).
+A typical test reads the three nodes in turn. Unlock, raise en_req with sel_req = 0, wait for `ready`, read the pad, then change sel_req and wait for `ready` again. The requests pass two synchronising flip-flops, so `ready` can stay high on the old path for up to two clocks after a request changes, and the tester lets more than two clocks pass before it waits for `ready`. To read the LDO rail, set byp_req with sel_req = 3 and read the pad with the tester's own high-impedance meter. In bypass the tester's 1 Mohm load draws current through the path, so a node behind 10 kohm reads about 1.1 % low (bypass path resistance in the table below).
+
+The bank sinks IREF to VSS whenever the buffer is off, so at every enable and every wake from a bypass the reference must recharge whatever capacitance the pin carries before the buffer's bias is back. The project's benches drive IREF from an ideal current source. With tens of picofarads on the pin, as a cable or a decoupling capacitor gives, the read at the rise of `ready` after an enable or a wake fails its 3 mV.
 
 ### Second bus
 
@@ -53,13 +55,13 @@ A Kelvin read of the LDO rail takes both buses. Set byp_req with sel_req = 3 and
 | IN0 to IN3 | analog input | 0 to VDDA | Bandgap, LDO feedback tap, VBE, LDO rail |
 | PAD | analog inout | 0 to VDDA | Test pad, behind the secondary protection |
 | PADS | analog inout | 0 to VDDA | Second test pad for bus B, behind its own secondary protection |
-| IREF | input | 5 uA | Reference current into the bias bank |
+| IREF | input | 5 uA | Reference current into the bias bank, from an ideal current source in the benches (see Operation) |
 | clk, rst_n | input | VCCD | Controller clock (10 MHz) and asynchronous reset, active low |
 | test_pin | input | VCCD | Serial key |
 | sel_req[1:0], byp_req, en_req | input | VCCD | Requested channel, bypass and enable, synchronised in the controller |
 | trim_req[6:0] | input | VCCD | Offset trim code, TRIM[6] the sign and TRIM[5:0] the magnitude, synchronised in the controller |
 | selb_req[1:0], busb_req | input | VCCD | Bus B's channel and path request, synchronised in the controller |
-| ready, unlocked | output | VCCD | The path has settled, and the key was accepted |
+| ready, unlocked | output | VCCD | The path of a buffered read has settled (a bypass read waits longer, see Operation), and the key was accepted |
 
 ## Electrical characteristics
 
@@ -72,8 +74,8 @@ Every figure below comes from one run of `signoff run signoff/bectap.toml` on 20
 | Phase margin, 5 to 30 pF, input at 0.2 and 1.4 V (phase_margin) | at least 55 deg | 67.5 deg | 73.9 deg | 60.8 deg | transistors |
 | Leakage into any input, both buses in every state, each input bypassed (leakage) | at most 5 nA | - | - | 4.83 nA | transistors |
 | Bypass resistance, 0.3 V to VDDA - 0.3 V (bypass_resistance) | at most 2.5 kohm | 1.35 kohm | 1.58 kohm | 1.35 kohm | transistors |
-| Enabled supply current (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
-| Disabled supply current (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
+| Enabled supply current, VDDA alone (idd_enabled) | at most 180 uA | 70.9 uA | - | - | transistors |
+| Disabled supply current, VDDA alone (idd_disabled) | at most 200 nA | - | - | 55.2 nA | transistors |
 | Output noise, 10 Hz to 1 MHz (noise, stretch) | at most 150 uVrms | 43.0 uVrms | 35.3 uVrms | 55.3 uVrms | transistors, `.noise` |
 | Read error at ready after a bypass at VDDA - 0.3 V (wake_read) | at most 3 mV | 0.065 mV | 0.061 mV | 0.032 mV | transistors |
 | Level-shifter latch delay, VDDA 3.0 and 3.6 V (lshift_delay) | at most 20 ns | 3.24 ns | 3.45 ns | 3.32 ns | transistors |

@@ -210,3 +210,7 @@ The guard now rests on a diode-connected NMOS through XNH instead of on VSS, so 
 3. A feed of 2 um and then none. With no feed the rest is lifted by the leakage of the higher nodes alone, about 0.12 V with the nodes at their levels, and with every bus-side PMOS at 0.8 um the worst state was 4.83 nA, a Kelvin read of a node forced to VDDA, against 4.93 nA with the 2 um feed (a Kelvin read at VSS).
 
 The third is kept. On bus B the longer PMOS also adds a third to the gate through which the fast first fall of ONB couples into the switched well. At ff, -40 C, 3.6 V a join of a node at 0.2 V then drove the well to 0.32 V below VSS, and the leakage bench stopped on a time step too small. That fall's pull-down, XNONBF1, went from L = 2 to 10 um. The fall from 3.2 to 2.2 V then takes 160 ns, about three times as long, the well stays above -0.08 V, and the kick bench's join of the rail at that corner fell from 127.8 to 103.1 mV (schematic). At L = 20 the kick was 92.8 mV, but PADS then came within 1 mV of a 1.8 V node 34.3 us after the channel's request at ss, 125 C, 3.0 V, against the 35 us of its count, where L = 10 takes 33.3 us and L = 2 took 31.5 us (a deck of the whole port with a 1.8 V node behind 10 kohm and the tester on PADS, run outside the project's benches, schematic). L = 10 is kept. The leakage bench's worst is then 4.83 nA, a Kelvin read of a node forced to VDDA (ff_hot, schematic).
+
+## Five statements of the documents said more than the design does
+
+The datasheet's Operation and both pin tables said that `ready` means a settled path, but in bypass the hold on STAGE1 still moves the pad and the node by a few millivolts after the count, and for two clocks after a request changes `ready` still reports the old path, while the request passes the synchronising flip-flops. The pin tables gave IREF as 5 uA and said nothing of its source, though the bank empties the pin whenever the buffer is off. The rows idd_enabled and idd_disabled measure VDDA alone, and their tables called them the supply current. Operation gave the trim search as eight reads, while the trim table's figures come from the bench's search, which also reads both neighbours of the found code. Each statement now says what holds: a buffered read in the pin tables, a longer wait in bypass, more than two clocks before waiting for `ready`, the ideal source of the benches and what a loaded pin does, "VDDA alone", and ten reads.
