@@ -249,6 +249,7 @@ if ($pattern ne 3) + ($bypassed eq 1) * ($kelvin eq 0)
   op
 
   * the bypassed channel and the bypass closed, the rest open, buffer off
+  * (high and low are set again, because op makes a new plot without them)
   let high = 0.9 * $vdda_level
   let low = 0.1 * $vdda_level
   let wanted = (v(xdut.bypon) gt high) * (v(xdut.bufon) lt low)

@@ -24,8 +24,8 @@ XPA IN ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=23.2 as=23.2
 * bus-side halves. The raised guard keeps their NMOS gates under the source, but a
 * node at VDDA leaves the PMOS at zero gate drive, so it takes L = 0.8, where it
 * leaks 0.09 nA against 0.54 nA at L = 0.5 (ff, 125 C). The bypass's peak is on the
-* NMOS, which stays at L = 0.5 on bus A. Bus B's NMOS take lbus = 0.8, because in a
-* bypass they drain the guard's rest into the parked BUSB.
+* NMOS, which stays at L = 0.5 on bus A. Bus B's NMOS take lbus = 0.8: an input that
+* BUSB joins feeds bus B's three open halves, 0.5 nA each at 1.8 V and 125 C.
 XNB BUS ON MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L={lbus} nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16
 XPB BUS ONB MID WELL sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.8 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64
 
